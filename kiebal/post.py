@@ -1,0 +1,240 @@
+"""Figures of each KIEBAL bench, from the raw file and netlist in its run folder."""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+from kiebal import measure, netlist, raw
+from kiebal.measure import F0, MeasureError
+
+SUFFIXES = {
+    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
+    "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+}
+
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?(s|hz|ohm)?$")
+
+
+def spice_number(text):
+    """A number with an optional SPICE suffix and unit, so 20n, 20ns and 2e-8 are equal."""
+    match = NUMBER.match(text.strip().lower())
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SUFFIXES[match.group(2)]
+    return value
+
+
+# Shared pieces
+
+def _output_power(plot, t_start, t_stop, f0, load):
+    carrier = measure.fundamental(plot.time, plot.voltage("rfout"), f0, t_start, t_stop)
+    return carrier, measure.power_dbm(carrier, load)
+
+
+def _vds(plot, deck, t_start, t_stop):
+    devices = netlist.devices(deck)
+    peaks = measure.peak_vds(plot, devices, t_start, t_stop)
+    return {"vds_hv_v": peaks["hv"].value, "vds_lv_v": peaks["lv"].value}
+
+
+def _section_nodes(plot, leaf):
+    """Every node ending in .leaf, with a tag made from its instance path (x1.vsec gives 1)."""
+    found = []
+    for node in plot.nodes():
+        prefix, dot, last = node.rpartition(".")
+        if dot and prefix and last == leaf:
+            tag = "_".join(part[1:] if part.startswith("x") else part for part in prefix.split("."))
+            found.append((tag, node))
+    if not found:
+        raise MeasureError(f"no node named *.{leaf} in {plot.source or 'the raw file'}")
+    return sorted(found)
+
+
+def _enable_edge(plot, rising, supply_stop):
+    """First crossing of v(en1) through half of VDDD, with VDDD averaged up to supply_stop."""
+    time = plot.time
+    vddd = measure.mean(time, plot.voltage("vdd_src"), time[0], supply_stop)
+    edge = measure.crossing(time, plot.voltage("en1"), vddd / 2, rising=rising)
+    if edge <= supply_stop:
+        raise MeasureError(
+            f"the enable edge at {edge * 1e9:.4g} ns comes before the end of the VDDD average "
+            f"at {supply_stop * 1e9:.4g} ns"
+        )
+    return edge
+
+
+# Benches
+
+def pa(plot, deck, start=20e-9, stop=40e-9, drive_start=1e-9, f0=F0, load=50.0):
+    time = plot.time
+    carrier, pout_dbm = _output_power(plot, start, stop, f0, load)
+    pout = abs(carrier) ** 2 / (2 * load)
+    pdc_pa = measure.supply_power(time, plot.voltage("vpa_src"), plot.current("vpa"), start, stop)
+    pdc_dd = measure.supply_power(time, plot.voltage("vdd_src"), plot.current("vdd"), start, stop)
+    if pdc_pa <= 0:
+        raise MeasureError(f"VDDPA delivers {pdc_pa * 1e3:.4g} mW, so no efficiency can be given")
+
+    figures = {
+        "pout_dbm": pout_dbm,
+        "pdc_mw": (pdc_pa + pdc_dd) * 1e3,
+        "pdc_pa_mw": pdc_pa * 1e3,
+        "pdc_dd_mw": pdc_dd * 1e3,
+        "drain_eff_pct": 100 * pout / pdc_pa,
+        "overall_eff_pct": 100 * pout / (pdc_pa + pdc_dd),
+    }
+    figures.update(_vds(plot, deck, drive_start, time[-1]))
+
+    for tag, node in _section_nodes(plot, "vsec"):
+        figures[f"vsec{tag}_mean_v"] = measure.mean(time, plot.voltage(node), start, stop)
+    for leaf in ("drain_a", "drain_b"):
+        for tag, node in _section_nodes(plot, leaf):
+            figures[f"vdrain_{leaf[-1]}{tag}_mean_v"] = measure.mean(time, plot.voltage(node), start, stop)
+    return figures
+
+
+def step(plot, deck, edge=40e-9, on_start=20e-9, on_stop=40e-9, off_start=80e-9, off_stop=100e-9,
+         back_start=140e-9, back_stop=160e-9, f0=F0, load=50.0):
+    time = plot.time
+    _, pout_on = _output_power(plot, on_start, on_stop, f0, load)
+    _, pout_one = _output_power(plot, off_start, off_stop, f0, load)
+    _, pout_back = _output_power(plot, back_start, back_stop, f0, load)
+    figures = {
+        "drop_db": pout_on - pout_one,
+        "drop_back_db": pout_back - pout_one,
+        "pout_on_dbm": pout_on,
+        "pout_one_dbm": pout_one,
+    }
+    figures.update(_vds(plot, deck, edge, time[-1]))
+    figures["vdrain_min_v"] = min(
+        measure.minimum(time, plot.voltage(node), edge, time[-1])
+        for leaf in ("drain_a", "drain_b")
+        for _, node in _section_nodes(plot, leaf)
+    )
+    return figures
+
+
+def wake(plot, deck, supply_stop=5e-9, final_start=100e-9, final_stop=120e-9, tolerance=1.0, f0=F0, load=50.0):
+    time = plot.time
+    edge = _enable_edge(plot, rising=True, supply_stop=supply_stop)
+    if edge >= final_start:
+        raise MeasureError(f"the enable edge at {edge * 1e9:.4g} ns is not before the final window")
+    _, final_dbm = _output_power(plot, final_start, final_stop, f0, load)
+    centres, amplitudes = measure.envelope(time, plot.voltage("rfout"), f0, edge, final_stop)
+    settle = measure.settle_time(centres, measure.power_dbm(amplitudes, load), edge, final_dbm, tolerance)
+    return {"wake_ns": settle * 1e9, "pout_final_dbm": final_dbm}
+
+
+def shutdown(plot, deck, supply_stop=20e-9, stop=60e-9, drive_start=1e-9):
+    time = plot.time
+    edge = _enable_edge(plot, rising=False, supply_stop=supply_stop)
+    measure.covers(time, edge, stop)
+    end = time[-1]
+    figures = _vds(plot, deck, drive_start, end)
+    figures["vddd_peak_v"] = measure.maximum(time, plot.voltage("vddd"), edge, end)
+    figures["vddpa_peak_v"] = measure.maximum(time, plot.voltage("vddpa"), edge, end)
+    figures["vsec_min_v"] = min(
+        measure.minimum(time, plot.voltage(node), edge, end) for _, node in _section_nodes(plot, "vsec")
+    )
+    return figures
+
+
+def powerdown(plot, deck, start=5e-9, stop=20e-9):
+    time = plot.time
+    idd_pa = measure.supply_current(time, plot.current("vpa"), start, stop)
+    idd_dd = measure.supply_current(time, plot.current("vdd"), start, stop)
+    return {"idd_ua": (idd_pa + idd_dd) * 1e6, "idd_pa_ua": idd_pa * 1e6, "idd_dd_ua": idd_dd * 1e6}
+
+
+def ripple(plot, deck, fm=10e6, start=20e-9, stop=120e-9, f0=F0, load=50.0):
+    result = measure.sidebands(plot.time, plot.voltage("rfout"), f0, fm, start, stop)
+    _, pout_dbm = _output_power(plot, start, stop, f0, load)
+    return {
+        "sideband_dbc": result.dbc,
+        "sideband_low_dbc": result.low_dbc,
+        "sideband_high_dbc": result.high_dbc,
+        "pout_dbm": pout_dbm,
+    }
+
+
+def stability_driven(plot, deck, start=20e-9, stop=120e-9, f0=F0, load=50.0):
+    spur = measure.largest_spur(plot.time, plot.voltage("rfout"), f0, start, stop)
+    _, pout_dbm = _output_power(plot, start, stop, f0, load)
+    return {"spur_dbc": spur.dbc, "spur_mhz": spur.frequency / 1e6, "pout_dbm": pout_dbm}
+
+
+def stability_stopped(plot, deck, driven_start=20e-9, driven_stop=40e-9, stopped_start=60e-9,
+                      stopped_stop=160e-9, drive_start=1e-9, f0=F0, load=50.0):
+    time = plot.time
+    carrier, pout_dbm = _output_power(plot, driven_start, driven_stop, f0, load)
+
+    # Every tone but DC counts here, the carrier's harmonics too, because the drive is stopped.
+    spur = measure.largest_spur(time, plot.voltage("rfout"), f0, stopped_start, stopped_stop,
+                                carrier=carrier, harmonics=False)
+    figures = {"spur_dbc": spur.dbc, "spur_mhz": spur.frequency / 1e6, "pout_dbm": pout_dbm}
+    figures.update(_vds(plot, deck, drive_start, time[-1]))
+    return figures
+
+
+BENCHES = {
+    "pa": (pa, {"start": "20n", "stop": "40n", "drive_start": "1n", "f0": "2.45g", "load": "50"}),
+    "step": (step, {"edge": "40n", "on_start": "20n", "on_stop": "40n", "off_start": "80n", "off_stop": "100n",
+                    "back_start": "140n", "back_stop": "160n", "f0": "2.45g", "load": "50"}),
+    "wake": (wake, {"supply_stop": "5n", "final_start": "100n", "final_stop": "120n", "tolerance": "1",
+                    "f0": "2.45g", "load": "50"}),
+    "shutdown": (shutdown, {"supply_stop": "20n", "stop": "60n", "drive_start": "1n"}),
+    "powerdown": (powerdown, {"start": "5n", "stop": "20n"}),
+    "ripple": (ripple, {"fm": "10meg", "start": "20n", "stop": "120n", "f0": "2.45g", "load": "50"}),
+    "stability_driven": (stability_driven, {"start": "20n", "stop": "120n", "f0": "2.45g", "load": "50"}),
+    "stability_stopped": (stability_stopped, {"driven_start": "20n", "driven_stop": "40n", "stopped_start": "60n",
+                                              "stopped_stop": "160n", "drive_start": "1n", "f0": "2.45g",
+                                              "load": "50"}),
+}
+
+
+def run(bench, folder, raw_path=None, deck=None, **options):
+    """Figures of one bench as a dict, with every figure finite."""
+    function, _ = BENCHES[bench]
+    raw_path = raw_path or os.path.join(folder, f"{bench}.raw")
+    deck = deck or os.path.join(folder, "run.sp")
+    plot = raw.read(raw_path, kind="transient")
+    figures = function(plot, deck, **options)
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} came out as {value}")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kiebal.post", description=__doc__.splitlines()[0])
+    benches = parser.add_subparsers(dest="bench", required=True)
+    for name, (_, defaults) in BENCHES.items():
+        sub = benches.add_parser(name)
+        sub.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+        sub.add_argument("--raw", help=f"raw file (default: {name}.raw in the run folder)")
+        sub.add_argument("--deck", help="netlist (default: run.sp in the run folder)")
+        for key, default in defaults.items():
+            sub.add_argument("--" + key.replace("_", "-"), dest=key, type=spice_number,
+                             default=spice_number(default), help=f"default {default}")
+    args = parser.parse_args(argv)
+
+    options = {key: getattr(args, key) for key in BENCHES[args.bench][1]}
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder and not (args.raw and args.deck):
+        print(f"kiebal.post {args.bench}: SIGNOFF_DIR is not set and --dir is not given", file=sys.stderr)
+        return 2
+    try:
+        figures = run(args.bench, folder or ".", args.raw, args.deck, **options)
+    except (raw.RawError, netlist.NetlistError, MeasureError) as error:
+        print(f"kiebal.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

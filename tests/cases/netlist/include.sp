@@ -1,0 +1,3 @@
+* include of a missing file
+.include nowhere.spice
+.end

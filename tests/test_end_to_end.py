@@ -1,0 +1,88 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kiebal import netlist, post, raw
+
+ROOT = Path(__file__).parent.parent
+CASE = Path(__file__).parent / "cases" / "bench"
+
+
+@pytest.fixture(scope="module")
+def ngspice_run(tmp_path_factory):
+    """The bench case simulated by ngspice with the kit's models, in a fresh folder."""
+    # A missing simulator or kit fails here instead of skipping, so the suite never passes without it.
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the PATH"
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    assert spiceinit.exists(), f"{spiceinit} does not exist"
+
+    folder = tmp_path_factory.mktemp("pa")
+    for name in ("run.sp", "cells.spice"):
+        shutil.copy(CASE / name, folder / name)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert (folder / "pa.raw").exists(), result.stdout + result.stderr
+    return folder
+
+
+def test_ngspice_names_and_ascii_copy(ngspice_run):
+    binary = raw.read(ngspice_run / "pa.raw")
+    ascii_copy = raw.read(ngspice_run / "pa_ascii.raw")
+    assert binary.kind == "transient"
+    assert {"time", "v(rfout)", "i(vpa)", "v(x1.drain_a)", "i(v.x1.va)"} <= set(binary.vectors)
+    assert sorted(binary.vectors) == sorted(ascii_copy.vectors)
+    for name, values in binary.vectors.items():
+        assert np.allclose(values, ascii_copy.vectors[name], rtol=1e-12, atol=1e-300), name
+
+    for device in netlist.devices(ngspice_run / "run.sp"):
+        for net in (device.drain, device.gate, device.source, device.bulk):
+            binary.voltage(net)
+
+
+def test_pa_figures_from_ngspice(ngspice_run):
+    figures = post.run("pa", ngspice_run)
+    pdc_pa = 1.2 * (1.2 / 12 + 2 * 1.2 / 6e3)
+    pdc_dd = 1.2 * 1.2 / 24
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=5e-3)
+    assert figures["pdc_pa_mw"] == pytest.approx(pdc_pa * 1e3, rel=1e-4)
+    assert figures["pdc_dd_mw"] == pytest.approx(pdc_dd * 1e3, rel=1e-4)
+    assert figures["pdc_mw"] == pytest.approx((pdc_pa + pdc_dd) * 1e3, rel=1e-4)
+    assert figures["drain_eff_pct"] == pytest.approx(100 * 0.01 / pdc_pa, rel=2e-3)
+    assert figures["overall_eff_pct"] == pytest.approx(100 * 0.01 / (pdc_pa + pdc_dd), rel=2e-3)
+
+    # x1.xma sees 0.6 + 0.5 V on its drain, x2.xmc sees 1.0 V less 0.6 - 0.45 V
+    assert figures["vds_lv_v"] == pytest.approx(1.1, abs=2e-3)
+    assert figures["vds_hv_v"] == pytest.approx(0.85, abs=2e-3)
+    assert figures["vsec1_mean_v"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["vsec2_mean_v"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["vdrain_a1_mean_v"] == pytest.approx(0.6, abs=1e-4)
+    assert figures["vdrain_a2_mean_v"] == pytest.approx(0.55, abs=1e-4)
+    assert figures["vdrain_b1_mean_v"] == pytest.approx(0.6, abs=1e-4)
+    assert figures["vdrain_b2_mean_v"] == pytest.approx(0.6, abs=1e-4)
+
+
+def test_pa_command_line(ngspice_run):
+    environment = dict(os.environ, SIGNOFF_DIR=str(ngspice_run))
+    result = subprocess.run([sys.executable, "-m", "kiebal.post", "pa"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    printed = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, line
+        printed[name] = float(value)
+    expected = post.run("pa", ngspice_run)
+    assert list(printed) == list(expected)
+    for name, value in expected.items():
+        assert printed[name] == pytest.approx(value, rel=1e-5)

@@ -1,0 +1,228 @@
+import math
+
+import numpy as np
+import pytest
+
+from kiebal import post
+from kiebal.measure import MeasureError
+
+F0 = 2.45e9
+
+
+def _carrier(time, amplitude):
+    return amplitude * np.cos(2 * np.pi * F0 * time)
+
+
+def _bump(time, centre, height, width=2e-9):
+    return height * np.clip(1 - np.abs(time - centre) / width, 0, None)
+
+
+def _ramp(time, edge, start, stop, length=100e-12):
+    share = np.clip((time - edge) / length, 0, 1)
+    return start + (stop - start) * share
+
+
+def test_spice_numbers():
+    assert post.spice_number("20n") == pytest.approx(20e-9)
+    assert post.spice_number("20ns") == pytest.approx(20e-9)
+    assert post.spice_number("2e-8") == pytest.approx(20e-9)
+    assert post.spice_number("10meg") == pytest.approx(10e6)
+    assert post.spice_number("2.45G") == pytest.approx(2.45e9)
+    assert post.spice_number("50") == 50
+    with pytest.raises(Exception, match="not a number"):
+        post.spice_number("20 ns")
+
+
+def test_pa_figures(run_folder, write_raw, make_time, quiet_vectors):
+    time = make_time(40e-9)
+    vectors = quiet_vectors(time)
+    vectors["v(rfout)"] = _carrier(time, 2.0)
+    vectors["v(x2.drain_b)"] = 0.5 + _bump(time, 30e-9, 1.5)
+    vectors["v(x1.vsec)"] = 1.0 + 0.1 * np.sin(2 * np.pi * F0 * time)
+    vectors["v(x2.vsec)"] = 0.9 * np.ones_like(time)
+    write_raw(run_folder / "pa.raw", vectors)
+    figures = post.run("pa", run_folder)
+
+    pout = 4.0 / 100
+    assert figures["pout_dbm"] == pytest.approx(16.0206, abs=2e-3)
+    assert figures["pdc_pa_mw"] == pytest.approx(120.0)
+    assert figures["pdc_dd_mw"] == pytest.approx(60.0)
+    assert figures["pdc_mw"] == pytest.approx(180.0)
+    assert figures["drain_eff_pct"] == pytest.approx(100 * pout / 0.12, rel=1e-3)
+    assert figures["overall_eff_pct"] == pytest.approx(100 * pout / 0.18, rel=1e-3)
+
+    # x2.xmc sees vsec 0.9 less a drain bump to 2.0; x2.xmb sees the bump reversed
+    assert figures["vds_hv_v"] == pytest.approx(1.1, abs=0.02)
+    assert figures["vds_lv_v"] == pytest.approx(2.0, abs=0.02)
+    assert figures["vsec1_mean_v"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["vsec2_mean_v"] == pytest.approx(0.9)
+    assert figures["vdrain_a1_mean_v"] == pytest.approx(0.5)
+    assert figures["vdrain_b2_mean_v"] == pytest.approx(0.5 + 1.5 * 2e-9 / 20e-9, rel=1e-3)
+    assert set(figures) >= {"vdrain_a2_mean_v", "vdrain_b1_mean_v"}
+
+
+def test_step_figures(run_folder, write_raw, make_time, quiet_vectors):
+    time = make_time(160e-9)
+    vectors = quiet_vectors(time)
+    amplitude = np.where(time < 60e-9, 1.0, np.where(time < 120e-9, 0.5, 0.9))
+    vectors["v(rfout)"] = _carrier(time, amplitude)
+    vectors["v(x1.drain_a)"] = 0.5 - _bump(time, 10e-9, 1.0) - _bump(time, 50e-9, 0.8)
+    vectors["v(x2.drain_b)"] = 0.5 + _bump(time, 20e-9, 2.5) + _bump(time, 90e-9, 0.7)
+    write_raw(run_folder / "step.raw", vectors)
+    figures = post.run("step", run_folder)
+
+    assert figures["pout_on_dbm"] == pytest.approx(10.0, abs=2e-3)
+    assert figures["pout_one_dbm"] == pytest.approx(10 - 20 * math.log10(2), abs=2e-3)
+    assert figures["drop_db"] == pytest.approx(20 * math.log10(2), abs=2e-3)
+    assert figures["drop_back_db"] == pytest.approx(20 * math.log10(1.8), abs=2e-3)
+
+    # The bumps before the EN2 edge at 40 ns are outside the span
+    assert figures["vdrain_min_v"] == pytest.approx(-0.3, abs=0.01)
+    assert figures["vds_lv_v"] == pytest.approx(1.2, abs=0.01)
+    assert figures["vds_hv_v"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_wake_figures(run_folder, write_raw, make_time, quiet_vectors):
+    time = make_time(120e-9)
+    vectors = quiet_vectors(time)
+    vectors["v(vdd_src)"] = 1.14 * np.ones_like(time)
+    vectors["v(en1)"] = _ramp(time, 10e-9, 0.0, 1.14)
+    edge, tau = 10.05e-9, 6e-9
+    envelope = 1.5 * (1 - np.exp(-np.clip(time - edge, 0, None) / tau))
+    vectors["v(rfout)"] = _carrier(time, envelope)
+    write_raw(run_folder / "wake.raw", vectors)
+    figures = post.run("wake", run_folder)
+
+    expected = -math.log(1 - 10 ** (-1 / 20)) * tau
+    assert figures["wake_ns"] == pytest.approx(expected * 1e9, abs=0.3)
+    assert figures["pout_final_dbm"] == pytest.approx(10 + 20 * math.log10(1.5), abs=2e-3)
+
+
+def test_wake_needs_a_rising_edge(run_folder, write_raw, make_time, quiet_vectors):
+    time = make_time(120e-9)
+    vectors = quiet_vectors(time)
+    vectors["v(en1)"] = _ramp(time, 10e-9, 1.2, 0.0)
+    write_raw(run_folder / "wake.raw", vectors)
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        post.run("wake", run_folder)
+
+
+def test_shutdown_figures(run_folder, write_raw, make_time, quiet_vectors):
+    time = make_time(60e-9)
+    vectors = quiet_vectors(time)
+    vectors["v(en1)"] = _ramp(time, 30e-9, 1.2, 0.0)
+    vectors["v(vddd)"] = 1.2 + _bump(time, 20e-9, 0.2) + _bump(time, 35e-9, 0.1)
+    vectors["v(vddpa)"] = 1.2 + _bump(time, 40e-9, 0.05)
+    vectors["v(x2.vsec)"] = np.where(time < 31e-9, 1.0, 0.0) - _bump(time, 45e-9, 0.08) - _bump(time, 10e-9, 1.3)
+    vectors["v(x1.drain_b)"] = 0.5 + _bump(time, 5e-9, 1.0)
+    write_raw(run_folder / "shutdown.raw", vectors)
+    figures = post.run("shutdown", run_folder)
+
+    assert figures["vddd_peak_v"] == pytest.approx(1.3, abs=5e-3)
+    assert figures["vddpa_peak_v"] == pytest.approx(1.25, abs=5e-3)
+    assert figures["vsec_min_v"] == pytest.approx(-0.08, abs=5e-3)
+
+    # Device peaks count from the drive start at 1 ns, so the bumps at 5 ns and 10 ns are in
+    assert figures["vds_lv_v"] == pytest.approx(1.5, abs=0.01)
+    assert figures["vds_hv_v"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_powerdown_figures(run_folder, write_raw, make_time, quiet_vectors):
+    time = make_time(20e-9)
+    vectors = quiet_vectors(time)
+    vectors["i(vpa)"] = -3e-6 + 1e-6 * np.sin(2 * np.pi * F0 * time)
+    vectors["i(vdd)"] = -2e-6 * np.ones_like(time)
+    write_raw(run_folder / "powerdown.raw", vectors)
+    figures = post.run("powerdown", run_folder)
+    assert figures["idd_pa_ua"] == pytest.approx(3.0, abs=0.01)
+    assert figures["idd_dd_ua"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["idd_ua"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_ripple_figures(run_folder, write_raw, make_time, quiet_vectors):
+    time = make_time(120e-9)
+    vectors = quiet_vectors(time)
+    vectors["v(rfout)"] = (_carrier(time, 1.0)
+                           + 0.02 * np.cos(2 * np.pi * (F0 - 10e6) * time)
+                           + 0.05 * np.cos(2 * np.pi * (F0 + 10e6) * time))
+    write_raw(run_folder / "ripple.raw", vectors)
+    figures = post.run("ripple", run_folder)
+    assert figures["sideband_low_dbc"] == pytest.approx(20 * math.log10(0.02), abs=0.02)
+    assert figures["sideband_high_dbc"] == pytest.approx(20 * math.log10(0.05), abs=0.02)
+    assert figures["sideband_dbc"] == figures["sideband_high_dbc"]
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=2e-3)
+
+
+def test_stability_driven_figures(run_folder, write_raw, make_time, quiet_vectors):
+    time = make_time(120e-9)
+    vectors = quiet_vectors(time)
+    vectors["v(rfout)"] = (_carrier(time, 1.0)
+                           + 0.2 * np.cos(2 * np.pi * 3 * F0 * time)
+                           + 1e-3 * np.cos(2 * np.pi * 1.2e9 * time)
+                           + 5e-4 * np.cos(2 * np.pi * 3.3e9 * time))
+    write_raw(run_folder / "stability_driven.raw", vectors)
+    figures = post.run("stability_driven", run_folder)
+    assert figures["spur_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert figures["spur_mhz"] == pytest.approx(1200.0)
+
+
+def test_stability_stopped_figures(run_folder, write_raw, make_time, quiet_vectors):
+    time = make_time(160e-9)
+    vectors = quiet_vectors(time)
+    driven = time < 40e-9
+    vectors["v(rfout)"] = (np.where(driven, _carrier(time, 1.0), _carrier(time, 0.002))
+                           + 1e-3 * np.cos(2 * np.pi * 50e6 * time))
+    vectors["v(x1.drain_a)"] = 0.5 + _bump(time, 45e-9, 0.6)
+    write_raw(run_folder / "stability_stopped.raw", vectors)
+    figures = post.run("stability_stopped", run_folder)
+    assert figures["spur_dbc"] == pytest.approx(20 * math.log10(0.002), abs=0.05)
+    assert figures["spur_mhz"] == pytest.approx(2450.0)
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+    assert figures["vds_lv_v"] == pytest.approx(1.1, abs=0.01)
+
+
+def test_short_run_fails(run_folder, write_raw, make_time, quiet_vectors):
+    write_raw(run_folder / "pa.raw", quiet_vectors(make_time(35e-9)))
+    with pytest.raises(MeasureError, match="before the window end 40 ns"):
+        post.run("pa", run_folder)
+
+
+def test_cli_prints_figures(run_folder, write_raw, make_time, quiet_vectors, capsys, monkeypatch):
+    write_raw(run_folder / "powerdown.raw", quiet_vectors(make_time(20e-9)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder))
+    assert post.main(["powerdown", "--start", "10n"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["idd_ua = 150000", "idd_pa_ua = 100000", "idd_dd_ua = 50000"]
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "vector"])
+def test_cli_fails_on_bad_input(run_folder, write_raw, make_time, quiet_vectors, capsys, monkeypatch, damage):
+    vectors = quiet_vectors(make_time(40e-9))
+    path = run_folder / "pa.raw"
+    if damage == "garbled":
+        write_raw(path, vectors)
+        path.write_bytes(path.read_bytes()[:5000])
+    elif damage == "vector":
+        del vectors["i(vdd)"]
+        write_raw(path, vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder))
+    assert post.main(["pa"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("kiebal.post pa: ")
+    assert {"missing": "does not exist", "garbled": "truncated", "vector": "'vdd' is absent"}[damage] in captured.err
+
+
+def test_cli_fails_without_a_run_folder(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["pa"]) != 0
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_cli_fails_on_a_broken_netlist(run_folder, write_raw, make_time, quiet_vectors, capsys, monkeypatch):
+    write_raw(run_folder / "pa.raw", quiet_vectors(make_time(40e-9)))
+    with open(run_folder / "cells.spice", "a") as cells:
+        cells.write("Xstray a b mystery_cell\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder))
+    assert post.main(["pa"]) == 1
+    assert "undefined subcircuit mystery_cell" in capsys.readouterr().err
