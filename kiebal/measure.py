@@ -290,6 +290,12 @@ def supply_current(time, i, t_start, t_stop):
     return mean(time, -np.asarray(i, dtype=float), t_start, t_stop)
 
 
+def charge_current(time, v, capacitance, t_start, t_stop):
+    """Mean current that charges capacitance from v(t_start) to v(t_stop) over the window."""
+    times, values = _inside(time, v, t_start, t_stop)
+    return float(capacitance * (values[-1] - values[0]) / (times[-1] - times[0]))
+
+
 # Device stress
 
 def peak_vds(vectors, devices, t_start, t_stop, kinds=("lv", "hv")):

@@ -12,7 +12,7 @@ KIT_MOS = {
     "sg13_hv_pmos": "hv",
 }
 
-KIT_CELLS = ("cap_cmim", "cap_rfcmim", "rppd", "rsil", "rhigh", "ptap1", "ntap1")
+KIT_CELLS = ("cap_cmim", "cap_rfcmim", "cparasitic", "rppd", "rsil", "rhigh", "ptap1", "ntap1")
 
 GROUND = ("0", "gnd")
 

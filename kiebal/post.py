@@ -9,6 +9,15 @@ import sys
 from kiebal import measure, netlist, raw
 from kiebal.measure import F0, MeasureError
 
+# Output power windows of the restart bench, 49 carrier periods
+WINDOW = 20e-9
+
+# The drive must run this long before the power-down window, so that the supplies have settled.
+DRIVE_SETTLE = 40e-9
+
+# Options taken as text, not as numbers
+TEXT_OPTIONS = ("sections", "caps")
+
 SUFFIXES = {
     "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
     "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
@@ -42,16 +51,43 @@ def _vds(plot, deck, t_start, t_stop):
 
 
 def _section_nodes(plot, leaf):
-    """Every node ending in .leaf, with a tag made from its instance path (x1.vsec gives 1)."""
-    found = []
+    """Every node ending in .leaf, tagged with its section instance less the x (xtop.x1.vsec gives 1)."""
+    found = {}
     for node in plot.nodes():
         prefix, dot, last = node.rpartition(".")
         if dot and prefix and last == leaf:
-            tag = "_".join(part[1:] if part.startswith("x") else part for part in prefix.split("."))
-            found.append((tag, node))
+            instance = prefix.rpartition(".")[2]
+            tag = instance[1:] if instance.startswith("x") else instance
+            if tag in found:
+                raise MeasureError(f"nodes {found[tag]} and {node} both give section {tag}")
+            found[tag] = node
     if not found:
         raise MeasureError(f"no node named *.{leaf} in {plot.source or 'the raw file'}")
-    return sorted(found)
+    return sorted(found.items())
+
+
+def _sections(text):
+    """Section tags from a list such as "1,2"."""
+    tags = [part.strip() for part in text.split(",")]
+    if not all(tags) or len(set(tags)) != len(tags):
+        raise MeasureError(f"cannot read the section list {text!r}")
+    return tags
+
+
+def _caps(text):
+    """Node names and capacitances from a list such as "vddpa=1.2n,vsec=200p"."""
+    caps = {}
+    for entry in filter(None, (part.strip() for part in text.split(","))):
+        name, equals, value = entry.partition("=")
+        name = name.strip().lower()
+        try:
+            capacitance = spice_number(value) if equals and name else None
+        except argparse.ArgumentTypeError:
+            capacitance = None
+        if capacitance is None or name in caps:
+            raise MeasureError(f"cannot read {entry!r} in the capacitor list {text!r}")
+        caps[name] = capacitance
+    return caps
 
 
 def _enable_edge(plot, rising, supply_stop):
@@ -114,6 +150,7 @@ def step(plot, deck, edge=40e-9, on_start=20e-9, on_stop=40e-9, off_start=80e-9,
         for leaf in ("drain_a", "drain_b")
         for _, node in _section_nodes(plot, leaf)
     )
+    figures["vddpa_peak_v"] = measure.maximum(time, plot.voltage("vddpa"), edge, time[-1])
     return figures
 
 
@@ -125,7 +162,10 @@ def wake(plot, deck, supply_stop=5e-9, final_start=100e-9, final_stop=120e-9, to
     _, final_dbm = _output_power(plot, final_start, final_stop, f0, load)
     centres, amplitudes = measure.envelope(time, plot.voltage("rfout"), f0, edge, final_stop)
     settle = measure.settle_time(centres, measure.power_dbm(amplitudes, load), edge, final_dbm, tolerance)
-    return {"wake_ns": settle * 1e9, "pout_final_dbm": final_dbm}
+    figures = {"wake_ns": settle * 1e9, "pout_final_dbm": final_dbm}
+    figures.update(_vds(plot, deck, edge, time[-1]))
+    figures["vddpa_peak_v"] = measure.maximum(time, plot.voltage("vddpa"), edge, time[-1])
+    return figures
 
 
 def shutdown(plot, deck, supply_stop=20e-9, stop=60e-9, drive_start=1e-9):
@@ -142,11 +182,57 @@ def shutdown(plot, deck, supply_stop=20e-9, stop=60e-9, drive_start=1e-9):
     return figures
 
 
-def powerdown(plot, deck, start=5e-9, stop=20e-9):
+def powerdown(plot, deck, start=45e-9, stop=65e-9, caps="", f0=F0):
     time = plot.time
+    measure.whole_periods(start, stop, f0)
+    if start - time[0] < DRIVE_SETTLE:
+        raise MeasureError(f"the window starts {(start - time[0]) * 1e9:.4g} ns into the run, "
+                           f"less than {DRIVE_SETTLE * 1e9:.4g} ns")
     idd_pa = measure.supply_current(time, plot.current("vpa"), start, stop)
     idd_dd = measure.supply_current(time, plot.current("vdd"), start, stop)
-    return {"idd_ua": (idd_pa + idd_dd) * 1e6, "idd_pa_ua": idd_pa * 1e6, "idd_dd_ua": idd_dd * 1e6}
+
+    # charge taken up by the internal supply nodes
+    correction = 0.0
+    nodes = plot.nodes()
+    for name, capacitance in _caps(caps).items():
+        matched = [node for node in nodes if node == name or node.rpartition(".")[2] == name]
+        if not matched:
+            raise MeasureError(f"no node named {name} or *.{name} for the capacitor list")
+        for node in matched:
+            correction += measure.charge_current(time, plot.voltage(node), capacitance, start, stop)
+
+    return {
+        "idd_ua": (idd_pa + idd_dd - correction) * 1e6,
+        "idd_pa_ua": idd_pa * 1e6,
+        "idd_dd_ua": idd_dd * 1e6,
+        "correction_ua": correction * 1e6,
+    }
+
+
+def restart(plot, deck, park=30e-9, restart=50e-9, end=90e-9, sections="1,2", f0=F0, load=50.0):
+    time = plot.time
+    if not park < restart < end:
+        raise MeasureError(f"park {park * 1e9:.4g} ns, restart {restart * 1e9:.4g} ns and end "
+                           f"{end * 1e9:.4g} ns are not in order")
+    measure.covers(time, park - WINDOW, end)
+    _, pout_before = _output_power(plot, park - WINDOW, park, f0, load)
+    _, pout_after = _output_power(plot, end - WINDOW, end, f0, load)
+    figures = {"pout_before_dbm": pout_before, "pout_after_dbm": pout_after}
+    figures.update(_vds(plot, deck, park, end))
+    figures["vddpa_peak_v"] = measure.maximum(time, plot.voltage("vddpa"), park, end)
+    figures["vddd_peak_v"] = measure.maximum(time, plot.voltage("vddd"), park, end)
+
+    # The first period after the park still holds the last drive edge.
+    enabled = _sections(sections)
+    peaks = []
+    for leaf in ("gate_a", "gate_b"):
+        gates = dict(_section_nodes(plot, leaf))
+        for tag in enabled:
+            if tag not in gates:
+                raise MeasureError(f"section {tag} has no {leaf} node")
+            peaks.append(measure.maximum(time, plot.voltage(gates[tag]), park + 1 / f0, restart))
+    figures["gate_park_max_v"] = max(peaks)
+    return figures
 
 
 def ripple(plot, deck, fm=10e6, start=20e-9, stop=120e-9, f0=F0, load=50.0):
@@ -186,7 +272,9 @@ BENCHES = {
     "wake": (wake, {"supply_stop": "5n", "final_start": "100n", "final_stop": "120n", "tolerance": "1",
                     "f0": "2.45g", "load": "50"}),
     "shutdown": (shutdown, {"supply_stop": "20n", "stop": "60n", "drive_start": "1n"}),
-    "powerdown": (powerdown, {"start": "5n", "stop": "20n"}),
+    "powerdown": (powerdown, {"start": "45n", "stop": "65n", "caps": "", "f0": "2.45g"}),
+    "restart": (restart, {"park": "30n", "restart": "50n", "end": "90n", "sections": "1,2", "f0": "2.45g",
+                          "load": "50"}),
     "ripple": (ripple, {"fm": "10meg", "start": "20n", "stop": "120n", "f0": "2.45g", "load": "50"}),
     "stability_driven": (stability_driven, {"start": "20n", "stop": "120n", "f0": "2.45g", "load": "50"}),
     "stability_stopped": (stability_stopped, {"driven_start": "20n", "driven_stop": "40n", "stopped_start": "60n",
@@ -217,8 +305,9 @@ def main(argv=None):
         sub.add_argument("--raw", help=f"raw file (default: {name}.raw in the run folder)")
         sub.add_argument("--deck", help="netlist (default: run.sp in the run folder)")
         for key, default in defaults.items():
-            sub.add_argument("--" + key.replace("_", "-"), dest=key, type=spice_number,
-                             default=spice_number(default), help=f"default {default}")
+            kind = str if key in TEXT_OPTIONS else spice_number
+            sub.add_argument("--" + key.replace("_", "-"), dest=key, type=kind,
+                             default=kind(default), help=f"default {default!r}")
     args = parser.parse_args(argv)
 
     options = {key: getattr(args, key) for key in BENCHES[args.bench][1]}

@@ -72,12 +72,16 @@ def _quiet_vectors(time):
         "i(vdd)": -0.05 * ones,
         "v(en1)": 1.2 * ones,
         "v(en2)": 1.2 * ones,
-        "v(x1.vsec)": 1.0 * ones,
-        "v(x2.vsec)": 1.0 * ones,
-        "v(x1.drain_a)": 0.5 * ones,
-        "v(x1.drain_b)": 0.5 * ones,
-        "v(x2.drain_a)": 0.5 * ones,
-        "v(x2.drain_b)": 0.5 * ones,
+        "v(xtop.x1.vsec)": 1.0 * ones,
+        "v(xtop.x2.vsec)": 1.0 * ones,
+        "v(xtop.x1.drain_a)": 0.5 * ones,
+        "v(xtop.x1.drain_b)": 0.5 * ones,
+        "v(xtop.x2.drain_a)": 0.5 * ones,
+        "v(xtop.x2.drain_b)": 0.5 * ones,
+        "v(xtop.x1.gate_a)": 0 * ones,
+        "v(xtop.x1.gate_b)": 0 * ones,
+        "v(xtop.x2.gate_a)": 0 * ones,
+        "v(xtop.x2.gate_b)": 0 * ones,
     }
 
 
@@ -98,7 +102,7 @@ def quiet_vectors():
 
 @pytest.fixture
 def run_folder(tmp_path):
-    """A run folder holding the bench case's run.sp and cells.spice."""
+    """A run folder holding the whole-circuit case's run.sp and cells.spice."""
     for name in ("run.sp", "cells.spice"):
-        shutil.copy(CASES / "bench" / name, tmp_path / name)
+        shutil.copy(CASES / "top" / name, tmp_path / name)
     return tmp_path

@@ -222,6 +222,15 @@ def test_mean_min_max_in_a_partial_window():
         measure.mean(time, ramp, 2.5e-9, 12e-9)
 
 
+def test_charge_current_of_a_ramp():
+    time = np.array([0, 1, 3, 4, 10]) * 1e-9
+    ramp = 1.2 - 1e-3 * time / 1e-9
+    assert measure.charge_current(time, ramp, 1.5e-9, 2.5e-9, 7e-9) == pytest.approx(-1.5e-3)
+    assert measure.charge_current(time, -ramp, 1.5e-9, 2.5e-9, 7e-9) == pytest.approx(1.5e-3)
+    with pytest.raises(MeasureError, match="before the window end"):
+        measure.charge_current(time, ramp, 1.5e-9, 2.5e-9, 12e-9)
+
+
 # Device stress
 
 def _stress_plot():

@@ -5,6 +5,7 @@ import pytest
 
 from kiebal import post
 from kiebal.measure import MeasureError
+from kiebal.raw import Plot
 
 F0 = 2.45e9
 
@@ -33,13 +34,26 @@ def test_spice_numbers():
         post.spice_number("20 ns")
 
 
+def test_section_tags_come_from_the_section_instance():
+    ones = np.ones(3)
+    plot = Plot(vectors={"time": np.arange(3.0), "v(xtop.x1.vsec)": ones, "v(x2.vsec)": ones,
+                         "v(xa.xb.x7.vsec)": ones, "v(xtop.x1.vsec_i)": ones, "v(vsec)": ones})
+    assert post._section_nodes(plot, "vsec") == [("1", "xtop.x1.vsec"), ("2", "x2.vsec"), ("7", "xa.xb.x7.vsec")]
+    with pytest.raises(MeasureError, match=r"no node named \*\.gate_a"):
+        post._section_nodes(plot, "gate_a")
+
+    plot.vectors["v(xother.x1.vsec)"] = ones
+    with pytest.raises(MeasureError, match="both give section 1"):
+        post._section_nodes(plot, "vsec")
+
+
 def test_pa_figures(run_folder, write_raw, make_time, quiet_vectors):
     time = make_time(40e-9)
     vectors = quiet_vectors(time)
     vectors["v(rfout)"] = _carrier(time, 2.0)
-    vectors["v(x2.drain_b)"] = 0.5 + _bump(time, 30e-9, 1.5)
-    vectors["v(x1.vsec)"] = 1.0 + 0.1 * np.sin(2 * np.pi * F0 * time)
-    vectors["v(x2.vsec)"] = 0.9 * np.ones_like(time)
+    vectors["v(xtop.x2.drain_b)"] = 0.5 + _bump(time, 30e-9, 1.5)
+    vectors["v(xtop.x1.vsec)"] = 1.0 + 0.1 * np.sin(2 * np.pi * F0 * time)
+    vectors["v(xtop.x2.vsec)"] = 0.9 * np.ones_like(time)
     write_raw(run_folder / "pa.raw", vectors)
     figures = post.run("pa", run_folder)
 
@@ -51,7 +65,7 @@ def test_pa_figures(run_folder, write_raw, make_time, quiet_vectors):
     assert figures["drain_eff_pct"] == pytest.approx(100 * pout / 0.12, rel=1e-3)
     assert figures["overall_eff_pct"] == pytest.approx(100 * pout / 0.18, rel=1e-3)
 
-    # x2.xmc sees vsec 0.9 less a drain bump to 2.0; x2.xmb sees the bump reversed
+    # xtop.x2.xmc sees vsec 0.9 less a drain bump to 2.0; xtop.x2.xmb sees the bump reversed
     assert figures["vds_hv_v"] == pytest.approx(1.1, abs=0.02)
     assert figures["vds_lv_v"] == pytest.approx(2.0, abs=0.02)
     assert figures["vsec1_mean_v"] == pytest.approx(1.0, abs=1e-3)
@@ -66,8 +80,9 @@ def test_step_figures(run_folder, write_raw, make_time, quiet_vectors):
     vectors = quiet_vectors(time)
     amplitude = np.where(time < 60e-9, 1.0, np.where(time < 120e-9, 0.5, 0.9))
     vectors["v(rfout)"] = _carrier(time, amplitude)
-    vectors["v(x1.drain_a)"] = 0.5 - _bump(time, 10e-9, 1.0) - _bump(time, 50e-9, 0.8)
-    vectors["v(x2.drain_b)"] = 0.5 + _bump(time, 20e-9, 2.5) + _bump(time, 90e-9, 0.7)
+    vectors["v(xtop.x1.drain_a)"] = 0.5 - _bump(time, 10e-9, 1.0) - _bump(time, 50e-9, 0.8)
+    vectors["v(xtop.x2.drain_b)"] = 0.5 + _bump(time, 20e-9, 2.5) + _bump(time, 90e-9, 0.7)
+    vectors["v(vddpa)"] = 1.2 + _bump(time, 20e-9, 0.3) + _bump(time, 70e-9, 0.08)
     write_raw(run_folder / "step.raw", vectors)
     figures = post.run("step", run_folder)
 
@@ -80,6 +95,7 @@ def test_step_figures(run_folder, write_raw, make_time, quiet_vectors):
     assert figures["vdrain_min_v"] == pytest.approx(-0.3, abs=0.01)
     assert figures["vds_lv_v"] == pytest.approx(1.2, abs=0.01)
     assert figures["vds_hv_v"] == pytest.approx(0.5, abs=0.01)
+    assert figures["vddpa_peak_v"] == pytest.approx(1.28, abs=5e-3)
 
 
 def test_wake_figures(run_folder, write_raw, make_time, quiet_vectors):
@@ -90,12 +106,20 @@ def test_wake_figures(run_folder, write_raw, make_time, quiet_vectors):
     edge, tau = 10.05e-9, 6e-9
     envelope = 1.5 * (1 - np.exp(-np.clip(time - edge, 0, None) / tau))
     vectors["v(rfout)"] = _carrier(time, envelope)
+    vectors["v(vddpa)"] = 1.2 + _bump(time, 5e-9, 0.3) + _bump(time, 50e-9, 0.06)
+    vectors["v(xtop.x1.drain_a)"] = 0.5 + _bump(time, 5e-9, 1.0) + _bump(time, 60e-9, 0.7)
+    vectors["v(xtop.x2.vsec)"] = 1.0 + _bump(time, 5e-9, 2.0) + _bump(time, 40e-9, 0.9)
     write_raw(run_folder / "wake.raw", vectors)
     figures = post.run("wake", run_folder)
 
     expected = -math.log(1 - 10 ** (-1 / 20)) * tau
     assert figures["wake_ns"] == pytest.approx(expected * 1e9, abs=0.3)
     assert figures["pout_final_dbm"] == pytest.approx(10 + 20 * math.log10(1.5), abs=2e-3)
+
+    # The bumps at 5 ns come before the enable edge and are left out
+    assert figures["vddpa_peak_v"] == pytest.approx(1.26, abs=5e-3)
+    assert figures["vds_lv_v"] == pytest.approx(1.2, abs=0.01)
+    assert figures["vds_hv_v"] == pytest.approx(1.4, abs=0.01)
 
 
 def test_wake_needs_a_rising_edge(run_folder, write_raw, make_time, quiet_vectors):
@@ -113,8 +137,8 @@ def test_shutdown_figures(run_folder, write_raw, make_time, quiet_vectors):
     vectors["v(en1)"] = _ramp(time, 30e-9, 1.2, 0.0)
     vectors["v(vddd)"] = 1.2 + _bump(time, 20e-9, 0.2) + _bump(time, 35e-9, 0.1)
     vectors["v(vddpa)"] = 1.2 + _bump(time, 40e-9, 0.05)
-    vectors["v(x2.vsec)"] = np.where(time < 31e-9, 1.0, 0.0) - _bump(time, 45e-9, 0.08) - _bump(time, 10e-9, 1.3)
-    vectors["v(x1.drain_b)"] = 0.5 + _bump(time, 5e-9, 1.0)
+    vectors["v(xtop.x2.vsec)"] = np.where(time < 31e-9, 1.0, 0.0) - _bump(time, 45e-9, 0.08) - _bump(time, 10e-9, 1.3)
+    vectors["v(xtop.x1.drain_b)"] = 0.5 + _bump(time, 5e-9, 1.0)
     write_raw(run_folder / "shutdown.raw", vectors)
     figures = post.run("shutdown", run_folder)
 
@@ -127,16 +151,106 @@ def test_shutdown_figures(run_folder, write_raw, make_time, quiet_vectors):
     assert figures["vds_hv_v"] == pytest.approx(0.8, abs=0.01)
 
 
-def test_powerdown_figures(run_folder, write_raw, make_time, quiet_vectors):
-    time = make_time(20e-9)
+def _powerdown_vectors(make_time, quiet_vectors):
+    """12 uA of leakage, while vddd falls by 1 mV and each vsec rises by 2 mV inside the window."""
+    time = make_time(65e-9)
     vectors = quiet_vectors(time)
-    vectors["i(vpa)"] = -3e-6 + 1e-6 * np.sin(2 * np.pi * F0 * time)
-    vectors["i(vdd)"] = -2e-6 * np.ones_like(time)
-    write_raw(run_folder / "powerdown.raw", vectors)
-    figures = post.run("powerdown", run_folder)
-    assert figures["idd_pa_ua"] == pytest.approx(3.0, abs=0.01)
-    assert figures["idd_dd_ua"] == pytest.approx(2.0, abs=1e-6)
-    assert figures["idd_ua"] == pytest.approx(5.0, abs=0.01)
+    vectors["v(vddd)"] = 1.2 - 5e-3 * np.clip((time - 20e-9) / 2e-9, 0, 1) - 1e-3 * np.clip((time - 50e-9) / 5e-9, 0, 1)
+    for section in (1, 2):
+        vectors[f"v(xtop.x{section}.vsec)"] = 0.01 + 2e-3 * np.clip((time - 52e-9) / 4e-9, 0, 1)
+
+    # vddd's 1.5 nF gives 75 uA to the load, and the two 200 pF take 40 uA from VDDPA
+    vectors["i(vpa)"] = -(5e-6 + 40e-6) + 1e-6 * np.sin(2 * np.pi * F0 * time)
+    vectors["i(vdd)"] = -(7e-6 - 75e-6) * np.ones_like(time)
+    return vectors
+
+
+def test_powerdown_removes_the_supply_charge(run_folder, write_raw, make_time, quiet_vectors):
+    write_raw(run_folder / "powerdown.raw", _powerdown_vectors(make_time, quiet_vectors))
+    figures = post.run("powerdown", run_folder, caps="vddpa=1.2n, vddd=1.5n, vsec=200p")
+    assert figures["idd_pa_ua"] == pytest.approx(45.0, abs=0.01)
+    assert figures["idd_dd_ua"] == pytest.approx(-68.0, abs=1e-6)
+    assert figures["correction_ua"] == pytest.approx(-75.0 + 40.0, abs=1e-6)
+    assert figures["idd_ua"] == pytest.approx(12.0, abs=0.01)
+
+    # Without the correction the same run reads -23 uA, and with vddd alone 52 uA
+    assert post.run("powerdown", run_folder)["idd_ua"] == pytest.approx(-23.0, abs=0.01)
+    assert post.run("powerdown", run_folder, caps="vddd=1.5n")["idd_ua"] == pytest.approx(52.0, abs=0.01)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"caps": "vbogus=1n"}, "no node named vbogus"),
+    ({"caps": "vddd1.5n"}, "cannot read 'vddd1.5n'"),
+    ({"caps": "vddd=1.5x"}, "cannot read 'vddd=1.5x'"),
+    ({"caps": "vddd=1n,vddd=2n"}, "cannot read 'vddd=2n'"),
+    ({"stop": 64e-9}, "not a whole number"),
+    ({"start": 25e-9, "stop": 45e-9}, "less than 40 ns"),
+])
+def test_powerdown_fails_on_bad_options(run_folder, write_raw, make_time, quiet_vectors, options, message):
+    write_raw(run_folder / "powerdown.raw", _powerdown_vectors(make_time, quiet_vectors))
+    with pytest.raises(MeasureError, match=message):
+        post.run("powerdown", run_folder, **options)
+
+
+def _restart_vectors(make_time, quiet_vectors, gate_one, gate_two):
+    time = make_time(90e-9)
+    vectors = quiet_vectors(time)
+    amplitude = np.where(time < 30e-9, 1.0, np.where(time < 50e-9, 0.0, 0.8))
+    vectors["v(rfout)"] = _carrier(time, amplitude)
+    vectors["v(vddpa)"] = 1.2 + _bump(time, 20e-9, 0.3) + _bump(time, 32e-9, 0.09)
+    vectors["v(vddd)"] = 1.2 + _bump(time, 10e-9, 0.4) + _bump(time, 52e-9, 0.05)
+    vectors["v(xtop.x1.drain_a)"] = 0.5 + _bump(time, 15e-9, 1.0) + _bump(time, 60e-9, 0.7)
+    vectors["v(xtop.x2.vsec)"] = 1.0 + _bump(time, 10e-9, 2.0) + _bump(time, 40e-9, 0.9)
+
+    # The last drive edge ends 0.3 ns into the park, inside the first carrier period
+    drive = 1.2 * np.clip((30.3e-9 - time) / 0.1e-9, 0, 1)
+    vectors["v(xtop.x1.gate_a)"] = drive + _bump(time, 40e-9, gate_one, 1e-9)
+    vectors["v(xtop.x2.gate_b)"] = drive + _bump(time, 45e-9, gate_two, 1e-9)
+    vectors["v(xtop.x1.gate_b)"] = drive + _bump(time, 55e-9, 0.9, 1e-9)
+    vectors["v(xtop.x2.gate_a)"] = drive + _bump(time, 25e-9, 1.0, 1e-9)
+    return vectors
+
+
+@pytest.mark.parametrize("gate_one, gate_two", [(0.3, 0.5), (0.5, 0.3)])
+def test_restart_figures(run_folder, write_raw, make_time, quiet_vectors, gate_one, gate_two):
+    write_raw(run_folder / "restart.raw", _restart_vectors(make_time, quiet_vectors, gate_one, gate_two))
+    figures = post.run("restart", run_folder)
+    assert figures["pout_before_dbm"] == pytest.approx(10.0, abs=2e-3)
+    assert figures["pout_after_dbm"] == pytest.approx(10 + 20 * math.log10(0.8), abs=2e-3)
+
+    # Bumps before the park at 30 ns are left out
+    assert figures["vddpa_peak_v"] == pytest.approx(1.29, abs=5e-3)
+    assert figures["vddd_peak_v"] == pytest.approx(1.25, abs=5e-3)
+    assert figures["vds_lv_v"] == pytest.approx(1.2, abs=0.01)
+    assert figures["vds_hv_v"] == pytest.approx(1.4, abs=0.01)
+
+    # Gate bumps after the restart at 50 ns and the drive edge just after the park are left out
+    assert figures["gate_park_max_v"] == pytest.approx(max(gate_one, gate_two), abs=5e-3)
+    one = post.run("restart", run_folder, sections="1")
+    assert one["gate_park_max_v"] == pytest.approx(gate_one, abs=5e-3)
+
+
+def test_restart_command_line_takes_the_sections(run_folder, write_raw, make_time, quiet_vectors, capsys,
+                                                 monkeypatch):
+    write_raw(run_folder / "restart.raw", _restart_vectors(make_time, quiet_vectors, 0.3, 0.5))
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder))
+    assert post.main(["restart", "--sections", "2"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gate_park_max_v"]) == pytest.approx(0.5, abs=5e-3)
+    assert post.main(["restart", "--sections", "3"]) == 1
+    assert "section 3 has no gate_a node" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"sections": "1,,2"}, "cannot read the section list"),
+    ({"sections": "1,1"}, "cannot read the section list"),
+    ({"park": 50e-9, "restart": 30e-9}, "not in order"),
+    ({"end": 100e-9}, "before the window end 100 ns"),
+])
+def test_restart_fails_on_bad_options(run_folder, write_raw, make_time, quiet_vectors, options, message):
+    write_raw(run_folder / "restart.raw", _restart_vectors(make_time, quiet_vectors, 0.3, 0.5))
+    with pytest.raises(MeasureError, match=message):
+        post.run("restart", run_folder, **options)
 
 
 def test_ripple_figures(run_folder, write_raw, make_time, quiet_vectors):
@@ -172,7 +286,7 @@ def test_stability_stopped_figures(run_folder, write_raw, make_time, quiet_vecto
     driven = time < 40e-9
     vectors["v(rfout)"] = (np.where(driven, _carrier(time, 1.0), _carrier(time, 0.002))
                            + 1e-3 * np.cos(2 * np.pi * 50e6 * time))
-    vectors["v(x1.drain_a)"] = 0.5 + _bump(time, 45e-9, 0.6)
+    vectors["v(xtop.x1.drain_a)"] = 0.5 + _bump(time, 45e-9, 0.6)
     write_raw(run_folder / "stability_stopped.raw", vectors)
     figures = post.run("stability_stopped", run_folder)
     assert figures["spur_dbc"] == pytest.approx(20 * math.log10(0.002), abs=0.05)
@@ -188,11 +302,11 @@ def test_short_run_fails(run_folder, write_raw, make_time, quiet_vectors):
 
 
 def test_cli_prints_figures(run_folder, write_raw, make_time, quiet_vectors, capsys, monkeypatch):
-    write_raw(run_folder / "powerdown.raw", quiet_vectors(make_time(20e-9)))
+    write_raw(run_folder / "powerdown.raw", quiet_vectors(make_time(65e-9)))
     monkeypatch.setenv("SIGNOFF_DIR", str(run_folder))
-    assert post.main(["powerdown", "--start", "10n"]) == 0
+    assert post.main(["powerdown", "--caps", "vddd=1.5n,vsec=200p"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines == ["idd_ua = 150000", "idd_pa_ua = 100000", "idd_dd_ua = 50000"]
+    assert lines == ["idd_ua = 150000", "idd_pa_ua = 100000", "idd_dd_ua = 50000", "correction_ua = 0"]
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "vector"])

@@ -1,0 +1,36 @@
+* kiebal whole-circuit harness: supplies through bond wires, drive, enables and load
+* Each deck sets the params ripple, tpark, trestart, en1_*, en2_* before including this file.
+
+.param period={1/2.45e9}
+.param tdrive=1n
+
+* VDDPA through its bond wire
+Vpa vpa_src 0 {vdd}
+Lpa vpa_src vpa_bond 0.5n
+Rpa vpa_bond vddpa 0.1
+
+* VDDD through its bond wire, with the ripple source in series
+Vdd vdd_src 0 DC {vddd} SIN({vddd} {ripple} 10meg 0 0 0)
+Ldd vdd_src vdd_bond 1n
+Rdd vdd_bond vddd 0.2
+
+* differential drive, 0 to VDDD through 50 ohm with 20 ps edges
+* The window parks both legs low from tpark to trestart. tpark sits on a falling edge of the
+* P leg and trestart on a rising one, so no leg makes a short pulse.
+Vclkp clkp 0 pulse(0 1 {tdrive} 20p 20p {period/2-20p} {period})
+Vclkn clkn 0 pulse(0 1 {tdrive+period/2} 20p 20p {period/2-20p} {period})
+Vwin win 0 pwl(0 1 {tpark} 1 {tpark+20p} 0 {trestart} 0 {trestart+20p} 1)
+Brfp rfp_src 0 V = {vddd} * v(clkp) * v(win)
+Brfn rfn_src 0 V = {vddd} * v(clkn) * v(win)
+Rrfp rfp_src rfin_p 50
+Rrfn rfn_src rfin_n 50
+
+* enables through 1 kohm with 100 ps edges
+Ven1 en1_src 0 pwl(0 {en1_start*vddd} {en1_t1} {en1_start*vddd} {en1_t1+100p} {en1_mid*vddd} {en1_t2} {en1_mid*vddd} {en1_t2+100p} {en1_end*vddd})
+Ren1 en1_src en1 1k
+Ven2 en2_src 0 pwl(0 {en2_start*vddd} {en2_t1} {en2_start*vddd} {en2_t1+100p} {en2_mid*vddd} {en2_t2} {en2_mid*vddd} {en2_t2+100p} {en2_end*vddd})
+Ren2 en2_src en2 1k
+
+* the circuit and its 50 ohm load
+Xtop rfin_p rfin_n en1 en2 rfout vddpa vddd 0 kiebal_top
+Rload rfout 0 50

@@ -1,0 +1,100 @@
+* kiebal_header: section PMOS header with its VDDPA-domain gate driver
+
+.subckt kiebal_header vddpa vsec on vddd vss
+
+* enable inverter on VDDD
+Xon_p on_b on vddd vddd sg13_lv_pmos w=1u l=0.13u
+Xon_n on_b on vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* level shifter
+* hv latch, so the shifter leaks only pA in power-down (hv nmos Ioff 0.0104 nA/um at ff, 85 C, tables/mos_summary.csv)
+Xls_n1 shift_b on vss vss sg13_hv_nmos w=4u l=0.45u
+Xls_n2 shift on_b vss vss sg13_hv_nmos w=4u l=0.45u
+Xls_p1 shift_b shift vddpa vddpa sg13_hv_pmos w=1u l=0.4u
+Xls_p2 shift shift_b vddpa vddpa sg13_hv_pmos w=1u l=0.4u
+
+* enable buffer on VDDPA
+Xen1_p en_b shift vddpa vddpa sg13_lv_pmos w=4u l=0.13u
+Xen1_n en_b shift vss vss sg13_lv_nmos w=2u l=0.13u
+Xen2_p en en_b vddpa vddpa sg13_lv_pmos w=8u l=0.13u ng=2
+Xen2_n en en_b vss vss sg13_lv_nmos w=4u l=0.13u
+
+* gate level detectors
+* Both compare the gate against an L = 0.3 um replica of the header, so their trip points
+* follow its threshold across corners. cond is starved through the rhigh and rises near
+* 2 mA of header current. strong rises where the header could carry about 60 mA (slow) to
+* 230 mA (fast), because its NMOS sits near threshold at that gate level.
+* With the gate at either rail one device of each pair is off, so there is no static current.
+Xcond_p cond gate vddpa vddpa sg13_lv_pmos w=16u l=0.3u
+Xcond_r cond cond_s vss rhigh w=0.5u l=60u b=0
+Xcond_n cond_s gate vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xstrong_p strong gate vddpa vddpa sg13_lv_pmos w=2u l=0.3u
+Xstrong_n strong gate vss vss sg13_lv_nmos w=2u l=0.5u
+
+* detector buffers
+Xcb1_p cond_b cond vddpa vddpa sg13_lv_pmos w=1u l=0.13u
+Xcb1_n cond_b cond vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xcb2_p cond_l cond_b vddpa vddpa sg13_lv_pmos w=4u l=0.13u
+Xcb2_n cond_l cond_b vss vss sg13_lv_nmos w=2u l=0.13u
+Xcb3_p cond_ll cond_l vddpa vddpa sg13_lv_pmos w=12u l=0.13u ng=2
+Xcb3_n cond_ll cond_l vss vss sg13_lv_nmos w=6u l=0.13u
+Xsb1_p strong_b strong vddpa vddpa sg13_lv_pmos w=1u l=0.13u
+Xsb1_n strong_b strong vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xsb2_p strong_l strong_b vddpa vddpa sg13_lv_pmos w=4u l=0.13u
+Xsb2_n strong_l strong_b vss vss sg13_lv_nmos w=2u l=0.13u
+Xsb3_p strong_ll strong_l vddpa vddpa sg13_lv_pmos w=12u l=0.13u ng=2
+Xsb3_n strong_ll strong_l vss vss sg13_lv_nmos w=6u l=0.13u
+
+* slow path
+* The rppd pair sets about 1 to 2 mA into the 33 pF gate through the conduction window.
+* Pull-up is stronger, because on turn-off the Miller current of the falling VSEC works against it.
+Xslow_p slow_up en vddpa vddpa sg13_lv_pmos w=8u l=0.13u ng=2
+Xslow_n slow_dn en vss vss sg13_lv_nmos w=4u l=0.13u
+Xslow_ru slow_up gate vss rppd w=10u l=8u b=0
+Xslow_rd gate slow_dn vss rppd w=4u l=8u b=0
+
+* fast path gates
+* Each fast device takes one gate signal, because a two-device stack left its middle node
+* floating and the en edge kicked it 0.13 V outside the rails (header bench, fast corner).
+Xpdg_p1 pdg_m en_b vddpa vddpa sg13_lv_pmos w=4u l=0.13u
+Xpdg_p2 pre_dn_g cond_l pdg_m vddpa sg13_lv_pmos w=4u l=0.13u
+Xpdg_n1 pre_dn_g en_b vss vss sg13_lv_nmos w=1u l=0.13u
+Xpdg_n2 pre_dn_g cond_l vss vss sg13_lv_nmos w=1u l=0.13u
+Xfdg_p1 fdg_m en_b vddpa vddpa sg13_lv_pmos w=8u l=0.13u ng=2
+Xfdg_p2 fin_dn_g strong_ll fdg_m vddpa sg13_lv_pmos w=8u l=0.13u ng=2
+Xfdg_n1 fin_dn_g en_b vss vss sg13_lv_nmos w=2u l=0.13u
+Xfdg_n2 fin_dn_g strong_ll vss vss sg13_lv_nmos w=2u l=0.13u
+Xpug_p1 pre_up_g en_b vddpa vddpa sg13_lv_pmos w=4u l=0.13u
+Xpug_p2 pre_up_g strong_l vddpa vddpa sg13_lv_pmos w=4u l=0.13u
+Xpug_n1 pre_up_g en_b pug_m vss sg13_lv_nmos w=6u l=0.13u
+Xpug_n2 pug_m strong_l vss vss sg13_lv_nmos w=6u l=0.13u
+Xfug_p1 fin_up_g en_b vddpa vddpa sg13_lv_pmos w=4u l=0.13u
+Xfug_p2 fin_up_g cond_ll vddpa vddpa sg13_lv_pmos w=4u l=0.13u
+Xfug_n1 fin_up_g en_b fug_m vss sg13_lv_nmos w=6u l=0.13u
+Xfug_n2 fug_m cond_ll vss vss sg13_lv_nmos w=6u l=0.13u
+
+* fast pre-swing down to the threshold (en high, cond low)
+* Kept small (about 0.15 V/ns on the 33 pF gate), so the gate overshoots the cond trip by
+* little. A faster pre-swing ran past the conduction window before cond rose.
+Xpre_n gate pre_dn_g vss vss sg13_lv_nmos w=3u l=0.13u
+
+* fast finish down (en high, strong high)
+Xfin_n gate fin_dn_g vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+
+* fast pre-swing up to the strong level (en low, strong high)
+Xpre_p gate pre_up_g vddpa vddpa sg13_lv_pmos w=30u l=0.13u ng=6
+
+* fast finish up (en low, cond low)
+Xfin_p gate fin_up_g vddpa vddpa sg13_lv_pmos w=30u l=0.13u ng=6
+
+* header
+* 9 mm at L = 0.3 um: 30 mV at 60 mA (ss, -40 C) and 4.0 uA off at ff, 85 C (device tables, Header drop and leakage)
+Xhdr vsec_i gate vddpa_i vddpa_i sg13_lv_pmos w=9000u l=0.3u ng=1800
+
+* estimated wire loads until drawn
+Rw_src vddpa vddpa_i 0.005
+Rw_drn vsec_i vsec 0.005
+Xw_gate gate vss cparasitic c=300f
+Xw_drn vsec_i vss cparasitic c=300f
+Xw_en en vss cparasitic c=20f
+.ends kiebal_header
