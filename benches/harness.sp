@@ -1,5 +1,5 @@
 * kiebal whole-circuit harness: supplies through bond wires, drive, enables and load
-* Each deck sets the params ripple, tpark, trestart, en1_*, en2_* before including this file.
+* Each deck sets the params ripple, tpark, trestart, thigh, thigh_end, en1_* and en2_* first.
 
 .param period={1/2.45e9}
 .param tdrive=1n
@@ -20,7 +20,9 @@ Rdd vdd_bond vddd 0.2
 Vclkp clkp 0 pulse(0 1 {tdrive} 20p 20p {period/2-20p} {period})
 Vclkn clkn 0 pulse(0 1 {tdrive+period/2} 20p 20p {period/2-20p} {period})
 Vwin win 0 pwl(0 1 {tpark} 1 {tpark+20p} 0 {trestart} 0 {trestart+20p} 1)
-Brfp rfp_src 0 V = {vddd} * v(clkp) * v(win)
+* thigh to thigh_end holds the P leg high instead, for the drive-stop record
+Vhigh high 0 pwl(0 0 {thigh} 0 {thigh+20p} 1 {thigh_end} 1 {thigh_end+20p} 0)
+Brfp rfp_src 0 V = {vddd} * min(1, v(clkp) * v(win) + v(high))
 Brfn rfn_src 0 V = {vddd} * v(clkn) * v(win)
 Rrfp rfp_src rfin_p 50
 Rrfn rfn_src rfin_n 50

@@ -286,8 +286,8 @@ BENCHES = {
 def run(bench, folder, raw_path=None, deck=None, **options):
     """Figures of one bench as a dict, with every figure finite."""
     function, _ = BENCHES[bench]
-    raw_path = raw_path or os.path.join(folder, f"{bench}.raw")
-    deck = deck or os.path.join(folder, "run.sp")
+    raw_path = os.path.join(folder, raw_path or f"{bench}.raw")
+    deck = os.path.join(folder, deck or "run.sp")
     plot = raw.read(raw_path, kind="transient")
     figures = function(plot, deck, **options)
     for name, value in figures.items():
@@ -302,8 +302,8 @@ def main(argv=None):
     for name, (_, defaults) in BENCHES.items():
         sub = benches.add_parser(name)
         sub.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
-        sub.add_argument("--raw", help=f"raw file (default: {name}.raw in the run folder)")
-        sub.add_argument("--deck", help="netlist (default: run.sp in the run folder)")
+        sub.add_argument("--raw", help=f"raw file, relative to the run folder (default: {name}.raw)")
+        sub.add_argument("--deck", help="netlist, relative to the run folder (default: run.sp)")
         for key, default in defaults.items():
             kind = str if key in TEXT_OPTIONS else spice_number
             sub.add_argument("--" + key.replace("_", "-"), dest=key, type=kind,

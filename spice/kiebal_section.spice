@@ -1,7 +1,7 @@
-* kiebal_section: two stages, their drivers and balun, header and control
+* kiebal_section: one lattice balun with its two stages, drivers, header and control
 
 .subckt kiebal_section rfin_p rfin_n en out vddpa vddd vss
-+ la=2.6n lb=1.3n ls=4.87n cs_w=24u ctrim_a=0.1 ctrim_b=0.1 cboot_w=63u
++ la=3.5n lb=1.44n ls=5.29n cs_w=24u ctrim_a=0.15 ctrim_b=0.15 cboot_w=63u
 
 * control and header
 Xctrl en vsec on hold vddd vss kiebal_ctrl
@@ -16,24 +16,38 @@ Xst_a drain_a gate_a cgate_a vss kiebal_stage
 Xst_b drain_b gate_b cgate_b vss kiebal_stage
 
 * cascode gate bias, bootstrap and clamp
+* The cascode source falls by about 0.4 V when the switch closes and drags the gate down through
+* Cgs, so 2.4 pF left almost no lift in the PA (pa bench, tt). 6 pF keeps 0.38 V at slow and
+* 0.33 V at tt (stage bench). The clamp holds the gate at VDDPA through the off phase, where the
+* drain swing couples in, and its n-well rides on the lifted gate so no junction conducts.
 Xboot_a gate_a cgate_a cap_cmim w={cboot_w} l={cboot_w}
 Xboot_b gate_b cgate_b cap_cmim w={cboot_w} l={cboot_w}
+* 200 um: about 10 ohm at tt (Ron x W 2019 ohm um, device tables), to absorb the drain's
+* Cgd current of about 20 mA in the off phase within 0.2 V
 Xclamp_a cgate_a gate_a vddpa cgate_a sg13_lv_pmos w=200u l=0.13u ng=40
 Xclamp_b cgate_b gate_b vddpa cgate_b sg13_lv_pmos w=200u l=0.13u ng=40
+* 5 kohm sets the DC level at start-up and leaks nothing while the section is off
 Xbias_a vddpa cgate_a vss rppd w=1u l=20u b=0
 Xbias_b vddpa cgate_b vss rppd w=1u l=20u b=0
 
 * drain feeds and trims
+* The balun's own shunt C at A and shunt L at B are merged into these. Each feed is set from
+* its own drain's condition at 2.45 GHz with 1.45 pF of stage drain capacitance: B needs
+* 1/(w lb) = 1/(w la) + 2/Z0 so that both drains see the same susceptance, and la was swept
+* from 1.6 to 4.5 nH for the best drain efficiency at tt and slow (doc/notes/section-tuning.md).
 Xfeed_a vsec drain_a kiebal_coil l={la}
 Xfeed_b vsec drain_b kiebal_coil l={lb}
 Xtrim_a drain_a vss cap_cmim w={sqrt(ctrim_a*1e-12/1.5e-15)*1e-6} l={sqrt(ctrim_a*1e-12/1.5e-15)*1e-6}
 Xtrim_b drain_b vss cap_cmim w={sqrt(ctrim_b*1e-12/1.5e-15)*1e-6} l={sqrt(ctrim_b*1e-12/1.5e-15)*1e-6}
 
-* balun
+* balun, Z0 = 75 ohm at 2.45 GHz, so each drain sees Z0^2 / (2 N R_L) = 28 ohm with both sections on
+* The series coil is 4.87 nH plus 0.42 nH that cancels its DC block.
 Xser_l drain_a ser_mid kiebal_coil l={ls}
+* 10 pF DC block, -6.5 ohm against the coil's 75 ohm, keeps the two sections apart at DC
 Xblock ser_mid out cap_cmim w=82u l=82u
+* 0.87 pF
 Xser_c drain_b out cap_cmim w={cs_w} l={cs_w}
 
-* vsec decoupling
+* vsec decoupling, 200 pF for the stages' 2f0 current
 Xdec vsec vss cap_cmim w=365u l=365u
 .ends kiebal_section

@@ -22,7 +22,7 @@ kiebal_driver bench: RF delay, VDDD sensitivity, edges, current and hold state
 * stage load, as in the section
 .subckt bench_load gate vddpa vss
 Xstage drain gate cgate vss kiebal_stage
-Xboot gate cgate cap_cmim w=40u l=40u
+Xboot gate cgate cap_cmim w=63u l=63u
 Xclamp cgate gate vddpa cgate sg13_lv_pmos w=200u l=0.13u ng=40
 Xbias vddpa cgate vss rppd w=1u l=20u b=0
 Rdrain vddpa drain 20
@@ -76,7 +76,7 @@ save xa1.nor_out xa1.mid xa1.gate_i xh.nor_out xh.mid
 tran 1p $&tto 0 2p
 
 * a failed meas keeps its old value, so each starts from a marker that is checked below
-foreach name rise_a fall_a rise_lo fall_lo rise_hi fall_hi tr tf thigh tin irun ihold gate_hold_min
+foreach name rise_a fall_a rise_lo fall_lo rise_hi fall_hi pin_rise pin_fall tr tf thigh top bottom tin irun ihold gate_hold_min
   let $name = 999
 end
 
@@ -91,13 +91,25 @@ meas tran fall_lo trig v(src_a) val=vmid fall=1 td=tfrom targ v(out_lo1) val=vmi
 meas tran rise_hi trig v(src_a) val=vmid rise=1 td=tfrom targ v(out_hi1) val=vmid_hi rise=1 td=tsrc_rise
 meas tran fall_hi trig v(src_a) val=vmid fall=1 td=tfrom targ v(out_hi1) val=vmid_hi fall=1 td=tsrc_fall
 
+* the same from the loaded pin, for reference
+meas tran pin_rise trig v(in_a) val=vmid rise=1 td=tfrom targ v(out_a1) val=vmid rise=1 td=tsrc_rise
+meas tran pin_fall trig v(in_a) val=vmid fall=1 td=tfrom targ v(out_a1) val=vmid fall=1 td=tsrc_fall
+
 * edges and duty
 let v10 = 0.1*vddd
 let v90 = 0.9*vddd
 meas tran tr trig v(out_a1) val=v10 rise=1 td=tsrc_rise targ v(out_a1) val=v90 rise=1 td=tsrc_rise
 meas tran tf trig v(out_a1) val=v90 fall=1 td=tsrc_fall targ v(out_a1) val=v10 fall=1 td=tsrc_fall
 meas tran thigh trig v(out_a1) val=vmid rise=1 td=tsrc_rise targ v(out_a1) val=vmid fall=1 td=tsrc_rise
-meas tran tin trig v(in_a) val=v10 rise=1 td=tfrom targ v(in_a) val=v90 rise=1 td=tfrom
+
+* time the gate spends within 10 % of either rail, against a half period
+meas tran top trig v(out_a1) val=v90 rise=1 td=tsrc_rise targ v(out_a1) val=v90 fall=1 td=tsrc_rise
+meas tran bottom trig v(out_a1) val=v10 fall=1 td=tsrc_fall targ v(out_a1) val=v10 rise=1 td=tsrc_fall
+meas tran gate_peak max v(out_a1) from=tfrom to=tto
+* 20-80 % at the pin, which no longer reaches 90 % of VDDD within a half period at fast
+let v20 = 0.2*vddd
+let v80 = 0.8*vddd
+meas tran tin trig v(in_a) val=v20 rise=1 td=tfrom targ v(in_a) val=v80 rise=1 td=tfrom
 
 * supply current over whole periods
 meas tran irun avg i(vdd_a1) from=tfrom to=tto
@@ -117,7 +129,7 @@ let vds_hold = max(vds_hold, vddd-vecmin(v(out_h)))
 let vds_hold = max(vds_hold, vecmax(v(out_h)))
 
 let failed = 0
-foreach name rise_a fall_a rise_lo fall_lo rise_hi fall_hi tr tf thigh tin irun ihold gate_hold_min
+foreach name rise_a fall_a rise_lo fall_lo rise_hi fall_hi pin_rise pin_fall tr tf thigh top bottom tin irun ihold gate_hold_min
   if $name eq 999
     echo "driver bench: meas $name failed"
     let failed = 1
@@ -137,7 +149,11 @@ let slope_ps_per_10mv = (delay_low_ps-delay_high_ps)/2
 let sideband_dbc = 20*log10(pi*f0*abs(slope_ps_per_10mv)*1e-12)
 let edge_rise_ps = tr*1e12
 let edge_fall_ps = tf*1e12
+let delay_pin_ps = (pin_rise+pin_fall)/2*1e12
 let duty_pct = thigh/period*100
+let top_pct = top/(period/2)*100
+let bottom_pct = bottom/(period/2)*100
+let gate_peak_v = gate_peak
 let input_edge_ps = tin*1e12
 let iddd_ma = -irun*1e3
 let gate_hold_min_v = gate_hold_min
@@ -151,8 +167,12 @@ echo "slope_ps_per_10mv = $&slope_ps_per_10mv"
 echo "sideband_dbc = $&sideband_dbc"
 echo "edge_rise_ps = $&edge_rise_ps"
 echo "edge_fall_ps = $&edge_fall_ps"
+echo "delay_pin_ps = $&delay_pin_ps"
 echo "duty_pct = $&duty_pct"
-echo "input_edge_ps = $&input_edge_ps"
+echo "top_pct = $&top_pct"
+echo "bottom_pct = $&bottom_pct"
+echo "gate_peak_v = $&gate_peak_v"
+echo "input_edge_2080_ps = $&input_edge_ps"
 echo "iddd_ma = $&iddd_ma"
 echo "gate_hold_min_v = $&gate_hold_min_v"
 echo "idd_hold_ua = $&idd_hold_ua"

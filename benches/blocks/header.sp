@@ -26,11 +26,10 @@ Rload vsec 0 19
 .control
 set num_threads=1
 save v(vddpa) v(vsec) v(on) v(vddd) i(vpin) i(vhdr) i(vdd)
-+ v(xdut.vddpa_i) v(xdut.vsec_i) v(xdut.gate) v(xdut.on_b) v(xdut.shift) v(xdut.shift_b)
-+ v(xdut.en_b) v(xdut.en) v(xdut.cond) v(xdut.cond_b) v(xdut.cond_l) v(xdut.cond_ll)
-+ v(xdut.strong) v(xdut.strong_b) v(xdut.strong_l) v(xdut.strong_ll) v(xdut.slow_up) v(xdut.slow_dn)
-+ v(xdut.pre_dn_g) v(xdut.fin_dn_g) v(xdut.pre_up_g) v(xdut.fin_up_g)
-+ v(xdut.pdg_m) v(xdut.fdg_m) v(xdut.pug_m) v(xdut.fug_m)
++ v(vddpa_cell) v(vsec_cell) v(xdut.cond) v(xdut.cond_b) v(xdut.cond_l) v(xdut.cond_ll) v(xdut.cond_s) v(xdut.en)
++ v(xdut.en_a) v(xdut.en_b) v(xdut.fin_dn_g) v(xdut.fin_up_g) v(xdut.gate) v(xdut.on_b) v(xdut.pre_dn_g) v(xdut.pre_up_g)
++ v(xdut.shift) v(xdut.shift_b) v(xdut.slow_dn) v(xdut.slow_up) v(xdut.strong) v(xdut.strong_b) v(xdut.strong_en) v(xdut.strong_l)
++ v(xdut.strong_ll) v(xdut.strong_off) v(xdut.strong_on) v(xdut.vddpa_i) v(xdut.vsec_i)
 tran 10p 200n
 
 * header on
@@ -90,49 +89,56 @@ echo "ioff_vddd_ua = $&ioff_vddd_ua"
 echo "vsec_off_mv = $&vsec_off_mv"
 
 * largest Vds over every device of the cell
-* Each switching node is checked against both rails it can sit between, and each stack
-* node against its rail and the gate.
-let vds_lv_v = 0
-let vp = v(vddpa)
-foreach node en_b en cond cond_b cond_l cond_ll strong strong_b strong_l strong_ll slow_up slow_dn pre_dn_g fin_dn_g pre_up_g fin_up_g
-  let vx = v(xdut.$node)
-  let vds_a = vecmax(abs(vx))
-  let vds_b = vecmax(abs(vp - vx))
-  if vds_a > vds_lv_v
-    let vds_lv_v = vds_a
-  end
-  if vds_b > vds_lv_v
-    let vds_lv_v = vds_b
-  end
-end
-let vx = v(xdut.on_b)
-let vds_a = vecmax(abs(vx))
-let vds_b = vecmax(abs(v(vddd) - vx))
-if vds_a > vds_lv_v
-  let vds_lv_v = vds_a
-end
-if vds_b > vds_lv_v
-  let vds_lv_v = vds_b
-end
-let vg = v(xdut.gate)
-let vds_stack = vecmax(abs(vg))
-let vds_stack = vecmax(vds_stack, vecmax(abs(vp - vg)))
-let vds_stack = vecmax(vds_stack, vecmax(abs(vp - v(xdut.pdg_m))))
-let vds_stack = vecmax(vds_stack, vecmax(abs(v(xdut.pre_dn_g) - v(xdut.pdg_m))))
-let vds_stack = vecmax(vds_stack, vecmax(abs(vp - v(xdut.fdg_m))))
-let vds_stack = vecmax(vds_stack, vecmax(abs(v(xdut.fin_dn_g) - v(xdut.fdg_m))))
-let vds_stack = vecmax(vds_stack, vecmax(abs(v(xdut.pug_m))))
-let vds_stack = vecmax(vds_stack, vecmax(abs(v(xdut.pre_up_g) - v(xdut.pug_m))))
-let vds_stack = vecmax(vds_stack, vecmax(abs(v(xdut.fug_m))))
-let vds_stack = vecmax(vds_stack, vecmax(abs(v(xdut.fin_up_g) - v(xdut.fug_m))))
-let vds_stack = vecmax(vds_stack, vecmax(abs(v(xdut.vddpa_i) - v(xdut.vsec_i))))
-if vds_stack > vds_lv_v
-  let vds_lv_v = vds_stack
-end
-let vds_hv_v = vecmax(abs(v(xdut.shift)))
-let vds_hv_v = vecmax(vds_hv_v, vecmax(abs(v(xdut.shift_b))))
-let vds_hv_v = vecmax(vds_hv_v, vecmax(abs(vp - v(xdut.shift))))
-let vds_hv_v = vecmax(vds_hv_v, vecmax(abs(vp - v(xdut.shift_b))))
+* One entry per drain-source pair, so a stack node or a node pushed outside the rails
+* is caught as well.
+let vds_lv = vector(40)
+let vds_lv[0] = vecmax(abs(v(xdut.cond) - v(vddpa_cell)))
+let vds_lv[1] = vecmax(abs(v(xdut.cond_b) - v(vddpa_cell)))
+let vds_lv[2] = vecmax(abs(v(xdut.cond_b)))
+let vds_lv[3] = vecmax(abs(v(xdut.cond_l) - v(vddpa_cell)))
+let vds_lv[4] = vecmax(abs(v(xdut.cond_l)))
+let vds_lv[5] = vecmax(abs(v(xdut.cond_ll) - v(vddpa_cell)))
+let vds_lv[6] = vecmax(abs(v(xdut.cond_ll)))
+let vds_lv[7] = vecmax(abs(v(xdut.cond_s)))
+let vds_lv[8] = vecmax(abs(v(xdut.en) - v(xdut.fin_dn_g)))
+let vds_lv[9] = vecmax(abs(v(xdut.en) - v(xdut.fin_up_g)))
+let vds_lv[10] = vecmax(abs(v(xdut.en) - v(xdut.pre_dn_g)))
+let vds_lv[11] = vecmax(abs(v(xdut.en) - v(xdut.pre_up_g)))
+let vds_lv[12] = vecmax(abs(v(xdut.en) - v(xdut.strong_en)))
+let vds_lv[13] = vecmax(abs(v(xdut.en) - v(vddpa_cell)))
+let vds_lv[14] = vecmax(abs(v(xdut.en)))
+let vds_lv[15] = vecmax(abs(v(xdut.en_a) - v(vddpa_cell)))
+let vds_lv[16] = vecmax(abs(v(xdut.en_a)))
+let vds_lv[17] = vecmax(abs(v(xdut.en_b) - v(vddpa_cell)))
+let vds_lv[18] = vecmax(abs(v(xdut.en_b)))
+let vds_lv[19] = vecmax(abs(v(xdut.fin_dn_g)))
+let vds_lv[20] = vecmax(abs(v(xdut.fin_up_g) - v(vddpa_cell)))
+let vds_lv[21] = vecmax(abs(v(xdut.gate) - v(vddpa_cell)))
+let vds_lv[22] = vecmax(abs(v(xdut.gate)))
+let vds_lv[23] = vecmax(abs(v(xdut.on_b) - v(vddd)))
+let vds_lv[24] = vecmax(abs(v(xdut.on_b)))
+let vds_lv[25] = vecmax(abs(v(xdut.pre_dn_g)))
+let vds_lv[26] = vecmax(abs(v(xdut.pre_up_g) - v(vddpa_cell)))
+let vds_lv[27] = vecmax(abs(v(xdut.slow_dn)))
+let vds_lv[28] = vecmax(abs(v(xdut.slow_up) - v(vddpa_cell)))
+let vds_lv[29] = vecmax(abs(v(xdut.strong) - v(vddpa_cell)))
+let vds_lv[30] = vecmax(abs(v(xdut.strong_b) - v(vddpa_cell)))
+let vds_lv[31] = vecmax(abs(v(xdut.strong_b)))
+let vds_lv[32] = vecmax(abs(v(xdut.strong_en)))
+let vds_lv[33] = vecmax(abs(v(xdut.strong_l) - v(vddpa_cell)))
+let vds_lv[34] = vecmax(abs(v(xdut.strong_l)))
+let vds_lv[35] = vecmax(abs(v(xdut.strong_ll) - v(vddpa_cell)))
+let vds_lv[36] = vecmax(abs(v(xdut.strong_ll)))
+let vds_lv[37] = vecmax(abs(v(xdut.strong_off)))
+let vds_lv[38] = vecmax(abs(v(xdut.strong_on)))
+let vds_lv[39] = vecmax(abs(v(xdut.vddpa_i) - v(xdut.vsec_i)))
+let vds_hv = vector(4)
+let vds_hv[0] = vecmax(abs(v(xdut.shift) - v(vddpa_cell)))
+let vds_hv[1] = vecmax(abs(v(xdut.shift)))
+let vds_hv[2] = vecmax(abs(v(xdut.shift_b) - v(vddpa_cell)))
+let vds_hv[3] = vecmax(abs(v(xdut.shift_b)))
+let vds_lv_v = vecmax(vds_lv)
+let vds_hv_v = vecmax(vds_hv)
 echo "vds_lv_v = $&vds_lv_v"
 echo "vds_hv_v = $&vds_hv_v"
 .endc

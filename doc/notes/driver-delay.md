@@ -16,6 +16,8 @@ The run PMOS is L = 0.2 um because at L = 0.13 um a 600 um device leaked about 2
 
 ## Results
 
+These figures are for the first cut with a 2.4 pF bootstrap capacitor (cap_cmim 40 x 40 um). The sizes and figures for the 6 pF capacitor are in driver-edges.md.
+
 signoff sim, driver bench, schematic, with one driver loaded by its stage and two drivers on each 50 ohm source:
 
 | Figure | tt | slow | fast |
