@@ -19,21 +19,43 @@ Xon_p on enb vddd vddd sg13_lv_pmos w=8u l=0.13u
 * 4 um against 0.15/1 um: trip point, and a few uA of pull-up for a 2 to 3 ns edge at the trip
 Xsense_p vsec_low vsec vddd vddd sg13_lv_pmos w=0.15u l=1u
 Xsense_n vsec_low vsec vss vss sg13_lv_nmos w=4u l=0.13u
-* 2 um: when en rises, hold falls through the conducting hold_p2 channel, whose 6 fF of gate
-* pulls vsec_high down. At 0.5 um it dipped 66 mV below ground, which is Vds over 1.32 V at fast.
-Xhigh_n vsec_high vsec_low vss vss sg13_lv_nmos w=2u l=0.13u
-Xhigh_p vsec_high vsec_low vddd vddd sg13_lv_pmos w=4u l=0.13u
+* When en moves, hold swings through the conducting hold_p2 channel, whose gate couples into
+* vsec_high. A 2/4 um inverter held it within 66 mV of the rails with 4 um hold PMOS, but with
+* 40 um it went 0.2 V past them (ctrl bench, fast), so vsec_high now comes from a 10/20 um
+* inverter behind two small ones that keep the weak sense node lightly loaded.
+Xbuf1_n vsec_mid vsec_low vss vss sg13_lv_nmos w=1u l=0.13u
+Xbuf1_p vsec_mid vsec_low vddd vddd sg13_lv_pmos w=2u l=0.13u
+Xbuf2_n vsec_low_b vsec_mid vss vss sg13_lv_nmos w=3u l=0.13u
+Xbuf2_p vsec_low_b vsec_mid vddd vddd sg13_lv_pmos w=6u l=0.13u
+Xhigh_n vsec_high vsec_low_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+Xhigh_p vsec_high vsec_low_b vddd vddd sg13_lv_pmos w=20u l=0.13u ng=4
 
-* hold, NOR of on and vsec_high
+* release delay
+* The drivers are released about 4 ns after on rises, when the header has begun to conduct.
+* Released at once, the stages switched on a VSEC near 0 V that no header current held up, and
+* the running section pulled this section's VSEC to -0.11 V through the balun, which put 1.37 V
+* across the header (step bench, fast, doc/notes/ctrl-hold-rise.md).
+* 85 squares of rhigh (about 116 kohm at 1360 ohm/sq) into about 50 fF of gate
+Xdly_r on on_rc vss rhigh w=0.5u l=42.5u b=0
+Xdly_c vss on_rc vss vss sg13_lv_nmos w=4u l=1u
+Xdly1_n on_rc_b on_rc vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xdly1_p on_rc_b on_rc vddd vddd sg13_lv_pmos w=1u l=0.13u
+Xdly2_n on_late on_rc_b vss vss sg13_lv_nmos w=4u l=0.13u
+Xdly2_p on_late on_rc_b vddd vddd sg13_lv_pmos w=8u l=0.13u
+
+* hold, NOR of on_late and vsec_high
 * 16 um on the on input: 4 um takes 76 ps into 76 fF at slow (tables/inverter_delay.csv).
 * Hold falls in 0.24 ns into 0.5 pF and 0.53 ns into 3.2 pF at slow, which covers the drivers'
 * RUN PMOS gates if they grow past 0.5 pF.
-Xhold_n1 hold_i on vss vss sg13_lv_nmos w=16u l=0.13u ng=2
+Xhold_n1 hold_i on_late vss vss sg13_lv_nmos w=16u l=0.13u ng=2
 * 2 um: vsec_high pulls hold low only if vsec comes back with en still low, which is not timed
 Xhold_n2 hold_i vsec_high vss vss sg13_lv_nmos w=2u l=0.13u
-* 4 um each: the rise follows the slow vsec fall, so it needs no speed
-Xhold_p1 hold_mid on vddd vddd sg13_lv_pmos w=4u l=0.13u
-Xhold_p2 hold_i vsec_high hold_mid vddd sg13_lv_pmos w=4u l=0.13u
+* 40 um each: hold must rise within about 1 ns of the trip into the drivers' 3.1 pF. With 4 um
+* it took 8 ns, and all that time the running section pulled this section's drains and VSEC
+* below ground through the balun (step bench, fast, doc/notes/ctrl-hold-rise.md).
+* 2 x 2327/40 ohm at slow (tables/mos_summary.csv) on 3.1 pF is about 0.4 ns.
+Xhold_p1 hold_mid on_late vddd vddd sg13_lv_pmos w=40u l=0.13u ng=4
+Xhold_p2 hold_i vsec_high hold_mid vddd sg13_lv_pmos w=40u l=0.13u ng=4
 
 * bleeder
 * 200 pF from 1.2 V to 0.4 V in under 100 ns needs at most 450 ohm. The rppd of 0.67 square
@@ -45,8 +67,11 @@ Xbleed_n bleed_mid enb vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 * estimated wire loads until drawn
 Xw_enb enb vss cparasitic c=8f
 Xw_on on vss cparasitic c=10f
+Xw_late on_late vss cparasitic c=10f
 Xw_low vsec_low vss cparasitic c=2f
-Xw_high vsec_high vss cparasitic c=3f
+Xw_mid vsec_mid vss cparasitic c=2f
+Xw_low_b vsec_low_b vss cparasitic c=3f
+Xw_high vsec_high vss cparasitic c=5f
 Xw_hold hold_i vss cparasitic c=10f
 Xw_vsec vsec vss cparasitic c=15f
 * hold runs to both drivers of the section
