@@ -5,7 +5,7 @@ export PDK_ROOT
 CONFIG := signoff/kiebal.toml
 CORNERS := tt,slow,fast
 
-.PHONY: setup pa test probes tables ac drive-stop blocks
+.PHONY: setup pa test probes tables ac drive-stop blocks plots
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -43,3 +43,8 @@ ac:
 # a leg parked high for 10 ns and restarted, which the design does not protect against
 drive-stop:
 	signoff sim $(CONFIG) drive_stop --corner $(CORNERS) --out build/drive_stop
+
+# datasheet plots from the last sign-off run's raw files
+plots:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/plots.py

@@ -12,6 +12,8 @@ Ven en 0 0
 
 Xtop low low en en rfout vddpa vddd 0 kiebal_top
 Iout 0 rfout dc 0 ac 1
+* RFOUT has no DC path once the load is gone; 100 kohm gives it one and reads 0.2% low
+Rdc rfout 0 100k
 
 .control
 set num_threads=1

@@ -17,8 +17,8 @@ Xst_b drain_b gate_b cgate_b vss kiebal_stage
 
 * cascode gate bias, bootstrap and clamp
 * The cascode source falls by about 0.4 V when the switch closes and drags the gate down through
-* Cgs, so 2.4 pF left almost no lift in the PA (pa bench, tt). 6 pF keeps 0.38 V at slow and
-* 0.33 V at tt (stage bench). The clamp holds the gate at VDDPA through the off phase, where the
+* Cgs, so 2.4 pF left almost no lift in the PA (pa bench, tt). 6 pF keeps 0.33 to 0.45 V over
+* the corners (stage bench). The clamp holds the gate at VDDPA through the off phase, where the
 * drain swing couples in, and its n-well rides on the lifted gate so no junction conducts.
 Xboot_a gate_a cgate_a cap_cmim w={cboot_w} l={cboot_w}
 Xboot_b gate_b cgate_b cap_cmim w={cboot_w} l={cboot_w}
