@@ -29,7 +29,8 @@ Xrdpa dpa_r vss vss rsil w=40u l=2u b=0
 
 * vddd decoupling
 * The four drivers draw about 65 mA at fast (driver bench) and stop within one cycle when the
-* drive parks. 1.5 nF on the 1 nH bond wire gives 53 mV undamped; the damper is 0.8 ohm.
+* drive parks. 1.5 nF on the 1 nH bond wire gives 53 mV undamped; the damper is about 0.86 ohm,
+* near sqrt(L/C) = 0.82 ohm.
 Xddd vddd vss cap_cmim w=1000u l=1000u
 Xddd_d vddd ddd_r cap_cmim w=1000u l=1000u
 Xrddd ddd_r vss vss rsil w=30u l=2.4u b=0
