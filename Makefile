@@ -5,7 +5,9 @@ export PDK_ROOT
 CONFIG := signoff/kiebal.toml
 CORNERS := tt,slow,fast
 
-.PHONY: setup pa test probes tables ac drive-stop blocks plots
+.PHONY: setup pa test probes tables ac drive-stop blocks plots layout extracted crossings
+
+DRAWN := kiebal_stage kiebal_driver kiebal_header
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -14,8 +16,19 @@ setup:
 pa: setup
 	signoff sim $(CONFIG) pa --corner tt --samples 0 | grep -o 'pout_dbm=[^,]*\|drain_eff_pct=[^,]*'
 
+# the drawn core: GDS, Magic's netlist from each cell's analog configuration, then the merge
+# that the models configuration simulates
+layout: setup
+	$(PYTHON) scripts/layout.py $(DRAWN)
+
+extracted: layout
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) scripts/extracted.py $$cell || exit 1; \
+	done
+
 # unit tests, then the whole sign-off; the last line of signoff is the verdict
-test: setup
+test: setup extracted
 	$(PYTHON) scripts/probes.py --check
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(wildcard signoff/*.toml); do \
@@ -30,8 +43,17 @@ probes:
 tables:
 	$(PYTHON) scripts/tables.py --out tables --work build/tables
 
+# each block's shortest bench at the crossings of the supply, temperature and passive ranges
+CROSSINGS := slow_hot,fast_hot_low,slow_fast_passives,fast_slow_passives,split_pa_high,split_pa_low
+crossings: extracted
+	mkdir -p build/crossings
+	for bench in stage driver header ctrl; do \
+	  signoff sim crossings/kiebal.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench \
+	    | tee build/crossings/$$bench.log; \
+	done
+
 # block benches at the three corners
-blocks:
+blocks: extracted
 	for bench in stage driver header ctrl; do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNERS) --out build/blocks/$$bench; \
 	done

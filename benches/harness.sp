@@ -1,18 +1,8 @@
-* kiebal whole-circuit harness: supplies through bond wires, drive, enables and load
-* Each deck sets the params ripple, tpark, trestart, thigh, thigh_end, en1_* and en2_* first.
+* kiebal whole-circuit harness: drive, enables, circuit and load
+* Each deck sets the params tdrive, tpark, trestart, thigh, thigh_end, en1_* and en2_* first, and
+* includes its supplies (supplies.sp or supplies_ramped.sp).
 
 .param period={1/2.45e9}
-.param tdrive=1n
-
-* VDDPA through its bond wire
-Vpa vpa_src 0 {vdd}
-Lpa vpa_src vpa_bond 0.5n
-Rpa vpa_bond vddpa 0.1
-
-* VDDD through its bond wire, with the ripple source in series
-Vdd vdd_src 0 DC {vddd} SIN({vddd} {ripple} 10meg 0 0 0)
-Ldd vdd_src vdd_bond 1n
-Rdd vdd_bond vddd 0.2
 
 * differential drive, 0 to VDDD through 50 ohm with 20 ps edges
 * The window parks both legs low from tpark to trestart. tpark sits on a falling edge of the

@@ -3,9 +3,10 @@ kiebal step bench: EN2 falls at 40 ns and rises at 120 ns, both sections on arou
 .include $ROOT/spice/kiebal_section.spice
 .include $ROOT/spice/kiebal_top.spice
 
-.param ripple=0 tpark=1 trestart=2 thigh=1 thigh_end=2
+.param ripple=0 tdrive=1n tpark=1 trestart=2 thigh=1 thigh_end=2
 .param en1_start=1 en1_t1=1 en1_mid=1 en1_t2=2 en1_end=1
 .param en2_start=1 en2_t1=40n en2_mid=0 en2_t2=120n en2_end=1
+.include $ROOT/benches/supplies.sp
 .include $ROOT/benches/harness.sp
 .include $ROOT/benches/probes.sp
 

@@ -37,11 +37,23 @@ def spice_number(text):
     return value
 
 
+# Harmonics printed by the pa bench
+HARMONICS = (2, 3, 4, 5)
+
+
 # Shared pieces
 
 def _output_power(plot, t_start, t_stop, f0, load):
     carrier = measure.fundamental(plot.time, plot.voltage("rfout"), f0, t_start, t_stop)
     return carrier, measure.power_dbm(carrier, load)
+
+
+def _harmonics(plot, carrier, t_start, t_stop, f0):
+    figures = {}
+    for order in HARMONICS:
+        tone = measure.tone(plot.time, plot.voltage("rfout"), order * f0, t_start, t_stop, f0)
+        figures[f"h{order}_dbc"] = measure.dbc(tone, carrier)
+    return figures
 
 
 def _vds(plot, deck, t_start, t_stop):
@@ -103,6 +115,19 @@ def _enable_edge(plot, rising, supply_stop):
     return edge
 
 
+def _charge_correction(plot, caps, start, stop):
+    """Mean current taken up by the listed supply nodes' capacitors over the window."""
+    correction = 0.0
+    nodes = plot.nodes()
+    for name, capacitance in _caps(caps).items():
+        matched = [node for node in nodes if node == name or node.rpartition(".")[2] == name]
+        if not matched:
+            raise MeasureError(f"no node named {name} or *.{name} for the capacitor list")
+        for node in matched:
+            correction += measure.charge_current(plot.time, plot.voltage(node), capacitance, start, stop)
+    return correction
+
+
 # Benches
 
 def pa(plot, deck, start=20e-9, stop=40e-9, drive_start=1e-9, f0=F0, load=50.0):
@@ -122,6 +147,7 @@ def pa(plot, deck, start=20e-9, stop=40e-9, drive_start=1e-9, f0=F0, load=50.0):
         "drain_eff_pct": 100 * pout / pdc_pa,
         "overall_eff_pct": 100 * pout / (pdc_pa + pdc_dd),
     }
+    figures.update(_harmonics(plot, carrier, start, stop, f0))
     figures.update(_vds(plot, deck, drive_start, time[-1]))
 
     for tag, node in _section_nodes(plot, "vsec"):
@@ -191,15 +217,7 @@ def powerdown(plot, deck, start=45e-9, stop=65e-9, caps="", f0=F0):
     idd_pa = measure.supply_current(time, plot.current("vpa"), start, stop)
     idd_dd = measure.supply_current(time, plot.current("vdd"), start, stop)
 
-    # charge taken up by the internal supply nodes
-    correction = 0.0
-    nodes = plot.nodes()
-    for name, capacitance in _caps(caps).items():
-        matched = [node for node in nodes if node == name or node.rpartition(".")[2] == name]
-        if not matched:
-            raise MeasureError(f"no node named {name} or *.{name} for the capacitor list")
-        for node in matched:
-            correction += measure.charge_current(time, plot.voltage(node), capacitance, start, stop)
+    correction = _charge_correction(plot, caps, start, stop)
 
     return {
         "idd_ua": (idd_pa + idd_dd - correction) * 1e6,
@@ -207,6 +225,24 @@ def powerdown(plot, deck, start=45e-9, stop=65e-9, caps="", f0=F0):
         "idd_dd_ua": idd_dd * 1e6,
         "correction_ua": correction * 1e6,
     }
+
+
+def powerup(plot, deck, start=80e-9, stop=100e-9, caps=""):
+    time = plot.time
+    if not time[0] < start < stop:
+        raise MeasureError(f"the window from {start * 1e9:.4g} to {stop * 1e9:.4g} ns is not after the run's start")
+    figures = _vds(plot, deck, time[0], time[-1])
+    figures["vsec_max_v"] = max(
+        measure.maximum(time, plot.voltage(node), start, stop) for _, node in _section_nodes(plot, "vsec")
+    )
+
+    # VDDPA feeds only the headers, their drive and the cascode bias, so its current after the
+    # ramps is their leakage, once the charging of VDDPA and VSEC is taken out.
+    idd_pa = measure.supply_current(time, plot.current("vpa"), start, stop)
+    idd_dd = measure.supply_current(time, plot.current("vdd"), start, stop)
+    figures["ipa_ua"] = (idd_pa - _charge_correction(plot, caps, start, stop)) * 1e6
+    figures["idd_dd_ua"] = idd_dd * 1e6
+    return figures
 
 
 def restart(plot, deck, park=30e-9, restart=50e-9, end=90e-9, sections="1,2", f0=F0, load=50.0):
@@ -273,6 +309,7 @@ BENCHES = {
                     "f0": "2.45g", "load": "50"}),
     "shutdown": (shutdown, {"supply_stop": "20n", "stop": "60n", "drive_start": "1n"}),
     "powerdown": (powerdown, {"start": "45n", "stop": "65n", "caps": "", "f0": "2.45g"}),
+    "powerup": (powerup, {"start": "80n", "stop": "100n", "caps": ""}),
     "restart": (restart, {"park": "30n", "restart": "50n", "end": "90n", "sections": "1,2", "f0": "2.45g",
                           "load": "50"}),
     "ripple": (ripple, {"fm": "10meg", "start": "20n", "stop": "120n", "f0": "2.45g", "load": "50"}),

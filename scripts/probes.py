@@ -12,11 +12,11 @@ sys.path.insert(0, str(ROOT))
 
 from kiebal import netlist  # noqa: E402
 
-CELLS = ["kiebal_coil", "kiebal_stage", "kiebal_driver", "kiebal_header", "kiebal_ctrl",
+CELLS = ["kiebal_coil", "kiebal_stage", "kiebal_driver", "kiebal_header", "kiebal_header_drive", "kiebal_ctrl",
          "kiebal_section", "kiebal_top"]
 HARNESS = ["rfout", "vddpa", "vddd", "vpa_src", "vdd_src", "en1", "en2", "rfin_p", "rfin_n"]
 CURRENTS = ["vpa", "vdd"]
-SECTION = ["vsec", "drain_a", "drain_b", "gate_a", "gate_b", "cgate_a", "cgate_b", "on", "hold"]
+SECTION = ["vsec", "drain_a", "drain_b", "gate_a", "gate_b", "on", "hold"]
 
 
 def nets():

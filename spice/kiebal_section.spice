@@ -1,34 +1,20 @@
 * kiebal_section: one lattice balun with its two stages, drivers, header and control
 
 .subckt kiebal_section rfin_p rfin_n en out vddpa vddd vss
-+ la=3.5n lb=1.44n ls=5.29n cs_w=24u ctrim_a=0.15 ctrim_b=0.15 cboot_w=63u
++ la=3.5n lb=1.44n ls=5.29n cs_w=24u ctrim_a=0.15 ctrim_b=0.15
 
 * control and header
 Xctrl en vsec on hold vddd vss kiebal_ctrl
-Xhdr vddpa vsec on vddd vss kiebal_header
+Xhdr vddpa vsec hgate hcond hstrong vss kiebal_header
+Xhdrv on hgate hcond hstrong vddpa vddd vss kiebal_header_drive
 
 * drivers
 Xdrv_a rfin_p hold gate_a vddd vss kiebal_driver
 Xdrv_b rfin_n hold gate_b vddd vss kiebal_driver
 
 * stages
-Xst_a drain_a gate_a cgate_a vss kiebal_stage
-Xst_b drain_b gate_b cgate_b vss kiebal_stage
-
-* cascode gate bias, bootstrap and clamp
-* The cascode source falls by about 0.4 V when the switch closes and drags the gate down through
-* Cgs, so 2.4 pF left almost no lift in the PA (pa bench, tt). 6 pF keeps 0.33 to 0.45 V over
-* the corners (stage bench). The clamp holds the gate at VDDPA through the off phase, where the
-* drain swing couples in, and its n-well rides on the lifted gate so no junction conducts.
-Xboot_a gate_a cgate_a cap_cmim w={cboot_w} l={cboot_w}
-Xboot_b gate_b cgate_b cap_cmim w={cboot_w} l={cboot_w}
-* 200 um: about 10 ohm at tt (Ron x W 2019 ohm um, device tables), to absorb the drain's
-* Cgd current of about 20 mA in the off phase within 0.2 V
-Xclamp_a cgate_a gate_a vddpa cgate_a sg13_lv_pmos w=200u l=0.13u ng=40
-Xclamp_b cgate_b gate_b vddpa cgate_b sg13_lv_pmos w=200u l=0.13u ng=40
-* 5 kohm sets the DC level at start-up and leaks nothing while the section is off
-Xbias_a vddpa cgate_a vss rppd w=1u l=20u b=0
-Xbias_b vddpa cgate_b vss rppd w=1u l=20u b=0
+Xst_a drain_a gate_a vddpa vss kiebal_stage
+Xst_b drain_b gate_b vddpa vss kiebal_stage
 
 * drain feeds and trims
 * The balun's own shunt C at A and shunt L at B are merged into these. Each feed is set from

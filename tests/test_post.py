@@ -50,7 +50,9 @@ def test_section_tags_come_from_the_section_instance():
 def test_pa_figures(run_folder, write_raw, make_time, quiet_vectors):
     time = make_time(40e-9)
     vectors = quiet_vectors(time)
-    vectors["v(rfout)"] = _carrier(time, 2.0)
+    harmonics = {2: 0.2, 3: 0.02, 4: 2e-3, 5: 0.05}
+    vectors["v(rfout)"] = _carrier(time, 2.0) + sum(
+        amplitude * np.sin(2 * np.pi * order * F0 * time) for order, amplitude in harmonics.items())
     vectors["v(xtop.x2.drain_b)"] = 0.5 + _bump(time, 30e-9, 1.5)
     vectors["v(xtop.x1.vsec)"] = 1.0 + 0.1 * np.sin(2 * np.pi * F0 * time)
     vectors["v(xtop.x2.vsec)"] = 0.9 * np.ones_like(time)
@@ -64,6 +66,10 @@ def test_pa_figures(run_folder, write_raw, make_time, quiet_vectors):
     assert figures["pdc_mw"] == pytest.approx(180.0)
     assert figures["drain_eff_pct"] == pytest.approx(100 * pout / 0.12, rel=1e-3)
     assert figures["overall_eff_pct"] == pytest.approx(100 * pout / 0.18, rel=1e-3)
+    assert figures["h2_dbc"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["h3_dbc"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["h4_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert figures["h5_dbc"] == pytest.approx(-32.04, abs=0.05)
 
     # xtop.x2.xmc sees vsec 0.9 less a drain bump to 2.0; xtop.x2.xmb sees the bump reversed
     assert figures["vds_hv_v"] == pytest.approx(1.1, abs=0.02)
@@ -191,6 +197,51 @@ def test_powerdown_fails_on_bad_options(run_folder, write_raw, make_time, quiet_
     with pytest.raises(MeasureError, match=message):
         post.run("powerdown", run_folder, **options)
 
+
+
+def _powerup_vectors(make_time, quiet_vectors, vsec_one, vsec_two):
+    """VDDPA ramps in at 5 ns, VDDD at 25 ns, and 6 uA of leakage remain while VDDPA
+    still sags by 1 uV inside the window."""
+    time = make_time(100e-9)
+    vectors = quiet_vectors(time)
+    vectors["v(rfout)"] = 0 * time
+    vectors["v(vpa_src)"] = 1.2 * np.clip((time - 5e-9) / 10e-9, 0, 1)
+    vectors["v(vddpa)"] = vectors["v(vpa_src)"] + _bump(time, 16e-9, 0.15) - 1e-6 * np.clip((time - 85e-9) / 5e-9, 0, 1)
+    vectors["v(vdd_src)"] = 1.2 * np.clip((time - 25e-9) / 10e-9, 0, 1)
+    vectors["v(vddd)"] = vectors["v(vdd_src)"]
+    vectors["v(xtop.x1.vsec)"] = 0.02 + _bump(time, 30e-9, 1.0) + _bump(time, 90e-9, vsec_one)
+    vectors["v(xtop.x2.vsec)"] = 0.02 + _bump(time, 92e-9, vsec_two)
+    vectors["v(xtop.x1.drain_a)"] = 0.5 + _bump(time, 10e-9, 0.8)
+
+    # the 4 nF on VDDPA gives back 200 nA over the 20 ns window
+    vectors["i(vpa)"] = -(6e-6 - 0.2e-6) * np.ones_like(time)
+    vectors["i(vdd)"] = -2e-6 * np.ones_like(time)
+    return vectors
+
+
+@pytest.mark.parametrize("vsec_one, vsec_two", [(0.03, 0.06), (0.06, 0.03)])
+def test_powerup_figures(run_folder, write_raw, make_time, quiet_vectors, vsec_one, vsec_two):
+    write_raw(run_folder / "powerup.raw", _powerup_vectors(make_time, quiet_vectors, vsec_one, vsec_two))
+    figures = post.run("powerup", run_folder, caps="vddpa=4n")
+    assert figures["ipa_ua"] == pytest.approx(6.0, abs=0.01)
+    assert figures["idd_dd_ua"] == pytest.approx(2.0, abs=1e-6)
+
+    # The VSEC bump during the ramps is left out, the larger of the late ones counts
+    assert figures["vsec_max_v"] == pytest.approx(0.08, abs=1e-3)
+
+    # Device peaks count over the whole run, the ramps included
+    assert figures["vds_lv_v"] == pytest.approx(1.3, abs=0.01)
+    assert figures["vds_hv_v"] == pytest.approx(1.02 - 0.5, abs=0.01)
+
+    assert post.run("powerup", run_folder)["ipa_ua"] == pytest.approx(5.8, abs=0.01)
+
+
+def test_powerup_fails_on_a_bad_window(run_folder, write_raw, make_time, quiet_vectors):
+    write_raw(run_folder / "powerup.raw", _powerup_vectors(make_time, quiet_vectors, 0.03, 0.06))
+    with pytest.raises(MeasureError, match="not after the run's start"):
+        post.run("powerup", run_folder, start=90e-9, stop=80e-9)
+    with pytest.raises(MeasureError, match="no node named vbogus"):
+        post.run("powerup", run_folder, caps="vbogus=1n")
 
 def _restart_vectors(make_time, quiet_vectors, gate_one, gate_two):
     time = make_time(90e-9)

@@ -21,10 +21,7 @@ kiebal_driver bench: RF delay, VDDD sensitivity, edges, current and hold state
 
 * stage load, as in the section
 .subckt bench_load gate vddpa vss
-Xstage drain gate cgate vss kiebal_stage
-Xboot gate cgate cap_cmim w=63u l=63u
-Xclamp cgate gate vddpa cgate sg13_lv_pmos w=200u l=0.13u ng=40
-Xbias vddpa cgate vss rppd w=1u l=20u b=0
+Xstage drain gate vddpa vss kiebal_stage
 Rdrain vddpa drain 20
 .ends bench_load
 

@@ -16,7 +16,8 @@ Vdd vddd 0 {vddd}
 Von on_src 0 pwl(0 0 10n 0 10.1n {vddd} 110n {vddd} 110.1n 0)
 Rin on_src on 1k
 
-Xdut vddpa_cell vsec_cell on vddd 0 kiebal_header
+Xhdr vddpa_cell vsec_cell gate cond strong 0 kiebal_header
+Xdrv on gate cond strong vddpa_cell vddd 0 kiebal_header_drive
 
 * section load, 60 mA at full VSEC
 Vhdr vsec_cell vsec 0
@@ -26,10 +27,10 @@ Rload vsec 0 19
 .control
 set num_threads=1
 save v(vddpa) v(vsec) v(on) v(vddd) i(vpin) i(vhdr) i(vdd)
-+ v(vddpa_cell) v(vsec_cell) v(xdut.cond) v(xdut.cond_b) v(xdut.cond_l) v(xdut.cond_ll) v(xdut.cond_s) v(xdut.en)
-+ v(xdut.en_a) v(xdut.en_b) v(xdut.fin_dn_g) v(xdut.fin_up_g) v(xdut.gate) v(xdut.on_b) v(xdut.pre_dn_g) v(xdut.pre_up_g)
-+ v(xdut.shift) v(xdut.shift_b) v(xdut.slow_dn) v(xdut.slow_up) v(xdut.strong) v(xdut.strong_b) v(xdut.strong_en) v(xdut.strong_l)
-+ v(xdut.strong_ll) v(xdut.strong_off) v(xdut.strong_on) v(xdut.vddpa_i) v(xdut.vsec_i)
++ v(vddpa_cell) v(vsec_cell) v(cond) v(xdrv.cond_b) v(xdrv.cond_l) v(xdrv.cond_ll) v(xdrv.cond_s) v(xdrv.en)
++ v(xdrv.en_a) v(xdrv.en_b) v(xdrv.fin_dn_g) v(xdrv.fin_up_g) v(gate) v(xdrv.on_b) v(xdrv.pre_dn_g) v(xdrv.pre_up_g)
++ v(xdrv.shift) v(xdrv.shift_b) v(xdrv.slow_dn) v(xdrv.slow_up) v(strong) v(xdrv.strong_b) v(xdrv.strong_en) v(xdrv.strong_l)
++ v(xdrv.strong_ll) v(xdrv.strong_off) v(xdrv.strong_on)
 tran 10p 200n
 
 * header on
@@ -92,51 +93,51 @@ echo "vsec_off_mv = $&vsec_off_mv"
 * One entry per drain-source pair, so a stack node or a node pushed outside the rails
 * is caught as well.
 let vds_lv = vector(40)
-let vds_lv[0] = vecmax(abs(v(xdut.cond) - v(vddpa_cell)))
-let vds_lv[1] = vecmax(abs(v(xdut.cond_b) - v(vddpa_cell)))
-let vds_lv[2] = vecmax(abs(v(xdut.cond_b)))
-let vds_lv[3] = vecmax(abs(v(xdut.cond_l) - v(vddpa_cell)))
-let vds_lv[4] = vecmax(abs(v(xdut.cond_l)))
-let vds_lv[5] = vecmax(abs(v(xdut.cond_ll) - v(vddpa_cell)))
-let vds_lv[6] = vecmax(abs(v(xdut.cond_ll)))
-let vds_lv[7] = vecmax(abs(v(xdut.cond_s)))
-let vds_lv[8] = vecmax(abs(v(xdut.en) - v(xdut.fin_dn_g)))
-let vds_lv[9] = vecmax(abs(v(xdut.en) - v(xdut.fin_up_g)))
-let vds_lv[10] = vecmax(abs(v(xdut.en) - v(xdut.pre_dn_g)))
-let vds_lv[11] = vecmax(abs(v(xdut.en) - v(xdut.pre_up_g)))
-let vds_lv[12] = vecmax(abs(v(xdut.en) - v(xdut.strong_en)))
-let vds_lv[13] = vecmax(abs(v(xdut.en) - v(vddpa_cell)))
-let vds_lv[14] = vecmax(abs(v(xdut.en)))
-let vds_lv[15] = vecmax(abs(v(xdut.en_a) - v(vddpa_cell)))
-let vds_lv[16] = vecmax(abs(v(xdut.en_a)))
-let vds_lv[17] = vecmax(abs(v(xdut.en_b) - v(vddpa_cell)))
-let vds_lv[18] = vecmax(abs(v(xdut.en_b)))
-let vds_lv[19] = vecmax(abs(v(xdut.fin_dn_g)))
-let vds_lv[20] = vecmax(abs(v(xdut.fin_up_g) - v(vddpa_cell)))
-let vds_lv[21] = vecmax(abs(v(xdut.gate) - v(vddpa_cell)))
-let vds_lv[22] = vecmax(abs(v(xdut.gate)))
-let vds_lv[23] = vecmax(abs(v(xdut.on_b) - v(vddd)))
-let vds_lv[24] = vecmax(abs(v(xdut.on_b)))
-let vds_lv[25] = vecmax(abs(v(xdut.pre_dn_g)))
-let vds_lv[26] = vecmax(abs(v(xdut.pre_up_g) - v(vddpa_cell)))
-let vds_lv[27] = vecmax(abs(v(xdut.slow_dn)))
-let vds_lv[28] = vecmax(abs(v(xdut.slow_up) - v(vddpa_cell)))
-let vds_lv[29] = vecmax(abs(v(xdut.strong) - v(vddpa_cell)))
-let vds_lv[30] = vecmax(abs(v(xdut.strong_b) - v(vddpa_cell)))
-let vds_lv[31] = vecmax(abs(v(xdut.strong_b)))
-let vds_lv[32] = vecmax(abs(v(xdut.strong_en)))
-let vds_lv[33] = vecmax(abs(v(xdut.strong_l) - v(vddpa_cell)))
-let vds_lv[34] = vecmax(abs(v(xdut.strong_l)))
-let vds_lv[35] = vecmax(abs(v(xdut.strong_ll) - v(vddpa_cell)))
-let vds_lv[36] = vecmax(abs(v(xdut.strong_ll)))
-let vds_lv[37] = vecmax(abs(v(xdut.strong_off)))
-let vds_lv[38] = vecmax(abs(v(xdut.strong_on)))
-let vds_lv[39] = vecmax(abs(v(xdut.vddpa_i) - v(xdut.vsec_i)))
+let vds_lv[0] = vecmax(abs(v(cond) - v(vddpa_cell)))
+let vds_lv[1] = vecmax(abs(v(xdrv.cond_b) - v(vddpa_cell)))
+let vds_lv[2] = vecmax(abs(v(xdrv.cond_b)))
+let vds_lv[3] = vecmax(abs(v(xdrv.cond_l) - v(vddpa_cell)))
+let vds_lv[4] = vecmax(abs(v(xdrv.cond_l)))
+let vds_lv[5] = vecmax(abs(v(xdrv.cond_ll) - v(vddpa_cell)))
+let vds_lv[6] = vecmax(abs(v(xdrv.cond_ll)))
+let vds_lv[7] = vecmax(abs(v(xdrv.cond_s)))
+let vds_lv[8] = vecmax(abs(v(xdrv.en) - v(xdrv.fin_dn_g)))
+let vds_lv[9] = vecmax(abs(v(xdrv.en) - v(xdrv.fin_up_g)))
+let vds_lv[10] = vecmax(abs(v(xdrv.en) - v(xdrv.pre_dn_g)))
+let vds_lv[11] = vecmax(abs(v(xdrv.en) - v(xdrv.pre_up_g)))
+let vds_lv[12] = vecmax(abs(v(xdrv.en) - v(xdrv.strong_en)))
+let vds_lv[13] = vecmax(abs(v(xdrv.en) - v(vddpa_cell)))
+let vds_lv[14] = vecmax(abs(v(xdrv.en)))
+let vds_lv[15] = vecmax(abs(v(xdrv.en_a) - v(vddpa_cell)))
+let vds_lv[16] = vecmax(abs(v(xdrv.en_a)))
+let vds_lv[17] = vecmax(abs(v(xdrv.en_b) - v(vddpa_cell)))
+let vds_lv[18] = vecmax(abs(v(xdrv.en_b)))
+let vds_lv[19] = vecmax(abs(v(xdrv.fin_dn_g)))
+let vds_lv[20] = vecmax(abs(v(xdrv.fin_up_g) - v(vddpa_cell)))
+let vds_lv[21] = vecmax(abs(v(gate) - v(vddpa_cell)))
+let vds_lv[22] = vecmax(abs(v(gate)))
+let vds_lv[23] = vecmax(abs(v(xdrv.on_b) - v(vddd)))
+let vds_lv[24] = vecmax(abs(v(xdrv.on_b)))
+let vds_lv[25] = vecmax(abs(v(xdrv.pre_dn_g)))
+let vds_lv[26] = vecmax(abs(v(xdrv.pre_up_g) - v(vddpa_cell)))
+let vds_lv[27] = vecmax(abs(v(xdrv.slow_dn)))
+let vds_lv[28] = vecmax(abs(v(xdrv.slow_up) - v(vddpa_cell)))
+let vds_lv[29] = vecmax(abs(v(strong) - v(vddpa_cell)))
+let vds_lv[30] = vecmax(abs(v(xdrv.strong_b) - v(vddpa_cell)))
+let vds_lv[31] = vecmax(abs(v(xdrv.strong_b)))
+let vds_lv[32] = vecmax(abs(v(xdrv.strong_en)))
+let vds_lv[33] = vecmax(abs(v(xdrv.strong_l) - v(vddpa_cell)))
+let vds_lv[34] = vecmax(abs(v(xdrv.strong_l)))
+let vds_lv[35] = vecmax(abs(v(xdrv.strong_ll) - v(vddpa_cell)))
+let vds_lv[36] = vecmax(abs(v(xdrv.strong_ll)))
+let vds_lv[37] = vecmax(abs(v(xdrv.strong_off)))
+let vds_lv[38] = vecmax(abs(v(xdrv.strong_on)))
+let vds_lv[39] = vecmax(abs(v(vddpa_cell) - v(vsec_cell)))
 let vds_hv = vector(4)
-let vds_hv[0] = vecmax(abs(v(xdut.shift) - v(vddpa_cell)))
-let vds_hv[1] = vecmax(abs(v(xdut.shift)))
-let vds_hv[2] = vecmax(abs(v(xdut.shift_b) - v(vddpa_cell)))
-let vds_hv[3] = vecmax(abs(v(xdut.shift_b)))
+let vds_hv[0] = vecmax(abs(v(xdrv.shift) - v(vddpa_cell)))
+let vds_hv[1] = vecmax(abs(v(xdrv.shift)))
+let vds_hv[2] = vecmax(abs(v(xdrv.shift_b) - v(vddpa_cell)))
+let vds_hv[3] = vecmax(abs(v(xdrv.shift_b)))
 let vds_lv_v = vecmax(vds_lv)
 let vds_hv_v = vecmax(vds_hv)
 echo "vds_lv_v = $&vds_lv_v"

@@ -1,5 +1,5 @@
 kiebal_stage bench: bootstrap lift and stack current at a held drain voltage
-* Each stage has its own driver and the section's bootstrap, clamp and bias, and its own 50 ohm
+* Each stage has its own driver and its own 50 ohm
 * source, which also drives a second driver as the other section's does. The drain is forced to
 * 2.0 V in the off phase and to 0.1, 0.2 or 0.3 V from 0.17 to 0.90 of each period, which covers
 * the gate's on phase at every corner, so the cascode source rises before each turn-on as in the PA.
@@ -14,17 +14,14 @@ kiebal_stage bench: bootstrap lift and stack current at a held drain voltage
 Vpa vdda 0 {vdd}
 Vdd vddd 0 {vddd}
 
-* stage with the section's gate network and its drive
+* stage and its drive
 .subckt bench_stage drain vdda vddd vss
 Vsrc src vss pulse(0 {vddd} {tstart} 20p 20p {period/2-20p} {period})
 Rsrc src rfin 50
 Xdrv rfin vss gate vddd vss kiebal_driver
 Xtwin rfin vss twin vddd vss kiebal_driver
 Xtwin_load twin vss cap_cmim w=55u l=55u
-Xstage drain gate cgate vss kiebal_stage
-Xboot gate cgate cap_cmim w=63u l=63u
-Xclamp cgate gate vdda cgate sg13_lv_pmos w=200u l=0.13u ng=40
-Xbias vdda cgate vss rppd w=1u l=20u b=0
+Xstage drain gate vdda vss kiebal_stage
 .ends bench_stage
 
 * forced drains
@@ -38,12 +35,12 @@ X3 d3 vdda vddd 0 bench_stage
 
 .control
 set num_threads=1
-save v(x3.cgate) v(x3.gate) v(x3.xstage.mid) i(vd1) i(vd2) i(vd3)
+save v(x3.xstage.cgate) v(x3.gate) v(x3.xstage.mid) i(vd1) i(vd2) i(vd3)
 tran 1p 2.45n 0 1p
 meas tran i1 find i(vd1) at=tmeas
 meas tran i2 find i(vd2) at=tmeas
 meas tran i3 find i(vd3) at=tmeas
-meas tran cg find v(x3.cgate) at=tmeas
+meas tran cg find v(x3.xstage.cgate) at=tmeas
 meas tran gon find v(x3.gate) at=tmeas
 meas tran mid find v(x3.xstage.mid) at=tmeas
 if gon < 0.85*vdrive

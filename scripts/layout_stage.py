@@ -1,0 +1,327 @@
+"""kiebal_stage: lv switch under twelve hv cascodes, with the cascode gate network beside them."""
+
+import math
+
+import gdstk
+
+from layout import LAYER, label, pcells, rect
+
+GRID = 0.005
+
+# cut size, space, space in large arrays, and the insets needed for it inside the metal below
+# and above (um); the large-array space is only needed in one direction (V1.b1, Vn.b1, Cnt.b1)
+CUTS = {
+    "Cont": (0.16, 0.18, 0.20, 0.07, 0.05),
+    "Via1": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "Via2": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "Via3": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "Via4": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "TopVia1": (0.42, 0.42, 0.42, 0.10, 0.42),
+    "TopVia2": (0.90, 1.06, 1.06, 0.50, 0.50),
+}
+LARGE_ARRAY = {"Cont": 4, "Via1": 3, "Via2": 3, "Via3": 3, "Via4": 3}
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+BETWEEN = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+
+# floorplan (um); y = 0 is the bottom of the switch's active area and x = 0 the left edge of
+# the first cascode column
+SWITCH_X = 6.45
+ROW_Y = 10.85
+ROW_PITCH = 7.3
+ROWS = 6
+COLUMN_X = (0.0, 42.8)
+BLOCK_RIGHT = 84.6
+TIE_LEFT = (-1.5, -0.8)
+TIE_RIGHT = (85.4, 86.1)
+THICK_OXIDE_BOTTOM = 7.5
+BUS = (85.2, 88.2)
+CLAMP_ORIGIN = (95.4, 1.5)
+BIAS_ORIGIN = (97.0, 25.0)
+BOOT_ORIGIN = (101.0, -1.8)
+VSS_BAR = (-5.2, -2.7)
+GATE_STRAP = (-2.4, -0.3)
+COLLECTOR = (6.4, 8.6)
+TOP_PITCH = 5.2
+
+
+def units(value):
+    return int(round(value / GRID))
+
+
+def grid(cell, layer, x0, y0, x1, y1):
+    """Cuts of one layer inside a box, centred, on the manufacturing grid; returns the count.
+
+    The start is put on the grid before the pitch is added, so every gap stays exact.
+    """
+    size, space, wide, _, _ = CUTS[layer]
+    counts = []
+    for low, high in ((x0, x1), (y0, y1)):
+        counts.append(max(0, int(math.floor((high - low - size) / (size + space) + 1e-6)) + 1))
+    limit = LARGE_ARRAY.get(layer)
+    spaces = [space, space]
+    if limit and counts[0] > limit and counts[1] > limit:
+        spaces[0] = wide
+        counts[0] = max(0, int(math.floor((x1 - x0 - size) / (size + wide) + 1e-6)) + 1)
+    starts = []
+    for (low, high), count, gap in zip(((x0, x1), (y0, y1)), counts, spaces):
+        span = count * size + (count - 1) * gap
+        starts.append(units((low + high - span) / 2))
+    pitch = [units(size + spaces[0]), units(size + spaces[1])]
+    side = units(size)
+    number, datatype = LAYER[layer] if layer in LAYER else (6, 0)
+    for i in range(counts[0]):
+        for j in range(counts[1]):
+            x = (starts[0] + i * pitch[0]) * GRID
+            y = (starts[1] + j * pitch[1]) * GRID
+            cell.add(gdstk.rectangle((round(x, 4), round(y, 4)), (round(x + side * GRID, 4), round(y + side * GRID, 4)),
+                                     layer=number, datatype=datatype))
+    return counts[0] * counts[1]
+
+
+def vias(cell, via, x0, y0, x1, y1):
+    """Cuts of one via layer under a box that both of its metals cover."""
+    _, _, _, below, above = CUTS[via]
+    inset = max(below, above)
+    return grid(cell, via, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+
+
+def stack(cell, bottom, top, x0, y0, x1, y1, skip=()):
+    """Every metal from bottom to top over a box, with full via arrays between them."""
+    low, high = STACK.index(bottom), STACK.index(top)
+    for index in range(low, high + 1):
+        rect(cell, STACK[index], x0, y0, x1, y1)
+    for index in range(low, high):
+        if BETWEEN[index] not in skip:
+            vias(cell, BETWEEN[index], x0, y0, x1, y1)
+
+
+def tie(cell, taken, x0, y0, x1, y1):
+    """A p+ substrate tie strip with Metal1 over it. Contacts sit on one global 0.36 um grid, so
+    strips that cross share their contacts instead of landing them too close."""
+    rect(cell, "Activ", x0, y0, x1, y1)
+    rect(cell, "pSD", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+    rect(cell, "Metal1", x0, y0, x1, y1)
+    pitch, size = 72, 32
+    for i in range(math.ceil(units(x0 + 0.07) / pitch), math.floor(units(x1 - 0.07 - 0.16) / pitch) + 1):
+        for j in range(math.ceil(units(y0 + 0.07) / pitch), math.floor(units(y1 - 0.07 - 0.16) / pitch) + 1):
+            if (i, j) in taken:
+                continue
+            taken.add((i, j))
+            x, y = i * pitch * GRID, j * pitch * GRID
+            cell.add(gdstk.rectangle((round(x, 4), round(y, 4)), (round(x + size * GRID, 4), round(y + size * GRID, 4)),
+                                     layer=LAYER["Cont"][0], datatype=LAYER["Cont"][1]))
+
+
+def fingers(cell, strips, polys, poly_width, lower, gate_pads, lower_reach, upper_reach):
+    """Straps one multi-finger PCell in its own frame, active area from y = 0 to 5 um.
+
+    strips are the source/drain Metal1 centres; those in lower leave downwards across the gate
+    bar, the others upwards. The PCell leaves every gate strip apart and its Metal1 strips
+    0.16 um wide, so we add a poly bar with a contact on each finger under the active area, widen
+    each strip to 0.21 um for a Via1 column and run Metal2 over it. Where a strip crosses the
+    gate bar it narrows to 0.38 um, and the gate is lifted to Metal3 through pads between those
+    strips (gate_pads). lower_reach and upper_reach are the y where the Metal2 strips end.
+    """
+    left, right = polys[0] - 0.1, polys[-1] + poly_width + 0.1
+
+    # gate bar
+    rect(cell, "GatPoly", left, -0.70, right, -0.18)
+    for x in polys:
+        centre = x + poly_width / 2
+        rect(cell, "Cont", centre - 0.08, -0.52, centre + 0.08, -0.36)
+    rect(cell, "Metal1", left - 0.04, -0.60, right + 0.04, -0.30)
+    for x in gate_pads:
+        rect(cell, "Via1", x - 0.095, -0.545, x + 0.095, -0.355)
+        rect(cell, "Metal2", x - 0.10, -0.595, x + 0.10, -0.305)
+        rect(cell, "Via2", x - 0.095, -0.545, x + 0.095, -0.355)
+
+    # source/drain strips
+    for index, x in enumerate(strips):
+        rect(cell, "Metal1", x - 0.105, 0, x + 0.105, 5.0)
+        grid(cell, "Via1", x - 0.095, 0.1, x + 0.095, 4.9)
+        if index in lower:
+            rect(cell, "Metal2", x - 0.15, -0.25, x + 0.15, 5.0)
+            rect(cell, "Metal2", x - 0.19, -0.85, x + 0.19, -0.25)
+            rect(cell, "Metal2", x - 0.38, lower_reach, x + 0.38, -0.85)
+        else:
+            rect(cell, "Metal2", x - 0.15, 0, x + 0.15, 5.25)
+            rect(cell, "Metal2", x - 0.38, 5.25, x + 0.38, upper_reach)
+
+
+def switch_cell(device):
+    """The lv switch with its straps: sources (vss) down to the tie bar, drains (mid) up to the
+    collector under the cascodes."""
+    cell = gdstk.Cell("kiebal_stage_switch")
+    cell.add(gdstk.Reference(device))
+    strips = [0.15 + 0.51 * i for i in range(141)]
+    polys = [0.34 + 0.51 * j for j in range(140)]
+    sources = set(range(0, 141, 2))
+    fingers(cell, strips, polys, 0.13, sources, [strips[i] for i in range(1, 141, 2)],
+            VSS_BAR[1] - 0.05, COLLECTOR[1])
+    for i in range(1, 141, 2):
+        grid(cell, "Via2", strips[i] - 0.33, COLLECTOR[0] + 0.05, strips[i] + 0.33, COLLECTOR[1] - 0.05)
+    return cell
+
+
+def clamp_cell(device):
+    """The clamp PMOS in its own frame: drains (cgate) up to the n-well tie, sources (vddpa)
+    down across the gate bar to the vddpa bar. It is placed turned by 90 degrees."""
+    cell = gdstk.Cell("kiebal_stage_clamp")
+    cell.add(gdstk.Reference(device))
+    strips = [0.15 + 0.51 * i for i in range(41)]
+    polys = [0.34 + 0.51 * j for j in range(40)]
+    sources = set(range(0, 41, 2))
+    fingers(cell, strips, polys, 0.13, sources, [strips[i] for i in range(1, 41, 2)], -2.75, 6.3)
+
+    # n-well tie on cgate, along the drain side
+    rect(cell, "NWell", -0.31, -0.31, 21.01, 6.6)
+    rect(cell, "Activ", 0, 5.6, 20.7, 6.3)
+    rect(cell, "Metal1", 0, 5.6, 20.7, 6.3)
+    for i in range(1, 41, 2):
+        rect(cell, "Metal1", strips[i] - 0.105, 5.0, strips[i] + 0.105, 5.6)
+    grid(cell, "Cont", 0.07, 5.67, 20.63, 6.23)
+    rect(cell, "Metal2", 0, 5.6, 20.7, 6.3)
+    vias(cell, "Via1", 0, 5.6, 20.7, 6.3)
+    rect(cell, "Metal3", 0, 5.6, 20.7, 7.3)
+    vias(cell, "Via2", 0, 5.6, 20.7, 6.3)
+
+    # vddpa bar
+    rect(cell, "Metal2", -0.3, -4.7, 21.0, -2.7)
+
+    # gate strap, carried down to the switch's gate strap
+    stack(cell, "Metal3", "Metal5", -4.0, -2.4, 20.8, -0.3)
+    return cell
+
+
+def cascode_row(cell, taken, y):
+    """One row of two cascodes (mid below, drain above in Metal3) at active-area bottom y."""
+    for column in COLUMN_X:
+        strips = [column + 0.15 + 0.83 * i for i in range(51)]
+        polys = [column + 0.34 + 0.83 * j for j in range(50)]
+        rect(cell, "GatPoly", polys[0] - 0.04, y - 0.70, polys[-1] + 0.49, y - 0.18)
+        for x in polys:
+            rect(cell, "Cont", x + 0.145, y - 0.52, x + 0.305, y - 0.36)
+        for index, x in enumerate(strips):
+            rect(cell, "Metal1", x - 0.105, y, x + 0.105, y + 5.0)
+            grid(cell, "Via1", x - 0.095, y + 0.1, x + 0.095, y + 4.9)
+            rect(cell, "Metal2", x - 0.15, y, x + 0.15, y + 5.0)
+            if index % 2 == 0:
+                grid(cell, "Via2", x - 0.095, y + 0.05, x + 0.095, y + 2.25)
+            else:
+                grid(cell, "Via2", x - 0.095, y + 2.75, x + 0.095, y + 4.95)
+
+    # gate bar up to the cgate strap, which runs on into the bus
+    rect(cell, "Metal1", 0.2, y - 0.60, BLOCK_RIGHT - 0.2, y - 0.30)
+    rect(cell, "Metal2", 0.2, y - 0.60, BLOCK_RIGHT - 0.2, y - 0.30)
+    grid(cell, "Via1", 0.25, y - 0.545, BLOCK_RIGHT - 0.25, y - 0.355)
+    grid(cell, "Via2", 0.25, y - 0.545, BLOCK_RIGHT - 0.25, y - 0.355)
+    rect(cell, "Metal3", 0, y - 2.0, BUS[1], y - 0.30)
+
+    # mid and drain bands
+    rect(cell, "Metal3", 0, y, BLOCK_RIGHT, y + 2.3)
+    rect(cell, "Metal3", 0, y + 2.7, BLOCK_RIGHT, y + 5.0)
+    rect(cell, "Metal5", 0, y + 2.7, BLOCK_RIGHT, y + 5.0)
+    for k in range(16):
+        x = k * TOP_PITCH
+        vias(cell, "Via3", x, y, x + 3.0, y + 2.3)
+        rect(cell, "Metal4", x + 3.3, y + 2.7, x + 4.9, y + 5.0)
+        vias(cell, "Via3", x + 3.3, y + 2.7, x + 4.9, y + 5.0)
+        vias(cell, "Via4", x + 3.3, y + 2.7, x + 4.9, y + 5.0)
+    rect(cell, "TopMetal1", 0, y + 2.7, BLOCK_RIGHT - 1.5, y + 5.0)
+    vias(cell, "TopVia1", 0, y + 2.7, BLOCK_RIGHT - 1.5, y + 5.0)
+    rect(cell, "TopMetal2", -6.0, y + 1.5, BLOCK_RIGHT - 1.5, y + 6.0)
+    vias(cell, "TopVia2", 0, y + 2.7, BLOCK_RIGHT - 1.5, y + 5.0)
+
+    # substrate tie above the row
+    tie(cell, taken, TIE_LEFT[0], y + 5.5, TIE_RIGHT[1], y + 6.2)
+
+
+def draw(folder):
+    devices = pcells({
+        "kiebal_stage_sw": ("nmos", {"w": "700u", "l": "0.13u", "ng": 140}),
+        "kiebal_stage_cascode": ("nmosHV", {"w": "250u", "l": "0.45u", "ng": 50}),
+        "kiebal_stage_clamp_pmos": ("pmos", {"w": "200u", "l": "0.13u", "ng": 40}),
+        "kiebal_stage_boot": ("cmim", {"w": "63u", "l": "63u"}),
+        "kiebal_stage_bias": ("rppd", {"w": "1u", "l": "20u", "b": 0}),
+    }, folder)
+    top = gdstk.Cell("kiebal_stage")
+    taken = set()
+    rows = [ROW_Y + ROW_PITCH * r for r in range(ROWS)]
+    last = rows[-1]
+
+    # switch
+    top.add(gdstk.Reference(switch_cell(devices["kiebal_stage_sw"]), (SWITCH_X, 0)))
+
+    # cascodes
+    for y in rows:
+        for x in COLUMN_X:
+            top.add(gdstk.Reference(devices["kiebal_stage_cascode"], (x, y)))
+        cascode_row(top, taken, y)
+    rect(top, "ThickGateOx", TIE_LEFT[0] - 0.3, THICK_OXIDE_BOTTOM, TIE_RIGHT[1] + 0.3, last + 6.55)
+
+    # mid: collector over the switch drains, Metal4 straps up through the rows
+    rect(top, "Metal3", 0, COLLECTOR[0], BLOCK_RIGHT, COLLECTOR[1])
+    for k in range(16):
+        x = k * TOP_PITCH
+        rect(top, "Metal4", x, COLLECTOR[0], x + 3.0, last + 2.3)
+        vias(top, "Via3", x, COLLECTOR[0], x + 3.0, COLLECTOR[1])
+
+    # drain spine
+    rect(top, "TopMetal2", -6.0, rows[0] + 1.5, 4.0, last + 6.0)
+
+    # substrate ties: ring around the nmos block, a strip over the switch
+    tie(top, taken, TIE_LEFT[0], -4.9, TIE_RIGHT[1], -3.0)
+    tie(top, taken, TIE_LEFT[0], 5.5, TIE_RIGHT[1], 6.2)
+    for x0, x1 in (TIE_LEFT, TIE_RIGHT):
+        tie(top, taken, x0, -4.9, x1, THICK_OXIDE_BOTTOM - 0.35)
+        tie(top, taken, x0, THICK_OXIDE_BOTTOM + 0.35, x1, last + 6.2)
+        rect(top, "Metal1", x0, -4.9, x1, last + 6.2)
+
+    # vss bar under the switch, up to a TopMetal1 plate over it
+    rect(top, "Metal2", TIE_LEFT[0], VSS_BAR[0], TIE_RIGHT[1], VSS_BAR[1])
+    vias(top, "Via1", TIE_LEFT[0], -4.9, TIE_RIGHT[1], -3.0)
+    stack(top, "Metal2", "Metal5", TIE_LEFT[0], VSS_BAR[0], BLOCK_RIGHT - 1.6, VSS_BAR[1])
+    rect(top, "TopMetal1", TIE_LEFT[0], VSS_BAR[0], BLOCK_RIGHT - 1.6, 8.0)
+    vias(top, "TopVia1", TIE_LEFT[0], VSS_BAR[0], BLOCK_RIGHT - 1.6, VSS_BAR[1])
+
+    # gate strap from the switch to the bootstrap capacitor's bottom plate
+    stack(top, "Metal3", "Metal5", SWITCH_X, GATE_STRAP[0], BOOT_ORIGIN[0], GATE_STRAP[1])
+
+    # cgate bus beside the block, up to the capacitor's top plate
+    stack(top, "Metal3", "Metal5", BUS[0], CLAMP_ORIGIN[1], BUS[1], last - 0.3)
+    rect(top, "TopMetal1", BUS[0], BOOT_ORIGIN[1], BOOT_ORIGIN[0], BOOT_ORIGIN[1] + 63.0)
+    vias(top, "TopVia1", BUS[0], CLAMP_ORIGIN[1], BUS[1], last - 0.3)
+
+    # clamp, turned so that its drains face the bus
+    top.add(gdstk.Reference(clamp_cell(devices["kiebal_stage_clamp_pmos"]), CLAMP_ORIGIN, rotation=math.pi / 2))
+
+    # bias resistor from the vddpa bar to the bus
+    bias_x, bias_y = BIAS_ORIGIN
+    top.add(gdstk.Reference(devices["kiebal_stage_bias"], BIAS_ORIGIN))
+    vddpa_x = (CLAMP_ORIGIN[0] + 2.7, CLAMP_ORIGIN[0] + 4.7)
+    rect(top, "Metal2", vddpa_x[0], CLAMP_ORIGIN[1], vddpa_x[1], bias_y - 0.1)
+    rect(top, "Metal2", bias_x - 0.1, bias_y - 0.75, vddpa_x[1], bias_y + 0.2)
+    grid(top, "Via1", bias_x + 0.07, bias_y - 0.375, bias_x + 0.93, bias_y - 0.185)
+    rect(top, "Metal2", BUS[0], bias_y + 19.9, bias_x + 1.1, bias_y + 20.75)
+    grid(top, "Via1", bias_x + 0.07, bias_y + 20.185, bias_x + 0.93, bias_y + 20.375)
+    vias(top, "Via2", BUS[0], bias_y + 19.9, BUS[1], bias_y + 20.75)
+
+    # bootstrap capacitor, bottom plate on gate and top plate on cgate
+    top.add(gdstk.Reference(devices["kiebal_stage_boot"], BOOT_ORIGIN))
+
+    # ports
+    label(top, "TopMetal2", "drain", -1.0, rows[2] + 3.75)
+    label(top, "Metal5", "gate", SWITCH_X + 10.0, (GATE_STRAP[0] + GATE_STRAP[1]) / 2)
+    label(top, "Metal2", "vddpa", (vddpa_x[0] + vddpa_x[1]) / 2, 10.0)
+    label(top, "TopMetal1", "vss", 40.0, 1.0)
+
+    # put the lower-left corner at the origin
+    (left, bottom), _ = top.bounding_box()
+    shift = (-round(left / GRID) * GRID, -round(bottom / GRID) * GRID)
+    for polygon in top.polygons:
+        polygon.translate(*shift)
+    for reference in top.references:
+        reference.origin = (round(reference.origin[0] + shift[0], 4), round(reference.origin[1] + shift[1], 4))
+    for text in top.labels:
+        text.origin = (round(text.origin[0] + shift[0], 4), round(text.origin[1] + shift[1], 4))
+    return top
