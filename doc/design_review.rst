@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times before design work, by reading and hand calculation, and a second reading of the specification added three cases (findings 12 to 14 below). Each finding is kept here with the run that now covers it. Figures are from the schematic: the sign-off run of this revision (``signoff run signoff/kiebal.toml``) unless another run is named. Severity is the reviewers'.
+The plan was reviewed three times before design work, by reading and hand calculation, and a second reading of the specification added three cases (findings 12 to 14 below). Each finding is kept here with the run that now covers it. Figures are from the sign-off run of this revision (``make test``, with ``signoff run signoff/kiebal.toml`` for the rows) unless another run is named, with kiebal_stage, kiebal_driver and kiebal_header extracted and kiebal_ctrl and kiebal_header_drive from their schematics. Figures quoted from earlier revisions, before the core was drawn, say schematic. Findings 19 to 29 come from a review of the whole built circuit and of a probe of the extraction, and from a second reading of the changes that they made to the plan. Severity is the reviewers'.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,8 @@ The plan was reviewed three times before design work, by reading and hand calcul
    * - 13
      - Binding rows held extracted sit in a configuration of kind models, and pa could pass on bare schematics.
      - major
-     - Not built yet. Once the core is drawn, each drawn cell gets its layout key in signoff/kiebal.toml, so every bench, pa included, instantiates the extracted cells inside kiebal_top and fails if one is missing.
-     - listed in signoff/pending (extracted_core). Every figure now says schematic.
+     - Each drawn cell has its layout and extracted keys in signoff/kiebal.toml, so every bench, pa included, instantiates the extracted cells inside kiebal_top and fails if one is missing.
+     - driver bench with build/merged/kiebal_driver.spice moved away: every row "not measured" with "there is no file". pa at tt 19.01 dBm with the three cells extracted.
    * - 14
      - Fast, 85 C, both off with the drive running: RUN on the last driver stage leaves the earlier inverters toggling.
      - major
@@ -86,7 +86,7 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - Slow and hot: a bootstrap that only couples half its swing lifts the gate 0.15 V, and the first low phase after a hold dips it by the full swing.
      - major
      - The clamp makes the whole swing lift. The 6 pF capacitor is counted in the driver's load.
-     - stage bench: lift 0.40 V at tt and 0.45 V at slow. The ss, 85 C crossing is not run yet (pending).
+     - stage bench: lift 0.37 V at tt and 0.45 V at slow. At the ss, 85 C crossing the lift is 0.42 V and the stack current 95.3 mA, under the project's 110 mA row (doc/crossings.md, listed in signoff/pending). pa at that crossing: see doc/crossings.md.
    * - 16
      - Fast, both enables rise: a linear gate ramp switches the header current in 1 to 2 ns and rings VDDPA.
      - major
@@ -102,3 +102,58 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - minor
      - A NOR of RFIN and hold, then one inverter.
      - restart and restart_one: highest switch gate voltage while parked 0.019 V at slow.
+   * - 19
+     - Drawn core, any bench. Magic writes one device line per finger, about 9,000 in the whole circuit, and an extracted 140-finger switch runs 40 to 45 times slower than its schematic, so CI could not finish.
+     - blocker
+     - scripts/extracted.py merges Magic's netlist back to one device for each drawn PCell instance (fingers' w, ad, as, pd and ps summed, the drain side into ad, ng the count, pre_layout=0, every capacitor kept). The header uses 15 um fingers.
+     - stage bench at tt: 6.6 s merged against 165 to 185 s per finger, stack current 128.7 against 131.5 mA. Driver bench at tt: 10.5 s against 199 s, 116.3 against 143.9 ps (doc/notes/stage-extracted.md, doc/notes/driver-extracted.md). The two do not agree within 1%, for the cause of finding 26. make test on this revision 14.9 minutes. tests/test_extracted.py checks the merge on a known and a garbled input.
+   * - 20
+     - Power-up at fast with VDDPA first: the header's level shifter and strong detector are latches with no defined power-up state.
+     - major
+     - Power-up benches from zero supplies, VDDPA first, VDDD first and both together, with EN low and the drive parked low.
+     - powerup_pa_first, powerup_dd_first and powerup_both at every corner: both latches wake the right way, VSEC at most 4.9 uV, VDDPA current at most 6.95 uA at fast, hv Vds at most 1.355 V. The lv peaks at fast, 1.374 to 1.380 V, are the rails overshooting at the end of the bench's 10 ns ramps through the bond wires, listed in signoff/pending with three recorded attempts (doc/notes/powerup-supply-ramp.md).
+   * - 21
+     - Both on, every corner: RFOUT carries its second and third harmonics at about -22 dBc, and no document says so.
+     - major
+     - pa prints h2_dbc to h5_dbc, also in the mismatch samples, for the datasheet.
+     - pa at tt: -24.4, -21.5, -32.6 and -34.4 dBc. At fast -22.9 and -21.1 dBc for the second and third. Mismatch samples at tt: second harmonic -24.0 to -24.7 dBc.
+   * - 22
+     - Fast corner: several lv peaks within 2 to 10 mV of 1.32 V.
+     - major
+     - Each peak's device and moment found in the raw files, and removed where cheap (doc/notes/lv-margins.md). A floating stack node in the control cell is now held low. The disabled section's header peak came from the time that the VSEC sense took after its trip, which is now shorter (doc/notes/header-step-fast.md). The VDDD peaks are the bond wire ringing when about 110 mA of driver current stops, which more capacitance would remove and nothing cheap does.
+     - ctrl bench: 1.301, 1.309 and 1.299 V at tt, slow and fast, from 1.318 V. step at fast: 1.304 V on the disabled header, which read 1.319 to 1.345 V with the drawn cells before the sense was shortened. shutdown and restart at fast: 1.308 V. VDDD peaks 1.306 and 1.308 V.
+   * - 23
+     - The cascode gate network sits in kiebal_section and is copied by hand into the stage and driver benches.
+     - minor
+     - kiebal_stage holds its bootstrap capacitor, clamp and bias resistor, with ports drain, gate, vddpa and vss, and is drawn with them.
+     - stage bench on the cell itself: lift 0.37, 0.45 and 0.29 V at tt, slow and fast, stack current 123.8 to 130.6 mA.
+   * - 24
+     - Every bench ties VSS to the ideal ground.
+     - minor
+     - A record with VSS through a down-bond model, and the ground assumed in the datasheet.
+     - not built yet.
+   * - 25
+     - The decoupling capacitors take about 4.9 mm2, several times the drawn core.
+     - minor
+     - The datasheet's area table by part.
+     - drawn core from the analog configurations: stage 11430 um2, driver 5216 um2, header 10476 um2. The area table is not written yet.
+   * - 26
+     - Slow, on a merged extraction that puts all 600 cascode fingers in one device, the hv model's 35 ohm per-instance gate resistance starves the bootstrap.
+     - blocker
+     - One device for each drawn PCell instance, so the twelve cascode instances keep their 2.9 ohm in parallel.
+     - stage bench on the merged stage: 123.8 mA at fast, 130.5 mA at slow. Per-finger against merged, 2.2% more current, nearly all from rgo of the cascodes (doc/notes/stage-extracted.md). Driver: the per-finger netlist counts the lv outer fringe once per finger, 143.9 against 116.3 ps at tt (doc/notes/driver-extracted.md).
+   * - 27
+     - Clean clone: ``signoff extract`` on a configuration with the extracted key returns the project's file, which does not exist yet.
+     - major
+     - The analog configurations carry no extracted key. make test draws, extracts in them, merges, then runs the models configuration.
+     - .ci/run on a clean clone (README, CI time).
+   * - 28
+     - Power-up at slow: leakage of a few nA prints as 0.002 uA, which signoff takes for a missing unit prefix.
+     - minor
+     - The power-up benches list ipa_ua, idd_dd_ua and vsec_max_v in as_printed, and the header bench ioff_ua and iq_on_ua.
+     - powerup at slow: VDDPA current -0.21 to 0.29 uA, read and judged.
+   * - 29
+     - After the core is drawn, signoff labels the whole-circuit rows as met on the schematic, against a README that would say extracted.
+     - minor
+     - The README and datasheet name the extracted and the schematic cells and quote signoff's label. signoff/pending names both groups.
+     - README results, signoff/pending (schematic_cells).

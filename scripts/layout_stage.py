@@ -4,9 +4,7 @@ import math
 
 import gdstk
 
-from layout import LAYER, label, pcells, rect
-
-GRID = 0.005
+from layout import GRID, LAYER, METALS, VIAS, label, pcells, rect
 
 # cut size, space, space in large arrays, and the insets needed for it inside the metal below
 # and above (um); the large-array space is only needed in one direction (V1.b1, Vn.b1, Cnt.b1)
@@ -20,8 +18,6 @@ CUTS = {
     "TopVia2": (0.90, 1.06, 1.06, 0.50, 0.50),
 }
 LARGE_ARRAY = {"Cont": 4, "Via1": 3, "Via2": 3, "Via3": 3, "Via4": 3}
-STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-BETWEEN = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 # floorplan (um); y = 0 is the bottom of the switch's active area and x = 0 the left edge of
 # the first cascode column
@@ -42,6 +38,23 @@ VSS_BAR = (-5.2, -2.7)
 GATE_STRAP = (-2.4, -0.3)
 COLLECTOR = (6.4, 8.6)
 TOP_PITCH = 5.2
+
+# under each finger row: gate pads down to PAD_BOTTOM (0.3 x 0.495 um for M2.d), and the
+# downward strips join one Metal2 plate from PLATE_TOP, 0.21 um below the pads
+PAD_BOTTOM = -0.71
+PLATE_TOP = -0.92
+
+# Straps are sized for 63 mA DC (95 mA peak) a stage, half of a section's 126 mA, against the
+# DC limits of the SG13G2 process specification, section 2.15 (Metal2 to Metal5 2 mA/um,
+# TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA a Via1 to Via4 cut):
+#   switch strips carry two fingers each, 0.9 mA (1.4 mA peak). Sources leave on 0.555 um of
+#   Metal2 (1.1 mA), drains on 0.3 um of Metal2 under 0.6 um of Metal3 (1.8 mA), each strip
+#   fed along its finger by 12 Via1 cuts (4.8 mA)
+#   cascode strips carry 0.21 mA on 0.3 um of Metal2 (0.6 mA)
+#   mid: 16 Metal4 straps of 3 um (96 mA), each landing on the collector with 30 Via3 cuts
+#   drain: 4.5 um of TopMetal2 a row (72 mA) into a 10 um spine (160 mA)
+#   vss: the Metal2 plate under the switch into 2.5 um of Metal2 to Metal5 and 13 um of
+#   TopMetal1 (195 mA)
 
 
 def units(value):
@@ -87,12 +100,12 @@ def vias(cell, via, x0, y0, x1, y1):
 
 def stack(cell, bottom, top, x0, y0, x1, y1, skip=()):
     """Every metal from bottom to top over a box, with full via arrays between them."""
-    low, high = STACK.index(bottom), STACK.index(top)
+    low, high = METALS.index(bottom), METALS.index(top)
     for index in range(low, high + 1):
-        rect(cell, STACK[index], x0, y0, x1, y1)
+        rect(cell, METALS[index], x0, y0, x1, y1)
     for index in range(low, high):
-        if BETWEEN[index] not in skip:
-            vias(cell, BETWEEN[index], x0, y0, x1, y1)
+        if VIAS[index] not in skip:
+            vias(cell, VIAS[index], x0, y0, x1, y1)
 
 
 def tie(cell, taken, x0, y0, x1, y1):
@@ -112,15 +125,17 @@ def tie(cell, taken, x0, y0, x1, y1):
                                      layer=LAYER["Cont"][0], datatype=LAYER["Cont"][1]))
 
 
-def fingers(cell, strips, polys, poly_width, lower, gate_pads, lower_reach, upper_reach):
+def fingers(cell, strips, polys, poly_width, lower, plate_bottom, upper_reach):
     """Straps one multi-finger PCell in its own frame, active area from y = 0 to 5 um.
 
     strips are the source/drain Metal1 centres; those in lower leave downwards across the gate
-    bar, the others upwards. The PCell leaves every gate strip apart and its Metal1 strips
-    0.16 um wide, so we add a poly bar with a contact on each finger under the active area, widen
-    each strip to 0.21 um for a Via1 column and run Metal2 over it. Where a strip crosses the
-    gate bar it narrows to 0.38 um, and the gate is lifted to Metal3 through pads between those
-    strips (gate_pads). lower_reach and upper_reach are the y where the Metal2 strips end.
+    bar into a Metal2 plate that reaches down to plate_bottom, the others leave upwards on
+    Metal2 up to upper_reach. The PCell leaves every gate strip apart and its Metal1 strips
+    0.16 um wide, so we add a poly bar with a contact on each finger under the active area and
+    widen each strip to 0.21 um for a Via1 column under Metal2. The gate is lifted to Metal3
+    through a pad under every other upward strip. A downward strip is 0.3 um wide where it
+    passes a pad and widens into the free slot on its other side, so that it leaves with
+    0.555 um of Metal2.
     """
     left, right = polys[0] - 0.1, polys[-1] + poly_width + 0.1
 
@@ -130,9 +145,14 @@ def fingers(cell, strips, polys, poly_width, lower, gate_pads, lower_reach, uppe
         centre = x + poly_width / 2
         rect(cell, "Cont", centre - 0.08, -0.52, centre + 0.08, -0.36)
     rect(cell, "Metal1", left - 0.04, -0.60, right + 0.04, -0.30)
-    for x in gate_pads:
+
+    # gate pads, each feeding the four fingers around it
+    upper = [index for index in range(len(strips)) if index not in lower]
+    pads = set(upper[0::2])
+    for index in pads:
+        x = strips[index]
         rect(cell, "Via1", x - 0.095, -0.545, x + 0.095, -0.355)
-        rect(cell, "Metal2", x - 0.10, -0.595, x + 0.10, -0.305)
+        rect(cell, "Metal2", x - 0.15, PAD_BOTTOM, x + 0.15, -0.215)
         rect(cell, "Via2", x - 0.095, -0.545, x + 0.095, -0.355)
 
     # source/drain strips
@@ -140,12 +160,15 @@ def fingers(cell, strips, polys, poly_width, lower, gate_pads, lower_reach, uppe
         rect(cell, "Metal1", x - 0.105, 0, x + 0.105, 5.0)
         grid(cell, "Via1", x - 0.095, 0.1, x + 0.095, 4.9)
         if index in lower:
-            rect(cell, "Metal2", x - 0.15, -0.25, x + 0.15, 5.0)
-            rect(cell, "Metal2", x - 0.19, -0.85, x + 0.19, -0.25)
-            rect(cell, "Metal2", x - 0.38, lower_reach, x + 0.38, -0.85)
+            rect(cell, "Metal2", x - 0.15, -0.215, x + 0.15, 5.0)
+            reach_left = 0.15 if index - 1 in pads else 0.405
+            reach_right = 0.15 if index + 1 in pads else 0.405
+            rect(cell, "Metal2", x - reach_left, PLATE_TOP, x + reach_right, -0.215)
         else:
             rect(cell, "Metal2", x - 0.15, 0, x + 0.15, 5.25)
             rect(cell, "Metal2", x - 0.38, 5.25, x + 0.38, upper_reach)
+    rect(cell, "Metal2", strips[0] - 0.405, plate_bottom, strips[-1] + 0.405, PLATE_TOP)
+    return upper
 
 
 def switch_cell(device):
@@ -155,11 +178,14 @@ def switch_cell(device):
     cell.add(gdstk.Reference(device))
     strips = [0.15 + 0.51 * i for i in range(141)]
     polys = [0.34 + 0.51 * j for j in range(140)]
-    sources = set(range(0, 141, 2))
-    fingers(cell, strips, polys, 0.13, sources, [strips[i] for i in range(1, 141, 2)],
-            VSS_BAR[1] - 0.05, COLLECTOR[1])
-    for i in range(1, 141, 2):
-        grid(cell, "Via2", strips[i] - 0.33, COLLECTOR[0] + 0.05, strips[i] + 0.33, COLLECTOR[1] - 0.05)
+    drains = fingers(cell, strips, polys, 0.13, set(range(0, 141, 2)), VSS_BAR[1] - 0.05, COLLECTOR[1])
+
+    # drains doubled on Metal3 up into the collector
+    for i in drains:
+        x = strips[i]
+        grid(cell, "Via2", x - 0.095, 0.1, x + 0.095, 4.9)
+        grid(cell, "Via2", x - 0.33, COLLECTOR[0] + 0.05, x + 0.33, COLLECTOR[1] - 0.05)
+        rect(cell, "Metal3", x - 0.3, 0, x + 0.3, COLLECTOR[0])
     return cell
 
 
@@ -170,8 +196,7 @@ def clamp_cell(device):
     cell.add(gdstk.Reference(device))
     strips = [0.15 + 0.51 * i for i in range(41)]
     polys = [0.34 + 0.51 * j for j in range(40)]
-    sources = set(range(0, 41, 2))
-    fingers(cell, strips, polys, 0.13, sources, [strips[i] for i in range(1, 41, 2)], -2.75, 6.3)
+    fingers(cell, strips, polys, 0.13, set(range(0, 41, 2)), -2.75, 6.3)
 
     # n-well tie on cgate, along the drain side
     rect(cell, "NWell", -0.31, -0.31, 21.01, 6.6)
@@ -277,6 +302,13 @@ def draw(folder):
         tie(top, taken, x0, THICK_OXIDE_BOTTOM + 0.35, x1, last + 6.2)
         rect(top, "Metal1", x0, -4.9, x1, last + 6.2)
 
+    # ties closing a second ring around the clamp's n-well
+    clamp_tie = (CLAMP_ORIGIN[0] + 3.5, CLAMP_ORIGIN[0] + 4.2)
+    clamp_top = CLAMP_ORIGIN[1] + 21.7
+    tie(top, taken, TIE_RIGHT[1], -4.9, clamp_tie[1], -3.0)
+    tie(top, taken, clamp_tie[0], -3.0, clamp_tie[1], clamp_top + 0.7)
+    tie(top, taken, TIE_RIGHT[1], clamp_top, clamp_tie[0], clamp_top + 0.7)
+
     # vss bar under the switch, up to a TopMetal1 plate over it
     rect(top, "Metal2", TIE_LEFT[0], VSS_BAR[0], TIE_RIGHT[1], VSS_BAR[1])
     vias(top, "Via1", TIE_LEFT[0], -4.9, TIE_RIGHT[1], -3.0)
@@ -284,8 +316,13 @@ def draw(folder):
     rect(top, "TopMetal1", TIE_LEFT[0], VSS_BAR[0], BLOCK_RIGHT - 1.6, 8.0)
     vias(top, "TopVia1", TIE_LEFT[0], VSS_BAR[0], BLOCK_RIGHT - 1.6, VSS_BAR[1])
 
-    # gate strap from the switch to the bootstrap capacitor's bottom plate
-    stack(top, "Metal3", "Metal5", SWITCH_X, GATE_STRAP[0], BOOT_ORIGIN[0], GATE_STRAP[1])
+    # gate strap from the switch to the bootstrap capacitor's bottom plate. Its cuts stop short
+    # of the clamp's own strap, which crosses it with cuts on another grid.
+    clamp_strap = CLAMP_ORIGIN[0] + 0.3
+    stack(top, "Metal3", "Metal5", SWITCH_X, GATE_STRAP[0], clamp_strap - 0.5, GATE_STRAP[1])
+    for metal in ("Metal3", "Metal4"):
+        rect(top, metal, clamp_strap - 0.5, GATE_STRAP[0], clamp_strap + 0.5, GATE_STRAP[1])
+    rect(top, "Metal5", clamp_strap - 0.5, GATE_STRAP[0], BOOT_ORIGIN[0], GATE_STRAP[1])
 
     # cgate bus beside the block, up to the capacitor's top plate
     stack(top, "Metal3", "Metal5", BUS[0], CLAMP_ORIGIN[1], BUS[1], last - 0.3)

@@ -16,15 +16,20 @@ Xon_p on enb vddd vddd sg13_lv_pmos w=8u l=0.13u
 * The trip follows the NMOS threshold, 0.25 V at fast to 0.46 V at slow in DC, as the drain
 * junctions' forward voltage does. A diode-stacked pull-up tracked better in DC but took
 * microseconds to trip at -40 C.
-* 4 um against 0.15/1 um: trip point, and a few uA of pull-up for a 2 to 3 ns edge at the trip
-Xsense_p vsec_low vsec vddd vddd sg13_lv_pmos w=0.15u l=1u
-Xsense_n vsec_low vsec vss vss sg13_lv_nmos w=4u l=0.13u
+* 8 um against 0.4/1 um: the 4 um against 0.15/1 um pair took 2.8 ns from the trip to hold
+* in the step bench at fast, and the running section pulled VSEC to -0.08 V meanwhile
+* (doc/notes/header-step-fast.md). Twice the devices keep the trip, and the wider pull-up
+* raises it by 15 mV and speeds the node further.
+Xsense_p vsec_low vsec vddd vddd sg13_lv_pmos w=0.4u l=1u
+Xsense_n vsec_low vsec vss vss sg13_lv_nmos w=8u l=0.13u
 * When en moves, hold swings through the conducting hold_p2 channel, whose gate couples into
 * vsec_high. A 2/4 um inverter held it within 66 mV of the rails with 4 um hold PMOS, but with
 * 40 um it went 0.2 V past them (ctrl bench, fast), so vsec_high now comes from a 10/20 um
 * inverter behind two small ones that keep the weak sense node lightly loaded.
-Xbuf1_n vsec_mid vsec_low vss vss sg13_lv_nmos w=1u l=0.13u
-Xbuf1_p vsec_mid vsec_low vddd vddd sg13_lv_pmos w=2u l=0.13u
+* The first one is skewed low (4/0.3 um) so that it switches before the slow sense node is
+* halfway up.
+Xbuf1_n vsec_mid vsec_low vss vss sg13_lv_nmos w=4u l=0.13u
+Xbuf1_p vsec_mid vsec_low vddd vddd sg13_lv_pmos w=0.3u l=0.13u
 Xbuf2_n vsec_low_b vsec_mid vss vss sg13_lv_nmos w=3u l=0.13u
 Xbuf2_p vsec_low_b vsec_mid vddd vddd sg13_lv_pmos w=6u l=0.13u
 Xhigh_n vsec_high vsec_low_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2
@@ -56,6 +61,9 @@ Xhold_n2 hold_i vsec_high vss vss sg13_lv_nmos w=2u l=0.13u
 * 2 x 2327/40 ohm at slow (tables/mos_summary.csv) on 3.1 pF is about 0.4 ns.
 Xhold_p1 hold_mid on_late vddd vddd sg13_lv_pmos w=40u l=0.13u ng=4
 Xhold_p2 hold_i vsec_high hold_mid vddd sg13_lv_pmos w=40u l=0.13u ng=4
+* Holds the stack node low while on_late is high. Left floating with both PMOS off, it was
+* kicked 0.18 V above VDDD by on_late through hold_p1 (1.318 V across hold_p2, ctrl bench, slow).
+Xhold_mid_n hold_mid on_late vss vss sg13_lv_nmos w=1u l=0.13u
 
 * bleeder
 * 200 pF from 1.2 V to 0.4 V in under 100 ns needs at most 450 ohm. The rppd of 0.67 square

@@ -3,35 +3,31 @@
 .subckt kiebal_driver rfin hold gate vddd vss
 
 * nor of rfin and hold
-* 80 um pull-down and 280 um RF PMOS put about 0.55 pF on rfin (Cgg 1.65 and 1.47 fF/um at slow,
-* tables/mos_summary.csv), and each 50 ohm pin carries two drivers. Larger NORs slow the pin
-* edge more than they speed the NOR (driver bench, slow).
-Xnor_n nor_out rfin_i vss vss sg13_lv_nmos w=80u l=0.13u ng=20
-Xnor_p nor_out rfin_i mid vddd sg13_lv_pmos w=280u l=0.13u ng=70
+* 90 um pull-down and 220 um RF PMOS put about 0.47 pF on rfin (Cgg 1.65 and 1.47 fF/um at slow,
+* tables/mos_summary.csv), and each 50 ohm pin carries two drivers. On the extracted cell a
+* larger NOR slows the pin more than it speeds nor_out (driver bench, slow).
+* 3.6 um fingers keep each drawn Metal2 strip of the pull-down near 0.5 mA.
+Xnor_n nor_out rfin vss vss sg13_lv_nmos w=90u l=0.13u ng=25
+Xnor_p nor_out rfin mid vddd sg13_lv_pmos w=220u l=0.13u ng=55
 * hold pull-down only keeps nor_out low while held
 Xhold_n nor_out hold vss vss sg13_lv_nmos w=2u l=0.13u
 
 * run PMOS
 * Its gate never switches, so it is wide and sits at the supply end, where it keeps mid charged.
-* 640 um at L = 0.2 um is 5 ohm at slow (3280 ohm um, tables/mos_summary.csv). Anything weaker
-* (450 um at L = 0.2 um) left the gate short of 10 % of VDDD on its fall at slow. 450 um at
-* L = 0.13 um does as well and halves the hold load, but leaks 0.5 uA more held at fast.
-Xrun_p mid hold vddd vddd sg13_lv_pmos w=640u l=0.2u ng=160
+* 900 um at L = 0.2 um is 3.6 ohm at slow (3280 ohm um, tables/mos_summary.csv). Against 640 um it
+* takes 7 ps off the falling gate edge and 2 ps off the mean delay (driver bench, slow, on the drawn wiring).
+* L = 0.2 um because it leaks 0.82 nA/um at fast against 3.48 nA/um at L = 0.13 um
+* (tables/mos_summary.csv) while held.
+* 10 um fingers, since its gate resistance does not matter.
+Xrun_p mid hold vddd vddd sg13_lv_pmos w=900u l=0.2u ng=90
 
 * output inverter
 * The load is about 7 pF while the clamp conducts (1.2 pF switch gate, 6 pF bootstrap cap), so
-* by tables/inverter_delay.csv (64 um gives 128 ps edges on 1.8 pF at slow) a 60 ps edge would
-* need near 500 um. 400/1100 um is where the edges stop improving, because the NOR output edge
-* is then the limit. The PMOS is 2.75x because the rising gate edge was the slower one.
-* The NMOS is held off and leaks 2.2 nA/um at fast (tables/mos_summary.csv), about 0.9 uA.
-Xout_n gate_i nor_out vss vss sg13_lv_nmos w=400u l=0.13u ng=80
-Xout_p gate_i nor_out vddd vddd sg13_lv_pmos w=1100u l=0.13u ng=275
-
-* estimated wire loads until drawn
-Rw_in rfin rfin_i 1
-Rw_gate gate_i gate 0.2
-Xw_in rfin_i vss cparasitic c=15f
-Xw_mid mid vss cparasitic c=10f
-Xw_nor nor_out vss cparasitic c=20f
-Xw_gate gate_i vss cparasitic c=40f
+* by tables/inverter_delay.csv (64 um gives 128 ps edges on 1.8 pF at slow) 60 ps edges would
+* need near 500 um. 450/900 um gives 99/77 ps edges at slow on the extracted cell. A wider PMOS
+* loads nor_out more than it speeds the rising gate (driver bench, slow).
+* The NMOS is held off and leaks 2.2 nA/um at fast (tables/mos_summary.csv), about 1 uA.
+* 3.6 um NMOS fingers keep each drawn Metal2 strip under 0.6 mA.
+Xout_n gate nor_out vss vss sg13_lv_nmos w=450u l=0.13u ng=125
+Xout_p gate nor_out vddd vddd sg13_lv_pmos w=900u l=0.13u ng=180
 .ends kiebal_driver

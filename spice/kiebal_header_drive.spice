@@ -36,11 +36,15 @@ Xcond_n cond_s gate vss vss sg13_lv_nmos w=0.5u l=0.13u
 * The 2 um replica in kiebal_header against two rhigh loads, so the trip is a header current and
 * follows neither the NMOS corner nor temperature. The turn-on load (about 100 mA
 * equivalent) is enabled by en until strong rises, and then strong latches high through
-* the replica. The turn-off load (about 180 mA equivalent) is enabled by en_b and stops
-* the pre-swing up while the header still carries the load.
+* the replica. The turn-off load is enabled by en_b and stops the pre-swing up while the
+* header still carries the load.
 Xstrong_ron strong strong_on vss rhigh w=0.5u l=8.5u b=0
 Xstrong_non strong_on strong_en vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xstrong_roff strong strong_off vss rhigh w=0.5u l=5u b=0
+* 2.5 um is 7.7 kohm (1360 ohm per square in the kit), so strong falls below about 0.55 V at
+* 70 uA in the replica, near 300 mA of header saturation current at tt. strong and its
+* buffers lag the gate by about 1.3 ns at slow, and with 5 um the pre-swing ran on into the
+* window and the header current fell to 3 mA before the slow path took over (header bench).
+Xstrong_roff strong strong_off vss rhigh w=0.5u l=2.5u b=0
 Xstrong_noff strong_off en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * detector buffers
@@ -58,12 +62,17 @@ Xsb3_p strong_ll strong_l vddpa vddpa sg13_lv_pmos w=12u l=0.13u ng=2
 Xsb3_n strong_ll strong_l vss vss sg13_lv_nmos w=6u l=0.13u
 
 * slow path
-* The rppd pair sets about 1 mA down and 3 mA up through the conduction window.
+* The rppd pair sets about 0.7 mA down and 2 mA up through the conduction window.
 * Pull-up is stronger, because on turn-off the Miller current of the falling VSEC works against it.
-Xslow_p slow_up en vddpa vddpa sg13_lv_pmos w=8u l=0.13u ng=2
+* 9.5 um: with 8 um the turn-off ramp took 10.9 ns at ss, 1.14 V, 85 C, where the header's
+* conduction window is widest, and with 11 um 4.8 ns at slow (header bench, crossings).
+Xslow_p slow_up en vddpa vddpa sg13_lv_pmos w=9.5u l=0.13u ng=2
 Xslow_n slow_dn en vss vss sg13_lv_nmos w=4u l=0.13u
 Xslow_ru slow_up gate vss rppd w=10u l=3u b=0
-Xslow_rd gate slow_dn vss rppd w=4u l=10u b=0
+* 13 um is 0.85 kohm (3.3 squares of 260 ohm), 1 kohm with slow_n (666 ohm um,
+* tables/mos_summary.csv). With 10 um the drawn header let VSEC rise at 0.16 V/ns at
+* fast, and the turn-on ramp took 4.0 ns.
+Xslow_rd gate slow_dn vss rppd w=4u l=13u b=0
 
 * fast path gates
 * Each gate is an inverter whose PMOS source is en (or NMOS source en), plus one device
@@ -86,15 +95,18 @@ Xfug_p2 fin_up_g cond_ll vddpa vddpa sg13_lv_pmos w=4u l=0.13u
 Xfug_n fin_up_g cond_ll en vss sg13_lv_nmos w=3u l=0.13u
 
 * fast pre-swing down to the threshold (en high, cond low)
-* Kept small (about 0.1 V/ns on the 33 pF gate), because cond lags the gate by about
-* 1 ns and the gate must not run far into the conduction window meanwhile.
-Xpre_n gate pre_dn_g vss vss sg13_lv_nmos w=1.5u l=0.13u
+* Kept small, because cond lags the gate by 1.5 to 2 ns and the gate must not run far into
+* the conduction window meanwhile. At 0.75 um (0.3 mA at tt, 431 uA/um, tables/mos_summary.csv)
+* the rppd carries most of the first fall, and cond rises near 20 mA of header current at tt.
+Xpre_n gate pre_dn_g vss vss sg13_lv_nmos w=0.75u l=0.13u
 
 * fast finish down (en high, strong high)
 Xfin_n gate fin_dn_g vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * fast pre-swing up to the strong level (en low, strong high)
-Xpre_p gate pre_up_g vddpa vddpa sg13_lv_pmos w=30u l=0.13u ng=6
+* 15 um, about 0.11 V/ns at ss, -40 C (151 uA/um, tables/mos_summary.csv), so the gate
+* moves less than 0.2 V during strong's lag. At 30 um it ran 0.3 V past the trip.
+Xpre_p gate pre_up_g vddpa vddpa sg13_lv_pmos w=15u l=0.13u ng=3
 
 * fast finish up (en low, cond low)
 Xfin_p gate fin_up_g vddpa vddpa sg13_lv_pmos w=30u l=0.13u ng=6

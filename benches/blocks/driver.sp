@@ -69,7 +69,7 @@ Xlr out_r vddpa 0 bench_load
 .control
 set num_threads=1
 save src_a in_a out_a1 out_lo1 out_hi1 out_h i(vdd_a1) i(vdd_h)
-save xa1.nor_out xa1.mid xa1.gate_i xh.nor_out xh.mid
+save xa1.nor_out xa1.mid xh.nor_out xh.mid
 tran 1p $&tto 0 2p
 
 * a failed meas keeps its old value, so each starts from a marker that is checked below
@@ -114,8 +114,8 @@ meas tran ihold avg i(vdd_h) from=tfrom to=tto
 meas tran gate_hold_min min v(out_h) from=tfrom to=tto
 
 * device voltages, running and held
-let vds_run = vecmax(v(xa1.gate_i))
-let vds_run = max(vds_run, vddd-vecmin(v(xa1.gate_i)))
+let vds_run = vecmax(v(out_a1))
+let vds_run = max(vds_run, vddd-vecmin(v(out_a1)))
 let vds_run = max(vds_run, vecmax(v(xa1.nor_out)))
 let vds_run = max(vds_run, vddd-vecmin(v(xa1.nor_out)))
 let vds_run = max(vds_run, vddd-vecmin(v(xa1.mid)))

@@ -1,4 +1,4 @@
-signoff sim signoff/kiebal.toml header --corner slow
+kiebal_header bench: ramps, drop, leakage and device peaks of the header with its drive
 
 * VDDPA supply and decoupling
 * The damper resistor is near sqrt(0.5 nH / 400 pF) = 1.1 ohm.
@@ -32,6 +32,7 @@ save v(vddpa) v(vsec) v(on) v(vddd) i(vpin) i(vhdr) i(vdd)
 + v(xdrv.shift) v(xdrv.shift_b) v(xdrv.slow_dn) v(xdrv.slow_up) v(strong) v(xdrv.strong_b) v(xdrv.strong_en) v(xdrv.strong_l)
 + v(xdrv.strong_ll) v(xdrv.strong_off) v(xdrv.strong_on)
 tran 10p 200n
+write header.raw
 
 * header on
 let ihdr = i(vhdr)

@@ -6,8 +6,7 @@ kiebal_stage bench: bootstrap lift and stack current at a held drain voltage
 
 .param period={1/2.45e9}
 .param tstart=100p
-.param tmeas={tstart+5.70*period}
-.csparam tmeas={tmeas}
+.csparam period={period}
 .csparam vdda={vdd}
 .csparam vdrive={vddd}
 
@@ -36,13 +35,20 @@ X3 d3 vdda vddd 0 bench_stage
 .control
 set num_threads=1
 save v(x3.xstage.cgate) v(x3.gate) v(x3.xstage.mid) i(vd1) i(vd2) i(vd3)
-tran 1p 2.45n 0 1p
-meas tran i1 find i(vd1) at=tmeas
-meas tran i2 find i(vd2) at=tmeas
-meas tran i3 find i(vd3) at=tmeas
-meas tran cg find v(x3.xstage.cgate) at=tmeas
-meas tran gon find v(x3.gate) at=tmeas
-meas tran mid find v(x3.xstage.mid) at=tmeas
+tran 1p 2.65n 0 1p
+
+* late in the sixth on phase, 0.41 of a period after the gate's rising edge, where the
+* switch current of a Class E stage is largest; tied to the gate so the driver's delay
+* does not move the instant
+let half = vdrive/2
+meas tran trise when v(x3.gate)=$&half rise=6
+let tmeas = trise + 0.41*period
+meas tran i1 find i(vd1) at=$&tmeas
+meas tran i2 find i(vd2) at=$&tmeas
+meas tran i3 find i(vd3) at=$&tmeas
+meas tran cg find v(x3.xstage.cgate) at=$&tmeas
+meas tran gon find v(x3.gate) at=$&tmeas
+meas tran mid find v(x3.xstage.mid) at=$&tmeas
 if gon < 0.85*vdrive
   echo "error: the switch gate is not high at the measuring instant"
   quit 1

@@ -28,27 +28,29 @@ The drive must run, or be parked low on both pins, whenever a section is enabled
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the sign-off run of this revision (`signoff run signoff/kiebal.toml`, the README's test command), with the bench named beside each row. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs), with VDDD equal to VDDPA.
+Every figure below comes from the sign-off run of this revision (`make test`, which CI runs, with `signoff run signoff/kiebal.toml` giving these rows), with the bench named beside each row. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs), with VDDD equal to VDDPA.
+
+The core is drawn. kiebal_stage, kiebal_driver and kiebal_header are simulated from their extracted netlists (Magic's capacitance extraction, merged back to one device for each drawn PCell instance by scripts/extracted.py) in every bench, pa included. kiebal_ctrl and kiebal_header_drive are not drawn and are simulated from their schematics with estimated wire loads, so signoff labels every whole-circuit row "met on the schematic" and notes "kiebal_ctrl, kiebal_header_drive: simulated from the SPICE netlist, with no layout extracted". The stage and driver block rows hold only drawn cells, and signoff labels them "met".
 
 | Specification row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Pout, both sections on | at least 17 dBm | 19.13 | 18.68 | 19.16 | pa |
-| Pout, five fixed-seed mismatch samples | at least 17 dBm | 19.10 to 19.17 | | | pa |
-| Drain efficiency, header loss included | at least 30% | 41.2 | 40.2 | 40.0 | pa |
-| Total DC power | at most 400 mW | 329.5 | | | pa |
-| Overall efficiency (stretch) | at least 25% | 24.85 | | | pa |
-| Peak hv Vds, both on | at most 3.6 V | 2.30 | 2.15 | 2.39 | pa |
-| Peak lv Vds, both on | at most 1.32 V | 1.248 | 1.199 | 1.300 | pa |
-| Drop with one section off | 4.5 to 7.5 dB | 4.96 | 4.84 | 4.95 | step |
-| Peak hv / lv Vds, one section off | 3.6 / 1.32 V | 2.51 / 1.275 | 2.52 / 1.239 | 2.55 / 1.316 | step |
-| Wake-up to within 1 dB | at most 100 ns | 16.7 | 17.9 | 13.9 | wake |
-| Power-down current, both supplies | at most 20 uA | | | 13.7 | powerdown |
-| Ripple sideband, 10 mV at 10 MHz on VDDD | at most -30 dBc | -40.8 | -46.5 | | ripple |
-| Largest spur with drive | at most -50 dBc | -90.0 | -96.6 | -93.4 | stability_driven |
-| Largest tone with the drive stopped | at most -50 dBc | -104.6 | -100.5 | -108.5 | stability_stopped |
+| Pout, both sections on | at least 17 dBm | 19.01 | 18.47 | 19.13 | pa |
+| Pout, five fixed-seed mismatch samples | at least 17 dBm | 18.99 to 19.03 | | | pa |
+| Drain efficiency, header loss included | at least 30% | 44.4 | 45.2 | 41.9 | pa |
+| Total DC power | at most 400 mW | 305.5 | | | pa |
+| Overall efficiency (stretch) | at least 25% | 26.04 | | | pa |
+| Peak hv Vds, both on | at most 3.6 V | 2.05 | 1.88 | 2.15 | pa |
+| Peak lv Vds, both on | at most 1.32 V | 1.235 | 1.207 | 1.288 | pa |
+| Drop with one section off | 4.5 to 7.5 dB | 5.03 | 4.96 | 5.09 | step |
+| Peak hv / lv Vds, one section off | 3.6 / 1.32 V | 1.92 / 1.265 | 1.84 / 1.220 | 1.98 / 1.304 | step |
+| Wake-up to within 1 dB | at most 100 ns | 16.6 | 18.3 | 14.0 | wake |
+| Power-down current, both supplies | at most 20 uA | | | 12.9 | powerdown |
+| Ripple sideband, 10 mV at 10 MHz on VDDD | at most -30 dBc | -41.7 | -38.7 | | ripple |
+| Largest spur with drive | at most -50 dBc | -90.8 | -87.4 | -96.4 | stability_driven |
+| Largest tone with the drive stopped | at most -50 dBc | -105.5 | -101.8 | -108.9 | stability_stopped |
 | Model against transistors | within 0.5 dB | not built yet | | | model |
 
-The datasheet (doc/datasheet.md) has the project's own rows on device and supply peaks through shutdown, park and restart, and the block benches.
+The second to fifth harmonics at RFOUT are -24.4, -21.5, -32.6 and -34.4 dBc at tt (pa, both on), -22.9 and -21.1 dBc for the second and third at fast. The datasheet (doc/datasheet.md) has the project's own rows on device and supply peaks through power-up, shutdown, park and restart, and the block benches. Three power-up rows miss at fast (below, and doc/notes/powerup-supply-ramp.md).
 
 ## Set-up and use
 
@@ -61,39 +63,43 @@ make test    # installs the Python packages, runs the unit tests and the whole s
 
 `signoff` is a tool that the project needs and does not contain: it judges the benches against the locked limits of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which also names every part not built yet. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
-Other targets record what CI does not run: `make blocks` (block benches at the three corners), `make ac` (drain admittances and the disabled section), `make drive-stop` (a leg parked high), `make plots` (the datasheet plots from the last sign-off run) and `make tables` (the device and delay tables, which CI does not rebuild).
+`make test` first draws the three core cells (`make layout`, scripts/layout.py into build/gds/), extracts each in its own configuration of kind analog and merges the result (`make extracted`, into build/merged/), and only then runs the configurations. signoff/kiebal.toml names each merged netlist by the cell's extracted key, and a missing one fails its rows instead of falling back to the schematic.
+
+Other targets record what CI does not run: `make blocks` (block benches at the three corners), `make crossings` (each block's shortest bench at six crossings of process, supply, temperature and passives, recorded in doc/crossings.md), `make ac` (drain admittances and the disabled section), `make drive-stop` (a leg parked high), `make plots` (the datasheet plots from the last sign-off run), `make layout-images` (doc/img/layout_*.png) and `make tables` (the device and delay tables, which CI does not rebuild).
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| spice/ | kiebal_stage, kiebal_driver, kiebal_header, kiebal_ctrl (leaf cells), kiebal_coil, kiebal_section and kiebal_top |
-| benches/ | whole-circuit decks, the shared harness (supplies through bond wires, drive, enables, load), the probe list, and benches/blocks/ for the leaf cells |
+| spice/ | kiebal_stage, kiebal_driver, kiebal_header, kiebal_header_drive, kiebal_ctrl (leaf cells), kiebal_coil, kiebal_section and kiebal_top |
+| benches/ | whole-circuit decks, the shared harness (supplies through bond wires, or ramped from zero, drive, enables, load), the probe list, benches/blocks/ for the leaf cells and benches/cells/ for the drawn cells' own rows |
 | kiebal/ | measurement package: raw-file reader, netlist reader, waveform measurements and the post scripts of the benches |
-| signoff/ | the sign-off configuration, the locked limits (an unchanged copy) and the pending list |
-| scripts/ | device and delay tables, the probe list generator, the datasheet plots |
-| tests/ | unit tests of the measurement package, their cases, and the planted fault |
-| doc/ | datasheet, device tables, design review and the design notes |
+| signoff/ | the models configuration with every row (kiebal.toml), the locked limits (an unchanged copy), one configuration of kind analog for each drawn cell, and the pending list |
+| crossings/ | the configuration of `make crossings`, the models configuration with six more corners |
+| scripts/ | layout.py and one module for each drawn cell (gdstk, kit PCells through KLayout), extracted.py (merge of Magic's netlist), layout_png.py, crossings_table.py, device and delay tables, the probe list generator, the datasheet plots |
+| tests/ | unit tests of the measurement package and of the merge, their cases, and the planted faults |
+| doc/ | datasheet, crossings, device tables, design review, the design notes and the images (doc/img/layout_*.png come from scripts/layout_png.py) |
 
 ## Verification
 
 The sign-off runs every whole-circuit bench from kiebal_top with the supplies through their bond wires (VDDPA 0.5 nH and 0.1 ohm, VDDD 1 nH and 0.2 ohm), the drive through 50 ohm with 20 ps edges, and the enables through 1 kohm with 100 ps edges. The post scripts in kiebal/post.py read each run's raw file and print the figures. Peak Vds covers every kit MOS device of the netlist, both polarities, from benches/probes.sp, which scripts/probes.py writes from spice/ (`make test` checks that it is current).
 
-The run times below are wall-clock times of single ngspice runs (one thread each) measured during the same sign-off run, with about eight runs sharing the 8 cores. The whole of `.ci/run` took about 17 minutes on a fresh clone with the 8 cores to itself.
+The run times below are wall-clock times of single ngspice runs (one thread each) with the drawn cells extracted, measured during the sign-off run with about eight runs sharing the 8 cores. The whole of `make test` took 14.9 minutes on this machine with the layout, extraction and merge included.
 
 | Bench | Simulated time | Run time |
 |---|---|---|
-| pa | 40 ns | 72 to 89 s |
-| step | 160 ns | 329 to 362 s |
-| wake | 120 ns | 262 to 273 s |
-| shutdown | 60 ns | 114 to 123 s |
-| powerdown | 65 ns | 153 s |
-| restart, restart_one | 90 ns | 160 to 178 s |
-| ripple | 120 ns | 230 to 267 s |
-| stability_driven | 120 ns | 227 to 242 s |
-| stability_stopped | 160 ns | 220 to 258 s |
-| stage, driver, header, ctrl | 2.5 to 480 ns | 4 to 13 s |
+| pa | 40 ns | 65 to 67 s |
+| step | 160 ns | 279 to 284 s |
+| wake | 120 ns | 205 to 208 s |
+| shutdown | 60 ns | 98 to 118 s |
+| powerdown | 65 ns | 97 s |
+| restart, restart_one | 90 ns | 142 to 162 s |
+| ripple | 120 ns | 211 to 214 s |
+| stability_driven | 120 ns | 211 to 222 s |
+| stability_stopped | 160 ns | 220 to 233 s |
+| powerup_pa_first, powerup_dd_first, powerup_both | 600 ns | 5 to 6 s |
+| stage, driver, header, ctrl | 2.5 to 480 ns | 3 to 12 s |
 
-One planted fault (tests/faults/shared_input_leg.patch) feeds both drivers of each section from RFIN_P, and the sign-off checks that function_tt then fails.
+Two planted faults are caught. tests/faults/shared_input_leg.patch feeds both drivers of each section from RFIN_P, and function_tt then fails (signoff/kiebal.toml). tests/faults/header_replica_via.patch leaves out the Via1 cuts of the header's replica drains in the layout script, and LVS then fails (signoff/kiebal_header.toml).
 
-Not done yet, and listed in signoff/pending: the Verilog-A model and its bench, the drawn and extracted core, the remaining planted faults, and the block benches at the corner crossings. The driver's delay at slow is 181 ps against the plan's 150 ps budget, which is also listed.
+Listed in signoff/pending: the Verilog-A model and its bench, the second circuit fault, the power-up lv peaks at fast (1.374 to 1.380 V, the rails overshooting at the end of the bench's 10 ns ramps), the driver's own row in its analog configuration (169.5 ps on Magic's per-finger netlist, against 141.9 ps on the merged one), and the stage current at two hot, low-supply crossings.

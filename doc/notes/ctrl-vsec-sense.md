@@ -19,3 +19,5 @@ The diode and the keeper it needed were removed. The pull-up's gate is vsec and 
 | fast | 0.249 | 0.234 | 0.249 | 3.1 |
 
 The trip is vsec where hold crosses half of VDDD on a 4 mV/ns fall. The delay is from vsec crossing that trip to hold at half of VDDD when vsec falls from VDDPA to 0 V in 4 ns. Source: signoff sim, ctrl bench, tt, slow and fast corners, schematic.
+
+The sense pair is now 8 um against 0.4/1 um, behind a first buffer skewed low, to shorten the delay after the trip (doc/notes/header-step-fast.md). The ctrl bench then gives trips of 0.347, 0.413 and 0.275 V and delays of 1.6, 2.2 and 1.1 ns at tt, slow and fast.

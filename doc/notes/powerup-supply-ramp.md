@@ -21,3 +21,5 @@ A lumped model of each supply network (bond wire, series resistance, the direct 
 The overshoot follows the ramp rate, roughly V sqrt(L C) / T, so more capacitance makes it worse for a given ramp and damping barely moves it. The same model gives 54 mV (VDDPA) and 60 mV (VDDD) for a 20 ns ramp and 22 to 24 mV for 50 ns. The limit at fast is met only for ramps slower than about 20 ns, and no change inside the macro holds 1.32 V for a 10 ns ramp without cutting the decoupling that the restart rows need.
 
 The powerup lv rows therefore stand in signoff/pending at fast with their figures, and the datasheet asks for supply ramps of 50 ns or longer (10 to 90 %).
+
+With the stage, driver and header drawn and extracted, and the header drive and control cell as they now stand, the sign-off run of this revision reads 1.380, 1.374 and 1.375 V at fast (VDDPA first, VDDD first, both together), with VSEC at most 4.9 uV and the VDDPA current at most 6.95 uA after the ramps.

@@ -1,0 +1,53 @@
+# KIEBAL at the crossings
+
+The sign-off runs every row at the three locked corners, which pair slow devices with cold, low supply and slow passives, and fast devices with hot, high supply and fast passives. The crossings below take each block's shortest bench to the combinations that those corners leave out. `make crossings` runs them outside CI with crossings/kiebal.toml, which includes signoff/kiebal.toml and adds six corners:
+
+| Corner | Devices | VDDPA / VDDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| slow_hot | ss | 1.14 / 1.14 V | 85 C | wcs |
+| fast_hot_low | ff | 1.14 / 1.14 V | 85 C | bcs |
+| slow_fast_passives | ss | 1.14 / 1.14 V | -40 C | bcs |
+| fast_slow_passives | ff | 1.26 / 1.26 V | 85 C | wcs |
+| split_pa_high | tt | 1.26 / 1.14 V | 27 C | typical |
+| split_pa_low | tt | 1.14 / 1.26 V | 27 C | typical |
+
+The cells are as the sign-off simulates them: kiebal_stage, kiebal_driver and kiebal_header from their merged extractions, kiebal_ctrl and kiebal_header_drive from their schematics. The stage bench holds two drivers for each stage, so it simulates the drawn stage with the drawn driver, and signoff labels its rows without "on the schematic".
+
+## Results
+
+The table is the output of `python3 scripts/crossings_table.py` after `make crossings` on this revision. A missed row is in bold.
+
+| Bench | Row | Limit | Unit | slow_hot | fast_hot_low | slow_fast_passives | fast_slow_passives | split_pa_high | split_pa_low |
+|---|---|---|---|---|---|---|---|---|---|
+| stage | stage_current | at least 110 | mA | **95.28** (missed) | **106.9** (missed) | 124.7 | 130.1 | 126 | 133.6 |
+| stage | stage_lift | at least 0.25 | V | 0.4151 | 0.2806 | 0.3918 | 0.352 | 0.3177 | 0.4214 |
+| driver | driver_delay | at most 150 | ps | 139.6 | 109.4 | 141.7 | 98.82 | 125.1 | 108.9 |
+| driver | driver_sideband | at most -30 | dBc | -42.86 | -46.09 | -40.72 | -49.1 | -43.05 | -46.15 |
+| driver | driver_vds | at most 1.32 | V | 1.178 | 1.169 | 1.183 | 1.288 | 1.175 | 1.294 |
+| header | header_ioff | at most 5 | uA | 0.2691 | 3.377 | 0.001249 | 3.449 | 0.057 | 0.05275 |
+| header | header_ramp_on | 5 to 10 | ns | 9.39 | 6.561 | 7.358 | 6.494 | 6.2 | 7.484 |
+| header | header_ramp_off | 5 to 10 | ns | 9.191 | 6.065 | 6.772 | 6.637 | 6.424 | 7.268 |
+| header | header_vds | at most 1.32 | V | 1.175 | 1.167 | 1.218 | 1.287 | 1.293 | 1.28 |
+| ctrl | ctrl_threshold | at most 0.45 | V | 0.334 | 0.2601 | 0.4134 | 0.2748 | 0.3368 | 0.3555 |
+| ctrl | ctrl_release | 3 to 10 | ns | 6.017 | 4.019 | 5.347 | 5.855 | 5.523 | 5.322 |
+| ctrl | ctrl_vds | at most 1.32 | V | 1.298 | 1.299 | 1.31 | 1.3 | 1.301 | 1.302 |
+
+## What failed
+
+**Header turn-off ramp, mended.** The first run of the crossings read 10.88 ns for ramp_off at slow_hot, against 10 ns. At ss and 85 C the header's current falls over a wider range of gate voltage than at -40 C, and the slow pull-up crosses it at nearly the same rate. Its 8 um PMOS set most of the slow path's resistance, so it went to 9.5 um (doc/notes/header-ramp.md, run 11), and the ramp now lies between 5.5 ns (fast) and 9.2 ns (slow_hot).
+
+**Stage current at 85 C with 1.14 V, listed.** The stack carries 95.3 mA at slow_hot and 106.9 mA at fast_hot_low, at 0.3 V across it with the bootstrapped gate, against the project's 110 mA row. The row asks for 1.3 times the plan's 85 mA peak switch current, and the stack was sized at ss and -40 C. At 85 C the hv cascode loses most: with its gate lifted 0.3 V its on-resistance is 2597 ohm um at ss, -40 C and 4557 ohm um at ss, 85 C, against 707 and 850 ohm um for the lv switch (tables/mos_summary.csv). A stack that holds 110 mA there would need a cascode about a third wider, whose gate the bootstrap capacitor and the driver would then have to lift, and the driver's delay is already 141.9 ps of its 150 ps at slow. The case stays in signoff/pending with these figures. The figures that the specification holds, Pout and drain efficiency, are recorded for these two corners below.
+
+## The whole circuit at the hot, low-supply crossings
+
+`make crossings` also runs pa at the two hot crossings with 1.14 V (`signoff sim crossings/kiebal.toml pa --corner slow_hot,fast_hot_low --samples 0`), which on this revision gives:
+
+| Figure | Limit | slow_hot | fast_hot_low |
+|---|---|---|---|
+| Pout (dBm) | at least 17 | 17.63 | 17.88 |
+| Drain efficiency (%) | at least 30 | 40.3 | 41.5 |
+| Peak hv / lv Vds (V) | 3.6 / 1.32 | 1.79 / 1.178 | 1.90 / 1.169 |
+| Overall efficiency (%), stretch row at tt | at least 25 | 23.2 | 23.3 |
+| Second / third harmonic (dBc) | | -27.9 / -23.3 | -24.2 / -21.1 |
+
+Both hold the specification's rows with 0.6 dB or more of Pout to spare, so the stage current under the project's 110 mA row costs output power but does not break a limit of the specification at these corners. The overall efficiency is a stretch row at tt only, and is given here for the record.
