@@ -18,7 +18,7 @@ When EN falls, the header current ramps down over 5.5 to 6.8 ns, the section's o
 
 ## Integration rules
 
-The drive must run, or be parked low on both pins, whenever a section is enabled. With the P pin held high for 10 ns and restarted (drive_stop record, `make drive-stop`), the hv Vds reaches 5.6 V at tt, 4.5 V at slow and 5.8 V at fast, far above its 3.6 V limit. A drive-loss detector is later work.
+The drive must run, or be parked low on both pins, whenever a section is enabled. With the P pin held high for 10 ns and restarted (drive_stop record, `make drive-stop` on this revision), the hv Vds reaches 4.39 V at tt, 3.89 V at slow and 4.59 V at fast, above its 3.6 V limit, and the lv Vds 1.57 V at fast. A drive-loss detector is later work.
 
 ## Specification rows
 
