@@ -146,7 +146,7 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - Clean clone: ``signoff extract`` on a configuration with the extracted key returns the project's file, which does not exist yet.
      - major
      - The analog configurations carry no extracted key. make test draws, extracts in them, merges, then runs the models configuration.
-     - .ci/run on a clean clone (README, CI time).
+     - .ci/run on a fresh clone with an empty HOME: layout, extraction and merge, then every configuration, in 16.0 minutes, ending in SIGNOFF OPEN for kiebal and kiebal_driver and SIGNOFF PASS for kiebal_stage and kiebal_header.
    * - 28
      - Power-up at slow: leakage of a few nA prints as 0.002 uA, which signoff takes for a missing unit prefix.
      - minor

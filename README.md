@@ -84,7 +84,7 @@ Other targets record what CI does not run: `make blocks` (block benches at the t
 
 The sign-off runs every whole-circuit bench from kiebal_top with the supplies through their bond wires (VDDPA 0.5 nH and 0.1 ohm, VDDD 1 nH and 0.2 ohm), the drive through 50 ohm with 20 ps edges, and the enables through 1 kohm with 100 ps edges. The post scripts in kiebal/post.py read each run's raw file and print the figures. Peak Vds covers every kit MOS device of the netlist, both polarities, from benches/probes.sp, which scripts/probes.py writes from spice/ (`make test` checks that it is current).
 
-The run times below are wall-clock times of single ngspice runs (one thread each) with the drawn cells extracted, measured during the sign-off run with about eight runs sharing the 8 cores. The whole of `make test` took 14.9 minutes on this machine with the layout, extraction and merge included.
+The run times below are wall-clock times of single ngspice runs (one thread each) with the drawn cells extracted, measured during the sign-off run with about eight runs sharing the 8 cores. The whole of `make test` took 14.9 minutes on this machine with the layout, extraction and merge included, and the whole of `.ci/run` 16.0 minutes on a fresh clone with ../shared beside it, an empty HOME and the 8 cores to itself.
 
 | Bench | Simulated time | Run time |
 |---|---|---|
