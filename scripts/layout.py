@@ -24,7 +24,6 @@ LAYER = {
     "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
 LABEL_TYPE = 25
-PIN_TYPE = 2
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
@@ -62,34 +61,60 @@ def label(cell, metal, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=LABEL_TYPE))
 
 
-def cuts(cell, via, x0, y0, x1, y1):
-    """As many cuts of a via layer as fit inside the box, centred, and the count placed."""
-    size, space, _, _ = CUT[via]
-    count_x = max(1, int((x1 - x0 - size) // (size + space)) + 1)
-    count_y = max(1, int((y1 - y0 - size) // (size + space)) + 1)
-    start_x = (x0 + x1) / 2 - (count_x * size + (count_x - 1) * space) / 2
-    start_y = (y0 + y1) / 2 - (count_y * size + (count_y - 1) * space) / 2
+def _centred(cell, layer, x0, y0, x1, y1, size, space_x, space_y, least):
+    """Square cuts of one size inside a box, centred and on the grid; returns the count.
+
+    An axis gets at least least cuts, even where the box is too small for them.
+    """
+    count_x = max(least, int((x1 - x0 - size) // (size + space_x) + 1e-6) + 1)
+    count_y = max(least, int((y1 - y0 - size) // (size + space_y) + 1e-6) + 1)
+    start_x = snap((x0 + x1) / 2 - (count_x * size + (count_x - 1) * space_x) / 2)
+    start_y = snap((y0 + y1) / 2 - (count_y * size + (count_y - 1) * space_y) / 2)
     for i in range(count_x):
         for j in range(count_y):
-            x = start_x + i * (size + space)
-            y = start_y + j * (size + space)
-            rect(cell, via, x, y, x + size, y + size)
+            x = snap(start_x + i * (size + space_x))
+            y = snap(start_y + j * (size + space_y))
+            rect(cell, layer, x, y, x + size, y + size)
     return count_x * count_y
 
 
+def cut_array(cell, via, x0, y0, x1, y1, enclosure=None):
+    """Cuts of one via layer inside a box less the enclosure (one value, or x and y). Large
+    arrays take the wider space of V*.b1 in x, which the rules ask in one direction only."""
+    size, space, below, above = CUT[via]
+    if enclosure is None:
+        enclosure = max(below, above)
+    inset_x, inset_y = enclosure if isinstance(enclosure, tuple) else (enclosure, enclosure)
+    x0, y0, x1, y1 = x0 + inset_x, y0 + inset_y, x1 - inset_x, y1 - inset_y
+    count_y = max(0, int((y1 - y0 - size) // (size + space) + 1e-6) + 1)
+    space_x = space + 0.07 if via.startswith("Via") and count_y > 3 else space
+    count_x = max(0, int((x1 - x0 - size) // (size + space_x) + 1e-6) + 1)
+    if count_x > 3 and count_y > 3 and not via.startswith("Via"):
+        raise ValueError(f"{via} array too large")
+    return _centred(cell, via, x0, y0, x1, y1, size, space_x, space, 0)
+
+
+def contacts(cell, x0, y0, x1, y1):
+    """A row or column of 0.16 um contacts, 0.18 um apart, inside a box."""
+    return _centred(cell, "Cont", x0, y0, x1, y1, 0.16, 0.18, 0.18, 1)
+
+
+def tap_box(cell, x0, y0, x1, y1, p_type):
+    """Tie diffusion with contacts and Metal1 over it."""
+    rect(cell, "Activ", x0, y0, x1, y1)
+    rect(cell, "Metal1", x0, y0, x1, y1)
+    if p_type:
+        rect(cell, "pSD", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    contacts(cell, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
+
+
 def via_stack(cell, bottom, top, x0, y0, x1, y1):
-    """Vias from one metal up to another over a box, with each metal drawn over the box
-    and the cuts inset by the larger of the two enclosures."""
+    """Every metal from bottom to top over a box, with a cut array between each pair."""
     low, high = METALS.index(bottom), METALS.index(top)
     for index in range(low, high + 1):
         rect(cell, METALS[index], x0, y0, x1, y1)
-    placed = 0
     for index in range(low, high):
-        via = VIAS[index]
-        _, _, below, above = CUT[via]
-        inset = max(below, above)
-        placed += cuts(cell, via, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
-    return placed
+        cut_array(cell, VIAS[index], x0, y0, x1, y1)
 
 
 def pcells(devices, folder):

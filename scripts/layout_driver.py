@@ -2,8 +2,7 @@
 
 import gdstk
 
-from layout import label, pcells, rect, snap
-from layout_header import contacts, cut_array
+from layout import cut_array, label, pcells, rect, snap, tap_box, via_stack
 
 # Devices: PCell, w (um), l (um), ng, finger height (um), mirrored, and the nets of the even and
 # odd strips. The first net leaves across the gate side on Metal3 to an outer bar, the second goes
@@ -67,26 +66,12 @@ NWELL_X = (-0.9, TIE_END + 0.4)
 #   it (1.2 mA).
 #   vss bar, 2.3 um, and vddd bar, 2.6 um, each Metal3 to TopMetal1 stacked: 48 and 55 mA.
 #   mid bar, 2 um of Metal3 to Metal5, 12 mA against the NOR's 7 mA.
-STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-BETWEEN = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-
-
-def stack(cell, bottom, top, x0, y0, x1, y1):
-    """Every metal from bottom to top over a box, with a cut array between each pair."""
-    low, high = STACK.index(bottom), STACK.index(top)
-    for index in range(low, high + 1):
-        rect(cell, STACK[index], x0, y0, x1, y1)
-    for index in range(low, high):
-        cut_array(cell, BETWEEN[index], x0, y0, x1, y1)
 
 
 def tie(cell, x0, y0, x1, y1, p_type):
     """A tie strip with its contacts, lifted to Metal3 along its whole length."""
-    rect(cell, "Activ", x0, y0, x1, y1)
-    if p_type:
-        rect(cell, "pSD", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
-    contacts(cell, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
-    stack(cell, "Metal1", "Metal3", x0, y0, x1, y1)
+    tap_box(cell, x0, y0, x1, y1, p_type)
+    via_stack(cell, "Metal1", "Metal3", x0, y0, x1, y1)
 
 
 def frame(name, device, fingers, pitch, length, height, band, bar):
@@ -156,28 +141,26 @@ def draw(folder):
         gates[name] = (x + left, x + right, *strap)
 
     # band: gate under the output inverter, nor_out under the NOR, vddd under the run PMOS
-    stack(top, "Metal3", "Metal5", OUTPUT_SPAN[0], BAND[0], OUTPUT_SPAN[1], BAND[1])
+    via_stack(top, "Metal3", "Metal5", OUTPUT_SPAN[0], BAND[0], OUTPUT_SPAN[1], BAND[1])
     rect(top, "Metal3", NOR_OUT_COLUMN[0], BAND[0], NOR_SPAN[1], BAND[1])
-    stack(top, "Metal3", "Metal4", NOR_OUT_COLUMN[0], BAND[0], NOR_OUT_COLUMN[1], BAND[1])
-    stack(top, "Metal3", "TopMetal1", RUN_SPAN[0], BAND[0], RUN_SPAN[1], BAND[1])
+    via_stack(top, "Metal3", "Metal4", NOR_OUT_COLUMN[0], BAND[0], NOR_OUT_COLUMN[1], BAND[1])
+    via_stack(top, "Metal3", "TopMetal1", RUN_SPAN[0], BAND[0], RUN_SPAN[1], BAND[1])
 
     # vss bar over the substrate tie
     tie(top, OUTPUT_SPAN[0], P_TIE[0], VSS_END, P_TIE[1], True)
-    stack(top, "Metal3", "TopMetal1", OUTPUT_SPAN[0], VSS_BAR[0], VSS_END, VSS_BAR[1])
+    via_stack(top, "Metal3", "TopMetal1", OUTPUT_SPAN[0], VSS_BAR[0], VSS_END, VSS_BAR[1])
 
     # vddd bar over the output PMOS's n-well tie, and its TopMetal1 on to the run PMOS
     tie(top, OUTPUT_SPAN[0], N_TIE[0], OUTPUT_SPAN[1], N_TIE[1], False)
-    stack(top, "Metal3", "TopMetal1", OUTPUT_SPAN[0], VDDD_BAR[0], OUTPUT_SPAN[1], VDDD_BAR[1])
+    via_stack(top, "Metal3", "TopMetal1", OUTPUT_SPAN[0], VDDD_BAR[0], OUTPUT_SPAN[1], VDDD_BAR[1])
     rect(top, "TopMetal1", OUTPUT_SPAN[1], VDDD_BAR[0], RUN_SPAN[0], VDDD_BAR[1])
     rect(top, "TopMetal1", RUN_SPAN[0], BAND[0], RUN_SPAN[1], N_TIE_NOR[1] + 0.5)
 
     # mid bar over the NOR's PMOS, and the n-well tie above it, lifted to the run PMOS's plate
-    stack(top, "Metal3", "Metal5", NOR_SPAN[0], MID_BAR[0], RUN_SPAN[1], MID_BAR[1])
-    rect(top, "Activ", NOR_SPAN[0], N_TIE_NOR[0], TIE_END, N_TIE_NOR[1])
-    contacts(top, NOR_SPAN[0] + 0.12, N_TIE_NOR[0] + 0.12, TIE_END - 0.12, N_TIE_NOR[1] - 0.12)
-    rect(top, "Metal1", NOR_SPAN[0], N_TIE_NOR[0], TIE_END, N_TIE_NOR[1])
+    via_stack(top, "Metal3", "Metal5", NOR_SPAN[0], MID_BAR[0], RUN_SPAN[1], MID_BAR[1])
+    tap_box(top, NOR_SPAN[0], N_TIE_NOR[0], TIE_END, N_TIE_NOR[1], False)
     for x in (RUN_SPAN[0] + 2.0, (RUN_SPAN[0] + RUN_SPAN[1]) / 2 - 1.0, RUN_SPAN[1] - 4.0):
-        stack(top, "Metal1", "TopMetal1", x, N_TIE_NOR[0] - 0.2, x + 2.0, N_TIE_NOR[1] + 0.5)
+        via_stack(top, "Metal1", "TopMetal1", x, N_TIE_NOR[0] - 0.2, x + 2.0, N_TIE_NOR[1] + 0.5)
     rect(top, "NWell", NWELL_X[0], NWELL_Y[0], NWELL_X[1], NWELL_Y[1])
 
     # columns: nor_out to both output gates, rfin and hold to their two gates each
@@ -190,7 +173,7 @@ def draw(folder):
     for name, (c0, c1) in routes:
         left, right, s0, s1 = gates[name]
         rect(top, "Metal2", min(left, c0), s0, max(right, c1), s1)
-        stack(top, "Metal2", "Metal4", c0, s0, c1, s1)
+        via_stack(top, "Metal2", "Metal4", c0, s0, c1, s1)
     for low, high, (c0, c1) in (("out_n", "out_p", NOR_OUT_COLUMN), ("nor_n", "nor_p", RFIN_COLUMN),
                                 ("hold_n", "run_p", HOLD_COLUMN)):
         rect(top, "Metal4", c0, gates[low][2], c1, gates[high][3])

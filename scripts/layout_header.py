@@ -2,7 +2,7 @@
 
 import gdstk
 
-from layout import CUT, label, pcells, rect, snap
+from layout import cut_array, label, pcells, rect, snap, tap_box
 
 # finger and row geometry (um)
 FINGER_W = 15.0
@@ -46,52 +46,6 @@ GATE_BUS_Y = (-0.53, -0.27)
 # replica drains leave row 2 through its top gap on Metal2, cond to the left and strong to the right
 REPLICA_WIRE_Y = (15.5, 16.1)
 GAP_TAP_Y = (17.3, 17.8)   # n-well tie between rows, for LU.a
-
-
-def cut_array(cell, via, x0, y0, x1, y1, enclosure=None):
-    """Cuts of one via layer inside a box less the enclosure (one value, or x and y). Large
-    arrays take the wider space of V*.b1 in x, which the rules ask in one direction only."""
-    size, space, below, above = CUT[via]
-    if enclosure is None:
-        enclosure = max(below, above)
-    inset_x, inset_y = enclosure if isinstance(enclosure, tuple) else (enclosure, enclosure)
-    x0, y0, x1, y1 = x0 + inset_x, y0 + inset_y, x1 - inset_x, y1 - inset_y
-    count_y = max(0, int((y1 - y0 - size) // (size + space) + 1e-6) + 1)
-    space_x = space + 0.07 if via.startswith("Via") and count_y > 3 else space
-    count_x = max(0, int((x1 - x0 - size) // (size + space_x) + 1e-6) + 1)
-    if count_x > 3 and count_y > 3 and not via.startswith("Via"):
-        raise ValueError(f"{via} array too large")
-    start_x = snap((x0 + x1) / 2 - (count_x * size + (count_x - 1) * space_x) / 2)
-    start_y = snap((y0 + y1) / 2 - (count_y * size + (count_y - 1) * space) / 2)
-    for i in range(count_x):
-        for j in range(count_y):
-            x = snap(start_x + i * (size + space_x))
-            y = snap(start_y + j * (size + space))
-            rect(cell, via, x, y, x + size, y + size)
-    return count_x * count_y
-
-
-def contacts(cell, x0, y0, x1, y1):
-    """A row or column of 0.16 um contacts, 0.18 um apart, inside a box."""
-    size, space = 0.16, 0.18
-    count_x = max(1, int((x1 - x0 - size) // (size + space) + 1e-6) + 1)
-    count_y = max(1, int((y1 - y0 - size) // (size + space) + 1e-6) + 1)
-    start_x = snap((x0 + x1) / 2 - (count_x * size + (count_x - 1) * space) / 2)
-    start_y = snap((y0 + y1) / 2 - (count_y * size + (count_y - 1) * space) / 2)
-    for i in range(count_x):
-        for j in range(count_y):
-            x = snap(start_x + i * (size + space))
-            y = snap(start_y + j * (size + space))
-            rect(cell, "Cont", x, y, x + size, y + size)
-
-
-def tap_box(cell, x0, y0, x1, y1, p_type):
-    """Tie diffusion with contacts and Metal1 over it."""
-    rect(cell, "Activ", x0, y0, x1, y1)
-    rect(cell, "Metal1", x0, y0, x1, y1)
-    if p_type:
-        rect(cell, "pSD", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
-    contacts(cell, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
 
 
 def ring(cell, x0, y0, x1, y1, width, p_type):
