@@ -10,7 +10,7 @@ Drain A of each section feeds RFOUT through a 5.3 nH series coil with a 10 pF DC
 
 ![Section 1 at tt](img/pa_waveforms_tt.png)
 
-When EN falls, the header current ramps down over 5.5 to 6.8 ns, the section's own switching and a bleeder discharge VSEC, and when VSEC has fallen below 0.27 to 0.41 V (by corner) hold rises within 1.1 to 2.2 ns and closes all four switches. The disabled section then presents its balun to RFOUT as a tank of 270 to 390 ohm (ac_disabled bench). When EN rises, the header current ramps up over 5.6 to 8.4 ns and the drivers are released 3.9 to 7.7 ns after the edge, once the header conducts.
+When EN falls, the header current ramps down over 5.5 to 6.8 ns, the section's own switching and a bleeder discharge VSEC, and when VSEC has fallen below 0.27 to 0.41 V (by corner) hold rises within 1.1 to 2.2 ns and closes all four switches. The disabled section then presents its balun to RFOUT as a tank of 273 to 396 ohm (ac_disabled bench, `make ac` on this revision, drawn cells extracted). When EN rises, the header current ramps up over 5.6 to 8.4 ns and the drivers are released 3.9 to 7.7 ns after the edge, once the header conducts.
 
 ![Wake-up](img/wake_envelope.png)
 
