@@ -1,7 +1,7 @@
 # Stage bench measuring instant
 
 ## What failed
-The stage bench read its stack current and lift at a fixed 5.70 periods after the drive's first edge. Once the drawn driver was in, its delay at fast fell to about 100 ps, the switch gate's on phase moved earlier in the period, and the fixed instant landed where the gate was already falling. stage_lift then read 0.2506 V at fast against its 0.25 V floor, and at slow the bench would have read the current during the gate's fall as well.
+The stage bench read its stack current and lift at a fixed 5.70 periods after the drive's first edge. Once the drawn driver was in, its delay at fast fell to about 100 ps, the switch gate's on phase moved earlier in the period, and the fixed instant landed where the gate was already falling. stage_lift then read 0.2506 V at fast against its 0.25 V floor.
 
 ## Cause
 The instant was tied to the source, not to the gate, so every change of the driver's delay moved it within the on phase. With the schematic driver (about 120 ps at tt) it sat 0.41 of a period after the gate's rising edge, late in the on phase where a Class E switch carries its largest current.
