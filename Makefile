@@ -5,7 +5,8 @@ export PDK_ROOT
 CONFIG := signoff/kiebal.toml
 CORNERS := tt,slow,fast
 
-.PHONY: setup pa test probes tables ac drive-stop blocks plots layout layout-images extracted crossings
+.PHONY: setup pa test probes tables ac drive-stop blocks plots layout layout-images extracted crossings ground \
+	model sweep area
 
 DRAWN := kiebal_stage kiebal_driver kiebal_header
 
@@ -31,8 +32,15 @@ extracted: layout
 	  $(PYTHON) scripts/extracted.py $$cell || exit 1; \
 	done
 
+# the Verilog-A model, which the model bench loads
+model: build/model/kiebal_pa.osdi
+
+build/model/kiebal_pa.osdi: model/kiebal_pa.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # unit tests, then the whole sign-off; the last line of signoff is the verdict
-test: setup extracted
+test: setup extracted model
 	$(PYTHON) scripts/probes.py --check
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(wildcard signoff/*.toml); do \
@@ -59,6 +67,17 @@ crossings: extracted
 	signoff sim crossings/kiebal.toml pa --corner slow_hot,fast_hot_low --samples 0 --out build/crossings/pa \
 	  | tee build/crossings/pa.log
 
+# the model over supply, temperature and sections at each process corner, with its parameters
+# from the model bench's block runs, and three points checked against the transistors
+sweep: extracted model
+	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 --out build/sweep/corners | tee build/sweep.log
+	$(PYTHON) -m kiebal.sweep --runs build/sweep/corners/spec/model --out build/sweep
+	$(PYTHON) scripts/sweep_plots.py build/sweep/sweep.csv
+
+# doc/area.md, the macro's area by part, from the drawn cells' sign-off reports and the netlists
+area:
+	$(PYTHON) scripts/area.py
+
 # block benches at the three corners
 blocks: extracted
 	for bench in stage driver header ctrl; do \
@@ -77,3 +96,13 @@ drive-stop: extracted
 plots:
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/plots.py
+
+# pa and restart with VSS through nbond down-bonds beside the ideal ground, into doc/ground.md
+BONDS := 6,2
+ground: extracted
+	mkdir -p build/ground
+	signoff sim $(CONFIG) pa restart --corner tt,fast --samples 0 -j 2 --out build/ground/ideal \
+	  | tee build/ground/ideal.log
+	signoff sim $(CONFIG) pa_ground restart_ground --corner tt,fast --at nbond=$(BONDS) --samples 0 -j 2 \
+	  --out build/ground/bond | tee build/ground/bond.log
+	$(PYTHON) scripts/ground_table.py --ideal build/ground/ideal --bonds build/ground/bond --out doc/ground.md

@@ -16,7 +16,7 @@ WINDOW = 20e-9
 DRIVE_SETTLE = 40e-9
 
 # Options taken as text, not as numbers
-TEXT_OPTIONS = ("sections", "caps")
+TEXT_OPTIONS = ("sections", "caps", "ground")
 
 SUFFIXES = {
     "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
@@ -60,6 +60,18 @@ def _vds(plot, deck, t_start, t_stop):
     devices = netlist.devices(deck)
     peaks = measure.peak_vds(plot, devices, t_start, t_stop)
     return {"vds_hv_v": peaks["hv"].value, "vds_lv_v": peaks["lv"].value}
+
+
+def _die(plot, node, ground):
+    """v(node) against the die ground, which is the board ground unless the deck puts a down-bond between."""
+    return plot.voltage(node) - plot.voltage(ground)
+
+
+def _ground_peak(plot, ground, t_start, t_stop):
+    """Largest excursion of the die ground from the board ground, or nothing on an ideal ground."""
+    if ground.strip().lower() in raw.GROUND:
+        return {}
+    return {"ground_peak_v": measure.maximum(plot.time, abs(plot.voltage(ground)), t_start, t_stop)}
 
 
 def _section_nodes(plot, leaf):
@@ -130,7 +142,7 @@ def _charge_correction(plot, caps, start, stop):
 
 # Benches
 
-def pa(plot, deck, start=20e-9, stop=40e-9, drive_start=1e-9, f0=F0, load=50.0):
+def pa(plot, deck, start=20e-9, stop=40e-9, drive_start=1e-9, f0=F0, load=50.0, ground="0"):
     time = plot.time
     carrier, pout_dbm = _output_power(plot, start, stop, f0, load)
     pout = abs(carrier) ** 2 / (2 * load)
@@ -151,10 +163,11 @@ def pa(plot, deck, start=20e-9, stop=40e-9, drive_start=1e-9, f0=F0, load=50.0):
     figures.update(_vds(plot, deck, drive_start, time[-1]))
 
     for tag, node in _section_nodes(plot, "vsec"):
-        figures[f"vsec{tag}_mean_v"] = measure.mean(time, plot.voltage(node), start, stop)
+        figures[f"vsec{tag}_mean_v"] = measure.mean(time, _die(plot, node, ground), start, stop)
     for leaf in ("drain_a", "drain_b"):
         for tag, node in _section_nodes(plot, leaf):
-            figures[f"vdrain_{leaf[-1]}{tag}_mean_v"] = measure.mean(time, plot.voltage(node), start, stop)
+            figures[f"vdrain_{leaf[-1]}{tag}_mean_v"] = measure.mean(time, _die(plot, node, ground), start, stop)
+    figures.update(_ground_peak(plot, ground, start, stop))
     return figures
 
 
@@ -245,7 +258,7 @@ def powerup(plot, deck, start=80e-9, stop=100e-9, caps=""):
     return figures
 
 
-def restart(plot, deck, park=30e-9, restart=50e-9, end=90e-9, sections="1,2", f0=F0, load=50.0):
+def restart(plot, deck, park=30e-9, restart=50e-9, end=90e-9, sections="1,2", f0=F0, load=50.0, ground="0"):
     time = plot.time
     if not park < restart < end:
         raise MeasureError(f"park {park * 1e9:.4g} ns, restart {restart * 1e9:.4g} ns and end "
@@ -255,8 +268,8 @@ def restart(plot, deck, park=30e-9, restart=50e-9, end=90e-9, sections="1,2", f0
     _, pout_after = _output_power(plot, end - WINDOW, end, f0, load)
     figures = {"pout_before_dbm": pout_before, "pout_after_dbm": pout_after}
     figures.update(_vds(plot, deck, park, end))
-    figures["vddpa_peak_v"] = measure.maximum(time, plot.voltage("vddpa"), park, end)
-    figures["vddd_peak_v"] = measure.maximum(time, plot.voltage("vddd"), park, end)
+    figures["vddpa_peak_v"] = measure.maximum(time, _die(plot, "vddpa", ground), park, end)
+    figures["vddd_peak_v"] = measure.maximum(time, _die(plot, "vddd", ground), park, end)
 
     # The first period after the park still holds the last drive edge.
     enabled = _sections(sections)
@@ -266,8 +279,9 @@ def restart(plot, deck, park=30e-9, restart=50e-9, end=90e-9, sections="1,2", f0
         for tag in enabled:
             if tag not in gates:
                 raise MeasureError(f"section {tag} has no {leaf} node")
-            peaks.append(measure.maximum(time, plot.voltage(gates[tag]), park + 1 / f0, restart))
+            peaks.append(measure.maximum(time, _die(plot, gates[tag], ground), park + 1 / f0, restart))
     figures["gate_park_max_v"] = max(peaks)
+    figures.update(_ground_peak(plot, ground, park, end))
     return figures
 
 
@@ -302,7 +316,7 @@ def stability_stopped(plot, deck, driven_start=20e-9, driven_stop=40e-9, stopped
 
 
 BENCHES = {
-    "pa": (pa, {"start": "20n", "stop": "40n", "drive_start": "1n", "f0": "2.45g", "load": "50"}),
+    "pa": (pa, {"start": "20n", "stop": "40n", "drive_start": "1n", "f0": "2.45g", "load": "50", "ground": "0"}),
     "step": (step, {"edge": "40n", "on_start": "20n", "on_stop": "40n", "off_start": "80n", "off_stop": "100n",
                     "back_start": "140n", "back_stop": "160n", "f0": "2.45g", "load": "50"}),
     "wake": (wake, {"supply_stop": "5n", "final_start": "100n", "final_stop": "120n", "tolerance": "1",
@@ -311,7 +325,7 @@ BENCHES = {
     "powerdown": (powerdown, {"start": "45n", "stop": "65n", "caps": "", "f0": "2.45g"}),
     "powerup": (powerup, {"start": "80n", "stop": "100n", "caps": ""}),
     "restart": (restart, {"park": "30n", "restart": "50n", "end": "90n", "sections": "1,2", "f0": "2.45g",
-                          "load": "50"}),
+                          "load": "50", "ground": "0"}),
     "ripple": (ripple, {"fm": "10meg", "start": "20n", "stop": "120n", "f0": "2.45g", "load": "50"}),
     "stability_driven": (stability_driven, {"start": "20n", "stop": "120n", "f0": "2.45g", "load": "50"}),
     "stability_stopped": (stability_stopped, {"driven_start": "20n", "driven_stop": "40n", "stopped_start": "60n",

@@ -81,6 +81,60 @@ def test_pa_figures(run_folder, write_raw, make_time, quiet_vectors):
     assert set(figures) >= {"vdrain_a2_mean_v", "vdrain_b1_mean_v"}
 
 
+# Die nodes move with the die ground. The drive, enables, supply sources and load stay on the board.
+BOARD_NODES = ("v(rfout)", "v(vpa_src)", "v(vdd_src)", "v(en1)", "v(en2)")
+
+
+def _on_die_ground(run_folder, vectors, bounce):
+    deck = run_folder / "run.sp"
+    deck.write_text(deck.read_text().replace("vddd 0 kiebal_top", "vddd vss_die kiebal_top"))
+    moved = {name: values + bounce if name.startswith("v(") and name not in BOARD_NODES else values
+             for name, values in vectors.items()}
+    moved["v(vss_die)"] = bounce
+    return moved
+
+
+def _bounce(time):
+    return 0.05 + 0.05 * np.sin(2 * np.pi * 2 * F0 * time)
+
+
+def test_pa_on_a_die_ground(run_folder, write_raw, make_time, quiet_vectors):
+    time = make_time(40e-9)
+    vectors = quiet_vectors(time)
+    vectors["v(rfout)"] = _carrier(time, 2.0)
+    vectors["v(xtop.x2.drain_b)"] = 0.5 + _bump(time, 30e-9, 1.5)
+    write_raw(run_folder / "pa.raw", vectors)
+    ideal = post.run("pa", run_folder)
+    assert "ground_peak_v" not in ideal
+
+    write_raw(run_folder / "pa.raw", _on_die_ground(run_folder, vectors, _bounce(time)))
+    figures = post.run("pa", run_folder, ground="vss_die")
+    assert figures["ground_peak_v"] == pytest.approx(0.1, abs=1e-3)
+    for name, value in ideal.items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
+
+    # Device peaks follow the netlist's die node even when the post is not told of it
+    board = post.run("pa", run_folder)
+    assert (board["vds_hv_v"], board["vds_lv_v"]) == pytest.approx((ideal["vds_hv_v"], ideal["vds_lv_v"]))
+    assert board["vsec1_mean_v"] == pytest.approx(ideal["vsec1_mean_v"] + 0.05, abs=1e-3)
+
+
+def test_restart_on_a_die_ground(run_folder, write_raw, make_time, quiet_vectors, capsys, monkeypatch):
+    vectors = _restart_vectors(make_time, quiet_vectors, 0.3, 0.5)
+    write_raw(run_folder / "restart.raw", vectors)
+    ideal = post.run("restart", run_folder)
+
+    write_raw(run_folder / "restart.raw", _on_die_ground(run_folder, vectors, _bounce(vectors["time"])))
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder))
+    assert post.main(["restart", "--ground", "vss_die"]) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed.pop("ground_peak_v") == pytest.approx(0.1, abs=1e-3)
+    assert printed == pytest.approx(ideal, rel=1e-5)
+
+    # Against the board ground the supply peak takes in the bounce
+    assert post.run("restart", run_folder)["vddpa_peak_v"] > ideal["vddpa_peak_v"] + 0.01
+
 def test_step_figures(run_folder, write_raw, make_time, quiet_vectors):
     time = make_time(160e-9)
     vectors = quiet_vectors(time)

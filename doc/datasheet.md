@@ -1,43 +1,99 @@
 # KIEBAL datasheet
 
-KIEBAL delivers 19.0 dBm into 50 ohm at tt with 44% drain efficiency, and 18.5 dBm at slow, from a 1.2 V drain supply. Two sections, each a lattice LC balun driven by a differential pair of cascoded Class E stages, current-combine into RFOUT. Each section has its own header and enable, and turning one off drops the output by about 5 dB. Every figure on this page comes from the sign-off run of this revision (`make test`, rows from `signoff run signoff/kiebal.toml`) unless another run is named, at the corners tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C) and fast (ff, 1.26 V, 85 C). The stage, driver and header are simulated from their drawn and extracted netlists, and the control and header drive from their schematics, so signoff labels the whole-circuit rows "met on the schematic".
+KIEBAL is a 2.45 GHz switching power amplifier hard macro for a Bluetooth-class radio on IHP SG13G2. From a 1.2 V drain supply it delivers 19.0 dBm into 50 ohm with 44% drain efficiency at tt, 18.5 to 19.1 dBm at the slow and fast corners, and 17.6 dBm at the worst crossing simulated (ss, 1.14 V, 85 C). The output power has two steps: turning one of its two sections off lowers Pout by about 5 dB, and turning both off leaves at most 13 uA of leakage at 85 C. The drive is a differential square wave at the logic supply's levels.
 
-## Operation
+Unless a figure names another run, it comes from the sign-off run of this revision (`make test`, rows from `signoff run signoff/kiebal.toml`) at the corners tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs), with VDDD equal to VDDPA. The stage, driver and header are simulated from their drawn and extracted netlists. The control cell and the header drive are simulated from their schematics with estimated wire loads, so signoff labels every whole-circuit row "met on the schematic". The "Source" column says which, and "model" marks a figure from the Verilog-A model.
 
-The differential drive (0 to VDDD, 2.45 GHz) reaches one driver in each section from each pin. A driver is a NOR of its RFIN pin and the section's hold signal, followed by one inverter, so the switch gate is RFIN or hold. With the section enabled, hold is low and the four switches follow the drive. Each switch is an sg13_lv_nmos of 700 um under a 3 mm sg13_hv_nmos cascode. The cascode gate sits at VDDPA in the off phase, held there by a PMOS clamp, and is lifted by about 0.4 V in the on phase through a 6 pF bootstrap capacitor from the switch gate, so the cascode does not limit the switch current at slow.
+## Block diagram
 
-Drain A of each section feeds RFOUT through a 5.3 nH series coil with a 10 pF DC block, drain B through a 0.87 pF capacitor (Z0 = 75 ohm). Each drain has its own feed coil from VSEC (3.5 nH at A, 1.44 nH at B), which absorbs the balun's shunt elements and the stage's drain capacitance. The coils are lumped models with a Q of 10 and 0.25 ohm per nH of DC resistance, and lie outside the drawn core.
+```
+ RFIN_P ──┬──────────────┐                         VDDPA (4 nF, damped)
+ RFIN_N ─┬┼────────────┐ │                           │
+         ││  EN1 ── ctrl1 ── header1 ── VSEC1 (200 pF) ── feed coils LA, LB
+         ││            │ │                            │          │
+         │└─ driver ── stage A1 ── drain A1 ──────────┘── 5.3 nH + 10 pF ──┐
+         └── driver ── stage B1 ── drain B1 ─────────────── 0.87 pF ───────┤
+                                                                           ├── RFOUT
+                  section 2: the same, with EN2, VSEC2 ────────────────────┘
+ VDDD (3 nF, damped): drivers, control and header drive
+```
 
-![Section 1 at tt](img/pa_waveforms_tt.png)
+Each section is one lattice LC balun (Z0 = 75 ohm) driven by a differential pair of cascoded Class E stages. A stage is a 700 um sg13_lv_nmos switch under a 3 mm sg13_hv_nmos cascode, whose gate is biased from VDDPA, clamped there in the off phase and lifted about 0.4 V in the on phase by a bootstrap capacitor from the switch gate. The balun's shunt elements are merged into each drain's feed coil from VSEC (3.5 nH at A, 1.44 nH at B), and the two baluns current-combine at RFOUT, where each drain sees Z0^2 / (2 N R_L), 28 ohm with both sections on (Reynaert and Steyaert, "A 2.45-GHz 0.13-um CMOS PA With Parallel Amplification", sections II and III). Each section's VSEC comes through its own thin-oxide PMOS header. A disabled section holds its four switches on, so its balun becomes a tank of 273 to 396 ohm across RFOUT (`make ac`, ac_disabled bench).
 
-When EN falls, the header current ramps down over 5.5 to 6.8 ns, the section's own switching and a bleeder discharge VSEC, and when VSEC has fallen below 0.27 to 0.41 V (by corner) hold rises within 1.1 to 2.2 ns and closes all four switches. The disabled section then presents its balun to RFOUT as a tank of 273 to 396 ohm (ac_disabled bench, `make ac` on this revision, drawn cells extracted). When EN rises, the header current ramps up over 5.6 to 8.4 ns and the drivers are released 3.9 to 7.7 ns after the edge, once the header conducts.
+## Pins
 
-![Wake-up](img/wake_envelope.png)
+| Pin | Type | Levels | Description |
+|---|---|---|---|
+| RFIN_P, RFIN_N | input | 0 to VDDD | Differential 2.45 GHz drive, 50% duty, both low when idle |
+| EN1, EN2 | input | 0 to VDDD | Section enables, active high, asynchronous |
+| RFOUT | output | DC-blocked | Single-ended carrier into a 50 ohm load |
+| VDDPA | supply | 1.14 to 1.26 V | Drain supply through the headers, and the cascode gate bias |
+| VDDD | supply | 1.14 to 1.26 V | Drivers, control and header drive |
+| VSS | ground | | Common ground of both supplies, the switch return |
+
+## Absolute maximum ratings
+
+These follow from the device limits of the kit that the design is held to. The macro has no ESD protection of its own.
+
+| Parameter | Maximum |
+|---|---|
+| VDDPA, VDDD | 1.32 V |
+| RFIN_P, RFIN_N, EN1, EN2 | 0 V to VDDD, at most 1.32 V |
+| Drain-source voltage inside, sg13_hv | 3.6 V (highest seen on the extracted stages: 2.37 V, restart with one section at fast) |
+| Drain-source voltage inside, sg13_lv | 1.32 V |
+
+## Operating conditions
+
+| Parameter | Range | Notes |
+|---|---|---|
+| VDDPA | 1.14 to 1.26 V | at the pad, with the package's 0.5 nH and 0.1 ohm ahead of it |
+| VDDD | 1.14 to 1.26 V | at the pad, 1 nH and 0.2 ohm ahead of it, 10 mV of ripple allowed |
+| Temperature | -40 to 85 C | |
+| Drive | 2.45 GHz, 0 to VDDD on each pin in antiphase, 50 ohm source, 20 ps edges | |
+| Enables | 0 to VDDD through 1 kohm, 100 ps edges | |
+| Load | 50 ohm at RFOUT | a mismatched load is not characterised |
+| Ground | VSS through at least 6 down-bonds in parallel, at most 0.15 nH | see Ground below |
+
+## Electrical characteristics
+
+Both sections on unless stated. Every row below is a limit of the specification and holds at the three corners.
+
+| Figure | Conditions | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|---|
+| Pout | both on | at least 17 dBm | 19.01 | 18.47 | 19.13 | extracted core (pa) |
+| Pout, five fixed-seed mismatch samples | tt | at least 17 dBm | 18.99 to 19.03 | | | extracted core (pa) |
+| Drain efficiency | VDDPA power, header loss included | at least 30% | 44.4 | 45.2 | 41.9 | extracted core (pa) |
+| Total DC power | VDDPA 179.0 mW and VDDD 126.5 mW at tt | at most 400 mW | 305.5 | | | extracted core (pa) |
+| Overall efficiency | Pout over both supplies | at least 25% (stretch) | 26.04 | | | extracted core (pa) |
+| Drop with one section off | EN2 low, then high again | 4.5 to 7.5 dB | 5.03 | 4.96 | 5.09 | extracted core (step) |
+| Pout, one section on | EN2 low from the start | | 13.93 | 13.43 | 14.03 | extracted core (model bench) |
+| Wake-up | enable edge to within 1 dB of final Pout | at most 100 ns | 16.6 | 18.3 | 14.0 | extracted core (wake) |
+| Power-down current | both off, drive running, both supplies | at most 20 uA | | | 12.9 | extracted core (powerdown) |
+| Ripple sideband | 10 mV at 10 MHz on VDDD | at most -30 dBc | -41.7 | -38.7 | | extracted core (ripple) |
+| Largest spur, drive running | 100 ns after settling | at most -50 dBc | -90.8 | -87.4 | -96.4 | extracted core (stability_driven) |
+| Largest tone, drive stopped | 100 ns after the drive stops | at most -50 dBc | -105.5 | -101.8 | -108.9 | extracted core (stability_stopped) |
+| Peak Vds, sg13_hv / sg13_lv | both on | 3.6 / 1.32 V | 2.05 / 1.235 | 1.88 / 1.207 | 2.15 / 1.288 | extracted core (pa) |
+| Peak Vds, sg13_hv / sg13_lv | one section off | 3.6 / 1.32 V | 1.92 / 1.265 | 1.84 / 1.220 | 1.98 / 1.304 | extracted core (step) |
+| Model Pout less transistor Pout | both on | within 0.5 dB | -0.04 | +0.02 | +0.03 | model and extracted core (model) |
+| Model Pout less transistor Pout | one section off | within 0.5 dB | -0.05 | +0.06 | -0.03 | model and extracted core (model) |
+
+The VDDD power is mostly the drivers charging the switch gate, the 6 pF bootstrap capacitor and the clamp, about 7 pF for each of the four drivers. At tt the supply currents are 149 mA from VDDPA and 105 mA from VDDD with both sections on.
+
+### Against supply and temperature
+
+The curves come from the model (`make sweep`, doc/sweep.csv), with its parameters from the model bench's block runs at tt. At three points that no corner uses, the model is within 0.13 dB of the transistors on Pout (doc/sweep.md).
+
+![Pout and drain efficiency against VDDPA](img/model_pout_eff.png)
+
+### Waveforms
+
+![Section 1 at tt, both on](img/pa_waveforms_tt.png)
+
+![Output spectrum at tt](img/output_spectrum_tt.png)
+
+![Wake-up from power-down](img/wake_envelope.png)
 
 ![One section leaving and joining](img/step_envelope.png)
-
-## Integration rules
-
-The drive must run, or be parked low on both pins, whenever a section is enabled. With the P pin held high for 10 ns and restarted (drive_stop record, `make drive-stop` on this revision), the hv Vds reaches 4.39 V at tt, 3.89 V at slow and 4.59 V at fast, above its 3.6 V limit, and the lv Vds 1.57 V at fast. A drive-loss detector is later work.
-
-## Specification rows
-
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Pout, both on (pa) | at least 17 dBm | 19.01 | 18.47 | 19.13 |
-| Pout, mismatch, 5 samples (pa) | at least 17 dBm | 18.99 to 19.03 | | |
-| Drain efficiency (pa) | at least 30% | 44.4 | 45.2 | 41.9 |
-| Total DC power (pa) | at most 400 mW | 305.5 | | |
-| Overall efficiency, stretch (pa) | at least 25% | 26.04 | | |
-| hv / lv Vds, both on (pa) | 3.6 / 1.32 V | 2.05 / 1.235 | 1.88 / 1.207 | 2.15 / 1.288 |
-| Drop, one section off (step) | 4.5 to 7.5 dB | 5.03 | 4.96 | 5.09 |
-| hv / lv Vds, one off (step) | 3.6 / 1.32 V | 1.92 / 1.265 | 1.84 / 1.220 | 1.98 / 1.304 |
-| Wake-up (wake) | at most 100 ns | 16.6 | 18.3 | 14.0 |
-| Power-down current (powerdown) | at most 20 uA | | | 12.9 |
-| Ripple sideband (ripple) | at most -30 dBc | -41.7 | -38.7 | |
-| Spur with drive (stability_driven) | at most -50 dBc | -90.8 | -87.4 | -96.4 |
-| Tone, drive stopped (stability_stopped) | at most -50 dBc | -105.5 | -101.8 | -108.9 |
-| Model against transistors (model) | within 0.5 dB | not built yet | | |
 
 ## Harmonics at RFOUT
 
@@ -48,68 +104,69 @@ The drive must run, or be parked low on both pins, whenever a section is enabled
 | Fourth (dBc) | -32.6 | -36.0 | -32.3 |
 | Fifth (dBc) | -34.4 | -38.0 | -32.2 |
 
-The five mismatch samples at tt give -24.0 to -24.7 dBc for the second harmonic. With about 19 dBm of carrier the third harmonic is near -2.5 dBm, so the output needs about 30 dB of filtering at 2f0 and 3f0 to meet the usual -30 dBm spurious limit above 1 GHz.
+The five mismatch samples at tt give -24.0 to -24.7 dBc for the second harmonic, and a nominal package ground (6 down-bonds) raises it to -21.3 dBc (doc/ground.md). With a 19 dBm carrier the second and third harmonics are near -2 to -5 dBm, and the usual short-range-device limit for spurious emission above 1 GHz is -30 dBm. The module therefore needs a low-pass or harmonic filter between RFOUT and the antenna with at least 30 dB of rejection at 4.9 and 7.35 GHz and a passband loss that the link budget allows (0.5 dB costs 0.5 dB of Pout). The fourth and fifth harmonics need about 20 dB.
 
-## Device and supply peaks through mode changes
+## Operation
 
-These rows are the project's own, at the specification's device limits.
+With an enable high, its section's header conducts, VSEC rises and the section's drivers follow the drive. When EN falls, the header current ramps down over 5.5 to 6.8 ns, the section's own switching and a bleeder discharge VSEC, and once VSEC is below 0.27 to 0.41 V the control cell raises hold, which closes all four switches of the section. When EN rises, the header current ramps up over 5.6 to 8.4 ns and the drivers are released 3.9 to 7.7 ns after the edge. Both enables may change at any time and in any order. With both sections off and the drive running, the drivers' first gates are held, so only leakage flows.
 
-| Bench | Figure | Limit | tt | slow | fast |
+## Integration rules
+
+**Drive.** The drive must run, or be parked low on both pins, whenever a section is enabled. A pin parked high closes a switch across its feed coil, and at the restart the drain rings far above its limit: with the P pin held high for 10 ns and restarted, the hv Vds reaches 4.39 V at tt, 3.89 V at slow and 4.59 V at fast, and the lv Vds 1.57 V at fast (`make drive-stop` on this revision). The macro does not detect a stopped drive. Parking low and restarting is safe at every corner (restart benches, peaks in the table below).
+
+**Power-up.** The supplies may come up in either order or together, with both enables low and the drive parked low. Both latches of the header drive wake the right way, VSEC stays under 5 uV and the VDDPA current settles under 7 uA (powerup benches). Each supply must ramp over 50 ns or more. With the benches' 10 ns ramps the rails overshoot in their bond wires to about 1.35 V (VDDPA) and 1.38 V (VDDD) at fast, and the lv devices then see 1.374 to 1.380 V, above their 1.32 V limit (doc/notes/powerup-supply-ramp.md).
+
+**Decoupling.** The macro holds 4 nF on VDDPA and 3 nF on VDDD, each half of it behind a series damper near sqrt(L/C), and 200 pF on each VSEC. These are sized for the package inductances in the operating conditions. With them, VDDPA and VDDD stay under 1.31 V through every mode change at fast:
+
+| Bench | Event | hv Vds (V) | lv Vds (V) | VDDPA peak (V) | VDDD peak (V) |
 |---|---|---|---|---|---|
-| shutdown | hv / lv Vds | 3.6 / 1.32 V | 2.05 / 1.240 | 1.88 / 1.207 | 2.15 / 1.308 |
-| shutdown | VDDPA / VDDD peak | 1.32 V | 1.215 / 1.238 | 1.152 / 1.171 | 1.278 / 1.306 |
-| restart | hv / lv Vds | 3.6 / 1.32 V | 2.07 / 1.241 | 1.90 / 1.213 | 2.15 / 1.308 |
-| restart | VDDPA / VDDD peak | 1.32 V | 1.234 / 1.240 | 1.169 / 1.174 | 1.299 / 1.308 |
-| restart | switch gate while parked | 0.1 V | 0.012 | 0.015 | 0.009 |
-| restart_one | hv / lv Vds | 3.6 / 1.32 V | 2.26 / 1.246 | 2.06 / 1.212 | 2.37 / 1.290 |
-| restart_one | VDDPA / VDDD peak | 1.32 V | 1.213 / 1.221 | 1.150 / 1.158 | 1.275 / 1.285 |
-| wake | hv / lv Vds | 3.6 / 1.32 V | 1.74 / 1.243 | 1.66 / 1.220 | 1.77 / 1.299 |
-| wake | VDDPA peak | 1.32 V | 1.200 | 1.140 | 1.260 |
-| step | VDDPA peak | 1.32 V | 1.204 | 1.142 | 1.265 |
+| shutdown | both enables fall | 2.15 | 1.308 | 1.278 | 1.306 |
+| restart | drive parked low for 20 ns, both on | 2.15 | 1.308 | 1.299 | 1.308 |
+| restart_one | the same, one section on | 2.37 | 1.290 | 1.275 | 1.285 |
+| wake | both enables rise | 1.77 | 1.299 | 1.260 | not measured |
+| step | one section leaving and joining | 1.98 | 1.304 | 1.265 | not measured |
 
-The highest lv peaks at fast, 1.304 to 1.308 V, are VDDD itself ringing in its bond wire when the driver current stops, and the disabled section's header just before hold closes its switches (doc/notes/lv-margins.md).
+**Ground.** Every figure on this page assumes an ideal VSS. In the package VSS returns the switch current, pulses of about 0.17 A at 2f0, through down-bonds. With 6 bonds of 0.9 nH (0.15 nH in all) Pout falls by 0.27 dB at tt and 0.19 dB at fast, drain efficiency by 1.2 to 1.9 points, and every peak stays under its limit. With 2 bonds (0.45 nH) Pout falls by 0.6 to 0.7 dB and the lv, VDDPA and VDDD peaks after a park and restart at fast reach 1.322 to 1.327 V, over the 1.32 V limit. The ground return must therefore be at most 0.15 nH, and the VSS pads should sit next to the stages (doc/ground.md, `make ground`).
 
-## Power-up
+**Load.** RFOUT is DC-blocked inside. It must see 50 ohm at the carrier; Pout and the drain peaks under load mismatch are not characterised.
 
-The powerup benches bring both supplies up from zero in 10 ns each through their bond wires, VDDPA first, VDDD first or both together (the second 20 ns after the first), with both enables low and the drive parked low. These rows are the project's own.
+## Verilog-A model
 
-| Figure | Limit | tt | slow | fast |
+model/kiebal_pa.va is a behavioural model of the macro with its pins (RFIN_P, RFIN_N, EN1, EN2, RFOUT, VDDPA, VDDD, VSS) for SoC testbenches. It is compiled with OpenVAF (`make model`, into build/model/kiebal_pa.osdi) and loaded in ngspice with `pre_osdi`. It draws its DC current from VDDPA and VDDD, turns each section on with its enable, and delivers the carrier into the load at RFOUT as a current source with the baluns' output conductance beside it. The carrier follows the drive through a band-pass filter at 2.45 GHz, so it stops when the drive is parked. The model is continuous-time only, and gives the steady state. It does not give the wake-up and step transients, the harmonics or the supply peaks.
+
+Its equations are those of the plan: each drain sees the lattice load of N sections on, R_in = Z0^2 / (2 N R_L) for a lossless balun, and the section delivers V_A / Z_L + V_B / Z_C into RFOUT, which is 2 V_A / Z0 for a lossless one. A disabled section's tank, Z0^2 / (Z0/Q + R_A + R_B) with the held-on stacks' resistance, loads the output. Each drain's fundamental is its stage waveform factor times the drain's DC voltage, which is VDDPA less the header's and the feed coil's drop. Each drain's DC current covers its drain power, the switch's conduction loss (1.4 Ron / R, Huang, Cheng and Tsou, "High Efficiency CMOS Class E Power Amplifier for Bluetooth", section 2.3), the output capacitance discharged at turn-on and the remaining loss. The drivers draw C V f from VDDD.
+
+The model bench (`signoff sim signoff/kiebal.toml model`, kiebal/model.py) takes every parameter from block runs at the same corner: the balun branches and feed coils at 2.45 GHz, the stack's on-resistance and output capacitance, the header's resistance, and the four stage benches (drain A and B, each with its own driver, feed coil and trim, loaded as the lattice loads it with one and with two sections on) at the corner and at both ends of the temperature and supply ranges. model/kiebal_pa_cards.spice holds the parameter cards of tt, slow and fast from the last `make sweep`.
+
+| Corner | Model, both on | Transistors, both on | Model, one on | Transistors, one on |
 |---|---|---|---|---|
-| hv Vds during the ramps | at most 3.6 V | 1.29 | 1.18 to 1.23 | 1.35 |
-| lv Vds during the ramps | at most 1.32 V | 1.307 to 1.308 | 1.244 to 1.245 | 1.374 to 1.380 (missed) |
-| Highest VSEC after the ramps | at most 0.1 V | under 0.2 uV | under 0.1 uV | 4.9 uV |
-| VDDPA current after the ramps | at most 10 uA | 0.02 to 0.27 | -0.21 to 0.29 | 6.88 to 6.95 |
+| tt | 18.97 dBm, 45.5% | 19.01 dBm, 44.4% | 13.88 dBm, 38.9% | 13.93 dBm, 38.3% |
+| slow | 18.49 dBm, 47.6% | 18.47 dBm, 45.2% | 13.49 dBm, 42.6% | 13.43 dBm, 41.2% |
+| fast | 19.16 dBm, 43.5% | 19.13 dBm, 41.9% | 13.99 dBm, 35.7% | 14.03 dBm, 34.7% |
 
-Both latches of the header drive wake the right way in every case. The lv peaks at fast are the rails themselves overshooting to about 1.35 V (VDDPA) and 1.38 V (VDDD) at the end of a 10 ns ramp through the bond wire and on-chip decoupling, so supplies must ramp in 50 ns or more (doc/notes/powerup-supply-ramp.md).
+The model reads drain efficiency 0.6 to 2.4 points higher than the transistors. Only its Pout is held to the 0.5 dB rows.
 
-## Block benches
+## Area
 
-The stage and driver benches hold only drawn cells. The header bench holds the drawn header with the header drive's schematic, and the ctrl bench the control cell's schematic.
+The macro takes about 6.0 mm2 before pads and top-level routing, most of it decoupling (doc/area.md, `make area`).
 
-| Bench | Figure | Limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| stage | stack current at 0.3 V | at least 110 mA | 130.6 | 130.5 | 123.8 |
-| stage | cascode gate lift | at least 0.25 V | 0.37 | 0.45 | 0.29 |
-| driver | RF delay, NOR included | at most 150 ps at slow | | 141.9 | |
-| driver | sideband estimate | at most -30 dBc | | -40.9 | |
-| driver | peak Vds | at most 1.32 V | 1.235 | 1.183 | 1.288 |
-| header | off current | at most 5 uA | | | 3.45 |
-| header | current ramp on / off | 5 to 10 ns | 6.8 / 6.8 | 8.4 / 5.6 | 5.6 / 5.5 |
-| header | peak lv Vds | at most 1.32 V | 1.234 | 1.218 | 1.287 |
-| ctrl | VSEC threshold for hold | at most 0.45 V | 0.347 | 0.413 | 0.275 |
-| ctrl | driver release after EN | 3 to 10 ns | 5.4 | 7.7 | 3.9 |
-| ctrl | peak Vds | at most 1.32 V | 1.301 | 1.309 | 1.299 |
+| Part | Area (mm2) | Share |
+|---|---|---|
+| Drawn core: 4 stages, 4 drivers, 2 headers | 0.088 | 1.5% |
+| Control and header drive, 2 each (estimated, not drawn) | 0.011 | 0.2% |
+| MIM capacitors: supply decoupling and dampers, VSEC, balun, trims | 4.950 | 83.1% |
+| Coils, 6 spirals (estimated) | 0.908 | 15.2% |
 
-The blocks at six crossings of process, supply, temperature and passives are in doc/crossings.md.
+The coils are estimated as TopMetal2 spirals with TopMetal1 strapped under them, sized to hold the 0.25 ohm per nH of DC resistance that the benches' coil model has. A denser decoupling device would shrink the macro most, if its leakage fits the power-down row.
 
 ## Drawn cells
 
-Each drawn cell passes the kit's DRC and matches its schematic in LVS in its own configuration of kind analog, with one row on the cell alone.
+Each drawn cell passes the kit's DRC with no error and matches its schematic in LVS in its own configuration of kind analog.
 
 | Cell | Area | Row of its configuration | Result |
 |---|---|---|---|
 | kiebal_stage | 11430 um2 | stack on-resistance, at most 2.8 ohm | 2.51, 2.73 and 2.49 ohm at tt, slow and fast, met |
-| kiebal_driver | 5216 um2 | delay at slow, at most 150 ps | 169.5 ps on Magic's per-finger netlist, pending (140.2 ps merged) |
+| kiebal_driver | 5216 um2 | delay at slow, at most 150 ps | 169.5 ps on Magic's per-finger netlist, pending (141.9 ps on the merged netlist that every bench uses) |
 | kiebal_header | 10476 um2 | drop at 60 mA, at most 40 mV | 32.4, 31.6 and 30.9 mV at tt, slow and fast, met |
 
 ![kiebal_stage](img/layout_kiebal_stage.png)
@@ -118,6 +175,11 @@ Each drawn cell passes the kit's DRC and matches its schematic in LVS in its own
 
 ![kiebal_header](img/layout_kiebal_header.png)
 
-## Power
+## Not covered
 
-At tt with both sections on, VDDPA delivers 179 mW and VDDD 126 mW (pa bench). The drivers carry a 7 pF load each (switch gate, bootstrap capacitor and clamp), which is most of the VDDD power. The overall efficiency is 26.0% at tt.
+- A drive parked high or stopped mid-cycle while a section is enabled (see Drive). A drive-loss detector is later work.
+- Load mismatch, and RFOUT against a reactive or open load.
+- The control cell and the header drive are not drawn, and the coils are lumped models with a Q of 10, not an electromagnetic simulation of drawn spirals.
+- Supply ramps faster than 50 ns, and a package ground above 0.15 nH.
+- The stage current at 85 C with 1.14 V is below the project's own 110 mA sizing margin, which costs Pout there but keeps every limit (doc/crossings.md).
+- Finer power steps from binary-weighted sections are later work.
