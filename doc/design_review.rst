@@ -21,7 +21,7 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - A coil modelled as series wL/Q sits in the DC feed and drops 0.13 to 0.24 V.
      - major
      - kiebal_coil: 0.25 ohm per nH of DC resistance and a parallel loss resistor for Q = 10.
-     - pa at slow prints VSEC 1.078 V and mean drain A 1.045 V, a 33 mV coil drop against the 40 mV budget. The model bench is not built yet.
+     - pa at slow prints VSEC 1.078 V and mean drain A 1.045 V, a 33 mV coil drop against the 40 mV budget. The model takes each feed coil's DC resistance from a block run and the header's drop from the header, and model_on is met within -0.04 to +0.03 dB at tt, slow and fast (model bench). The area estimate sizes the spirals to hold 0.25 ohm per nH (doc/area.md).
    * - 3
      - Ripple at slow: a long tapered chain moves 4 to 5 ps per 10 mV, near -30 dBc.
      - major
@@ -35,8 +35,8 @@ The plan was reviewed three times before design work, by reading and hand calcul
    * - 5
      - One section off: the held-on stacks load the disabled tank, about 450 ohm, and the drop lands near 4.7 to 5 dB.
      - major
-     - Stack and coil losses kept low. The model is to use the loaded tank.
-     - ac_disabled bench (make ac): 365 ohm at tt (336 - j142 ohm), 271 ohm at slow, 394 ohm at fast. step: 4.96, 4.84 and 4.95 dB at tt, slow and fast.
+     - Stack and coil losses kept low. The model loads RFOUT with Z0^2 / (Z0/Q + R_A + R_B), from the lattice branches and the held-on stacks' on-resistance, and takes its stage factors at both loads.
+     - ac_disabled bench (make ac): 365 ohm at tt (336 - j142 ohm), 271 ohm at slow, 394 ohm at fast. step: 5.03, 4.96 and 5.09 dB at tt, slow and fast. model_one: -0.05 to +0.06 dB (model bench).
    * - 6
      - Fast corner, EN falls: a header that opens at once breaks the bond-wire current and VDDPA rings over 1.32 V.
      - major
@@ -116,7 +116,7 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - Both on, every corner: RFOUT carries its second and third harmonics at about -22 dBc, and no document says so.
      - major
      - pa prints h2_dbc to h5_dbc, also in the mismatch samples, for the datasheet.
-     - pa at tt: -24.4, -21.5, -32.6 and -34.4 dBc. At fast -22.9 and -21.1 dBc for the second and third. Mismatch samples at tt: second harmonic -24.0 to -24.7 dBc.
+     - pa at tt: -24.4, -21.5, -32.6 and -34.4 dBc. At fast -22.9 and -21.1 dBc for the second and third. Mismatch samples at tt: second harmonic -24.0 to -24.7 dBc. The datasheet gives them with the filter that they call for, at least 30 dB at 2f0 and 3f0.
    * - 22
      - Fast corner: several lv peaks within 2 to 10 mV of 1.32 V.
      - major
@@ -131,12 +131,12 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - Every bench ties VSS to the ideal ground.
      - minor
      - A record with VSS through a down-bond model, and the ground assumed in the datasheet.
-     - not built yet.
+     - make ground: with 6 down-bonds (0.15 nH) Pout falls 0.27 dB at tt and 0.19 dB at fast and every peak holds. With 2 bonds the restart peaks at fast reach 1.322 to 1.327 V (doc/ground.md, doc/notes/ground-restart-peaks.md). The datasheet asks for at most 0.15 nH.
    * - 25
      - The decoupling capacitors take about 4.9 mm2, several times the drawn core.
      - minor
      - The datasheet's area table by part.
-     - drawn core from the analog configurations: stage 11430 um2, driver 5216 um2, header 10476 um2. The area table is not written yet.
+     - make area (doc/area.md): about 6.0 mm2, of which 4.95 mm2 of MIM capacitors, 0.91 mm2 of coils and 0.088 mm2 of drawn core (stage 11430 um2, driver 5216 um2, header 10476 um2 each). The datasheet has the table.
    * - 26
      - Slow, on a merged extraction that puts all 600 cascode fingers in one device, the hv model's 35 ohm per-instance gate resistance starves the bootstrap.
      - blocker

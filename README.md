@@ -48,13 +48,14 @@ The core is drawn. kiebal_stage, kiebal_driver and kiebal_header are simulated f
 | Ripple sideband, 10 mV at 10 MHz on VDDD | at most -30 dBc | -41.7 | -38.7 | | ripple |
 | Largest spur with drive | at most -50 dBc | -90.8 | -87.4 | -96.4 | stability_driven |
 | Largest tone with the drive stopped | at most -50 dBc | -105.5 | -101.8 | -108.9 | stability_stopped |
-| Model against transistors | within 0.5 dB | not built yet | | | model |
+| Model Pout less transistor Pout, both on | within 0.5 dB | -0.04 | +0.02 | +0.03 | model |
+| Model Pout less transistor Pout, one section off | within 0.5 dB | -0.05 | +0.06 | -0.03 | model |
 
-The second to fifth harmonics at RFOUT are -24.4, -21.5, -32.6 and -34.4 dBc at tt (pa, both on), -22.9 and -21.1 dBc for the second and third at fast. The datasheet (doc/datasheet.md) has the project's own rows on device and supply peaks through power-up, shutdown, park and restart, and the block benches. Three power-up rows miss at fast (below, and doc/notes/powerup-supply-ramp.md).
+The model rows compare the Verilog-A model (model/kiebal_pa.va), with its parameters from block runs of the extracted stage, driver and header at the same corner, against the transistor circuit on the drawn core. At three points of supply and temperature that no corner uses, it agrees within 0.13 dB (`make sweep`, doc/sweep.md). The second to fifth harmonics at RFOUT are -24.4, -21.5, -32.6 and -34.4 dBc at tt (pa, both on), -22.9 and -21.1 dBc for the second and third at fast. The datasheet (doc/datasheet.md) has the project's own rows on device and supply peaks through power-up, shutdown, park and restart, and the block benches. Three power-up rows miss at fast (below, and doc/notes/powerup-supply-ramp.md).
 
 ## Set-up and use
 
-On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 and `signoff` on the PATH, two commands do everything:
+On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45, OpenVAF and `signoff` on the PATH, two commands do everything:
 
 ```
 make pa      # installs the Python packages, runs the pa bench at tt and prints Pout and drain efficiency
@@ -65,20 +66,21 @@ make test    # installs the Python packages, runs the unit tests and the whole s
 
 `make test` first draws the three core cells (`make layout`, scripts/layout.py into build/gds/), extracts each in its own configuration of kind analog and merges the result (`make extracted`, into build/merged/), and only then runs the configurations. signoff/kiebal.toml names each merged netlist by the cell's extracted key, and a missing one fails its rows instead of falling back to the schematic.
 
-Other targets record what CI does not run: `make blocks` (block benches at the three corners), `make crossings` (each block's shortest bench at six crossings of process, supply, temperature and passives, recorded in doc/crossings.md), `make ac` (drain admittances and the disabled section), `make drive-stop` (a leg parked high), `make plots` (the datasheet plots from the last sign-off run), `make layout-images` (doc/img/layout_*.png) and `make tables` (the device and delay tables, which CI does not rebuild).
+Other targets record what CI does not run: `make sweep` (the model over supply, temperature and sections at each process corner, into doc/sweep.csv, doc/sweep.md, model/kiebal_pa_cards.spice and the datasheet's curves, with three points checked against the transistors), `make ground` (pa and restart with VSS through down-bonds, doc/ground.md), `make area` (the area by part, doc/area.md), `make blocks` (block benches at the three corners), `make crossings` (each block's shortest bench at six crossings of process, supply, temperature and passives, recorded in doc/crossings.md), `make ac` (drain admittances and the disabled section), `make drive-stop` (a leg parked high), `make plots` (the datasheet plots from the last sign-off run), `make layout-images` (doc/img/layout_*.png) and `make tables` (the device and delay tables, which CI does not rebuild).
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | spice/ | kiebal_stage, kiebal_driver, kiebal_header, kiebal_header_drive, kiebal_ctrl (leaf cells), kiebal_coil, kiebal_section and kiebal_top |
-| benches/ | whole-circuit decks, the shared harness (supplies through bond wires, or ramped from zero, drive, enables, load), the probe list, benches/blocks/ for the leaf cells and benches/cells/ for the drawn cells' own rows |
-| kiebal/ | measurement package: raw-file reader, netlist reader, waveform measurements and the post scripts of the benches |
+| benches/ | whole-circuit decks, the shared harness (supplies through bond wires, or ramped from zero, drive and enables in drive.sp, load, and harness_ground.sp with VSS through down-bonds), the probe list, benches/blocks/ for the leaf cells and benches/cells/ for the drawn cells' own rows |
+| model/ | the Verilog-A model (kiebal_pa.va, compiled by `make model` with OpenVAF) and its generated parameter cards |
+| kiebal/ | measurement package: raw-file reader, netlist reader, waveform measurements, the post scripts of the benches, the model bench (model.py) and the sweep (sweep.py) |
 | signoff/ | the models configuration with every row (kiebal.toml), the locked limits (an unchanged copy), one configuration of kind analog for each drawn cell, and the pending list |
 | crossings/ | the configuration of `make crossings`, the models configuration with six more corners |
-| scripts/ | layout.py and one module for each drawn cell (gdstk, kit PCells through KLayout), extracted.py (merge of Magic's netlist), layout_png.py, crossings_table.py, device and delay tables, the probe list generator, the datasheet plots |
+| scripts/ | layout.py and one module for each drawn cell (gdstk, kit PCells through KLayout), extracted.py (merge of Magic's netlist), layout_png.py, crossings_table.py, ground_table.py, area.py, device and delay tables, the probe list generator, the datasheet plots and the sweep curves |
 | tests/ | unit tests of the measurement package and of the merge, their cases, and the planted faults |
-| doc/ | datasheet, crossings, device tables, design review, the design notes and the images (doc/img/layout_*.png come from scripts/layout_png.py) |
+| doc/ | datasheet, crossings, sweep, ground and area records, device tables, design review, the design notes and the images (doc/img/layout_*.png come from scripts/layout_png.py, model_pout_eff.png from scripts/sweep_plots.py, the others from scripts/plots.py) |
 
 ## Verification
 
@@ -99,7 +101,8 @@ The run times below are wall-clock times of single ngspice runs (one thread each
 | stability_stopped | 160 ns | 220 to 233 s |
 | powerup_pa_first, powerup_dd_first, powerup_both | 600 ns | 5 to 6 s |
 | stage, driver, header, ctrl | 2.5 to 480 ns | 3 to 12 s |
+| model (block runs, model, two 40 ns transistor runs) | | 250 to 290 s |
 
-Two planted faults are caught. tests/faults/shared_input_leg.patch feeds both drivers of each section from RFIN_P, and function_tt then fails (signoff/kiebal.toml). tests/faults/header_replica_via.patch leaves out the Via1 cuts of the header's replica drains in the layout script, and LVS then fails (signoff/kiebal_header.toml).
+Three planted faults are caught. tests/faults/shared_input_leg.patch feeds both drivers of each section from RFIN_P, and function_tt then fails (signoff/kiebal.toml). tests/faults/clamp_gate_vss.patch ties the stage's clamp gate to VSS in the schematic and the layout alike, so LVS still matches, and stage_current then fails at every corner (signoff/kiebal.toml). tests/faults/header_replica_via.patch leaves out the Via1 cuts of the header's replica drains in the layout script, and LVS then fails (signoff/kiebal_header.toml). KIEBAL has no synthesised logic, since its sequencing is transistor logic in the control, header drive and driver cells, so it has no logic bench, flow or logic fault.
 
-Listed in signoff/pending: the Verilog-A model and its bench, the second circuit fault, the power-up lv peaks at fast (1.374 to 1.380 V, the rails overshooting at the end of the bench's 10 ns ramps), the driver's own row in its analog configuration (169.5 ps on Magic's per-finger netlist, against 141.9 ps on the merged one), and the stage current at two hot, low-supply crossings.
+Listed in signoff/pending, each with its recorded attempts: the power-up lv peaks at fast (1.374 to 1.380 V, the rails overshooting at the end of the bench's 10 ns ramps, doc/notes/powerup-supply-ramp.md), the driver's own row in its analog configuration (169.5 ps on Magic's per-finger netlist, against 141.9 ps on the merged one, a 'tool:' row), the stage current at two hot, low-supply crossings (doc/notes/stage-current-hot.md), and the two cells that stay schematic.

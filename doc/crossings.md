@@ -36,7 +36,7 @@ The table is the output of `python3 scripts/crossings_table.py` after `make cros
 
 **Header turn-off ramp, mended.** The first run of the crossings read 10.88 ns for ramp_off at slow_hot, against 10 ns. At ss and 85 C the header's current falls over a wider range of gate voltage than at -40 C, and the slow pull-up crosses it at nearly the same rate. Its 8 um PMOS set most of the slow path's resistance, so it went to 9.5 um (doc/notes/header-ramp.md, run 11), and the ramp now lies between 5.5 ns (fast) and 9.2 ns (slow_hot).
 
-**Stage current at 85 C with 1.14 V, listed.** The stack carries 95.3 mA at slow_hot and 106.9 mA at fast_hot_low, at 0.3 V across it with the bootstrapped gate, against the project's 110 mA row. The row asks for 1.3 times the plan's 85 mA peak switch current, and the stack was sized at ss and -40 C. At 85 C the hv cascode loses most: with its gate lifted 0.3 V its on-resistance is 2597 ohm um at ss, -40 C and 4557 ohm um at ss, 85 C, against 707 and 850 ohm um for the lv switch (tables/mos_summary.csv). A stack that holds 110 mA there would need a cascode about a third wider, whose gate the bootstrap capacitor and the driver would then have to lift, and the driver's delay is already 141.9 ps of its 150 ps at slow. The case stays in signoff/pending with these figures. The figures that the specification holds, Pout and drain efficiency, are recorded for these two corners below.
+**Stage current at 85 C with 1.14 V, listed.** The stack carries 95.3 mA at slow_hot and 106.9 mA at fast_hot_low, at 0.3 V across it with the bootstrapped gate, against the project's 110 mA row. The row asks for 1.3 times the plan's 85 mA peak switch current, and the stack was sized at ss and -40 C. At 85 C the hv cascode loses most: with its gate lifted 0.3 V its on-resistance is 2597 ohm um at ss, -40 C and 4557 ohm um at ss, 85 C, against 707 and 850 ohm um for the lv switch (tables/mos_summary.csv). Three attempts are recorded in doc/notes/stage-current-hot.md. A cascode a third wider reaches only 103.5 mA and its larger gate divides the bootstrap swing, so the lift falls under 0.25 V at fast. A 9.6 pF bootstrap capacitor reaches 102.9 mA, since the switch's own 1.29 ohm does not move. A switch of 1100 um in place of 700 um gives 113.7 and 126.1 mA on a merged estimate and keeps every other row that was run. That change needs the stage redrawn, so the case stays in signoff/pending with these figures until the stage layout is revised. The figures that the specification holds, Pout and drain efficiency, are recorded for these two corners below.
 
 ## The whole circuit at the hot, low-supply crossings
 

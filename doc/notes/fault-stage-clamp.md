@@ -10,6 +10,6 @@ With the gate on VSS the clamp conducts through the whole cycle and drains most 
 | slow | 130.5 | 82.7 | -36.6 % | 0.449 | 0.100 |
 | fast | 123.8 | 101.5 | -18.0 % | 0.287 | 0.045 |
 
-The figures come from `signoff sim signoff/kiebal.toml stage --corner CORNER --samples 0` on a copy of the project, first as it is and then with the patch applied and the stage rebuilt (layout, `signoff extract signoff/kiebal_stage.toml kiebal_stage`, scripts/extracted.py). The stack current is the model's current capability, so the fault moves a figure that the Verilog-A model takes from this block by 18 to 37 %.
+The figures come from `signoff sim signoff/kiebal.toml stage --corner CORNER --samples 0` on a copy of the project, first as it is and then with the patch applied and the stage rebuilt (layout, `signoff extract signoff/kiebal_stage.toml kiebal_stage`, scripts/extracted.py). The model bench on the same patched copy at tt (`signoff sim signoff/kiebal.toml model --corner tt --samples 0`) shows how far the model moves. The stage benches' drain amplitude factor with both sections on falls from 1.098 to 1.023 at drain A and from 1.078 to 1.009 at drain B, and the model's Pout from 18.97 to 18.41 dBm (13.88 to 13.53 dBm with one section on). The transistors give 18.46 and 13.61 dBm with the fault, so model_on and model_one still hold, at -0.05 and -0.08 dB. The fault reaches the model through its parameters, as a slip in the stage should, and stage_current is the row that catches it.
 
 In the faults check (`signoff run signoff/kiebal.toml --only faults`), the fault's own run gives the same three values, from 82.692 to 101.51 mA, all below the 110 mA floor.
