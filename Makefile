@@ -72,6 +72,7 @@ crossings: extracted
 sweep: extracted model
 	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 --out build/sweep/corners | tee build/sweep.log
 	$(PYTHON) -m kiebal.sweep --runs build/sweep/corners/spec/model --out build/sweep
+	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/sweep_plots.py build/sweep/sweep.csv
 
 # doc/area.md, the macro's area by part, from the drawn cells' sign-off reports and the netlists

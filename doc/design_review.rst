@@ -86,7 +86,7 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - Slow and hot: a bootstrap that only couples half its swing lifts the gate 0.15 V, and the first low phase after a hold dips it by the full swing.
      - major
      - The clamp makes the whole swing lift. The 6 pF capacitor is counted in the driver's load.
-     - stage bench: lift 0.37 V at tt and 0.45 V at slow. At the ss, 85 C crossing the lift is 0.42 V and the stack current 95.3 mA, under the project's 110 mA row (doc/crossings.md, listed in signoff/pending). pa at that crossing: see doc/crossings.md.
+     - stage bench: lift 0.37 V at tt and 0.45 V at slow. At the ss, 85 C crossing the lift is 0.41 V and the stack current 114.9 mA on the stage with the 1099 um switch (finding 30, doc/crossings.md).
    * - 16
      - Fast, both enables rise: a linear gate ramp switches the header current in 1 to 2 ns and rings VDDPA.
      - major
@@ -111,7 +111,7 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - Power-up at fast with VDDPA first: the header's level shifter and strong detector are latches with no defined power-up state.
      - major
      - Power-up benches from zero supplies, VDDPA first, VDDD first and both together, with EN low and the drive parked low.
-     - powerup_pa_first, powerup_dd_first and powerup_both at every corner: both latches wake the right way, VSEC at most 4.9 uV, VDDPA current at most 6.95 uA at fast, hv Vds at most 1.355 V. The lv peaks at fast, 1.374 to 1.380 V, are the rails overshooting at the end of the bench's 10 ns ramps through the bond wires, listed in signoff/pending with three recorded attempts (doc/notes/powerup-supply-ramp.md).
+     - powerup_pa_first, powerup_dd_first and powerup_both at every corner: both latches wake the right way, VSEC at most 4.4 uV, VDDPA current at most 6.95 uA at fast, hv Vds at most 1.355 V. The lv peaks at fast, 1.375 to 1.378 V, are the rails overshooting at the end of the bench's 10 ns ramps through the bond wires, listed in signoff/pending with three recorded attempts (doc/notes/powerup-supply-ramp.md).
    * - 21
      - Both on, every corner: RFOUT carries its second and third harmonics at about -22 dBc, and no document says so.
      - major
@@ -155,5 +155,10 @@ The plan was reviewed three times before design work, by reading and hand calcul
    * - 29
      - After the core is drawn, signoff labels the whole-circuit rows as met on the schematic, against a README that would say extracted.
      - minor
-     - The README and datasheet name the extracted and the schematic cells and quote signoff's label. signoff/pending names both groups.
-     - README results, signoff/pending (schematic_cells).
+     - The README and datasheet name the extracted and the schematic cells and quote signoff's label. The specification's drawn core (switches, cascodes, headers, drivers) is drawn, so no pending row is kept for the two schematic cells.
+     - README results and the datasheet's Source column.
+   * - 30
+     - Slow and hot, 1.14 V: the stack carries 95.3 mA at ss, 85 C and 106.9 mA at ff, 85 C, under the project's 110 mA row, because the stack was sized at -40 C.
+     - major
+     - Three attempts (cascode 4 mm, bootstrap 9.6 pF, switch 1100 um). The switch took it: 1099 um as 140 fingers of 7.85 um, redrawn and extracted.
+     - make crossings: 114.9 mA at slow_hot and 127.0 mA at fast_hot_low, lift at least 0.27 V, driver_delay 143.5 ps at slow; pa at slow_hot 18.07 dBm (doc/notes/stage-current-hot.md, doc/crossings.md).

@@ -22,21 +22,23 @@ LARGE_ARRAY = {"Cont": 4, "Via1": 3, "Via2": 3, "Via3": 3, "Via4": 3}
 # floorplan (um); y = 0 is the bottom of the switch's active area and x = 0 the left edge of
 # the first cascode column
 SWITCH_X = 6.45
-ROW_Y = 10.85
+SWITCH_FINGER = 7.85
+LIFT = SWITCH_FINGER - 5.0
+ROW_Y = 10.85 + LIFT
 ROW_PITCH = 7.3
 ROWS = 6
 COLUMN_X = (0.0, 42.8)
 BLOCK_RIGHT = 84.6
 TIE_LEFT = (-1.5, -0.8)
 TIE_RIGHT = (85.4, 86.1)
-THICK_OXIDE_BOTTOM = 7.5
+THICK_OXIDE_BOTTOM = 7.5 + LIFT
 BUS = (85.2, 88.2)
 CLAMP_ORIGIN = (95.4, 1.5)
 BIAS_ORIGIN = (97.0, 25.0)
 BOOT_ORIGIN = (101.0, -1.8)
 VSS_BAR = (-5.2, -2.7)
 GATE_STRAP = (-2.4, -0.3)
-COLLECTOR = (6.4, 8.6)
+COLLECTOR = (6.4 + LIFT, 8.6 + LIFT)
 TOP_PITCH = 5.2
 
 # under each finger row: gate pads down to PAD_BOTTOM (0.3 x 0.495 um for M2.d), and the
@@ -125,8 +127,8 @@ def tie(cell, taken, x0, y0, x1, y1):
                                      layer=LAYER["Cont"][0], datatype=LAYER["Cont"][1]))
 
 
-def fingers(cell, strips, polys, poly_width, lower, plate_bottom, upper_reach):
-    """Straps one multi-finger PCell in its own frame, active area from y = 0 to 5 um.
+def fingers(cell, strips, polys, poly_width, lower, plate_bottom, upper_reach, height=5.0):
+    """Straps one multi-finger PCell in its own frame, active area from y = 0 to height.
 
     strips are the source/drain Metal1 centres; those in lower leave downwards across the gate
     bar into a Metal2 plate that reaches down to plate_bottom, the others leave upwards on
@@ -157,16 +159,16 @@ def fingers(cell, strips, polys, poly_width, lower, plate_bottom, upper_reach):
 
     # source/drain strips
     for index, x in enumerate(strips):
-        rect(cell, "Metal1", x - 0.105, 0, x + 0.105, 5.0)
-        grid(cell, "Via1", x - 0.095, 0.1, x + 0.095, 4.9)
+        rect(cell, "Metal1", x - 0.105, 0, x + 0.105, height)
+        grid(cell, "Via1", x - 0.095, 0.1, x + 0.095, height - 0.1)
         if index in lower:
-            rect(cell, "Metal2", x - 0.15, -0.215, x + 0.15, 5.0)
+            rect(cell, "Metal2", x - 0.15, -0.215, x + 0.15, height)
             reach_left = 0.15 if index - 1 in pads else 0.405
             reach_right = 0.15 if index + 1 in pads else 0.405
             rect(cell, "Metal2", x - reach_left, PLATE_TOP, x + reach_right, -0.215)
         else:
-            rect(cell, "Metal2", x - 0.15, 0, x + 0.15, 5.25)
-            rect(cell, "Metal2", x - 0.38, 5.25, x + 0.38, upper_reach)
+            rect(cell, "Metal2", x - 0.15, 0, x + 0.15, height + 0.25)
+            rect(cell, "Metal2", x - 0.38, height + 0.25, x + 0.38, upper_reach)
     rect(cell, "Metal2", strips[0] - 0.405, plate_bottom, strips[-1] + 0.405, PLATE_TOP)
     return upper
 
@@ -178,12 +180,12 @@ def switch_cell(device):
     cell.add(gdstk.Reference(device))
     strips = [0.15 + 0.51 * i for i in range(141)]
     polys = [0.34 + 0.51 * j for j in range(140)]
-    drains = fingers(cell, strips, polys, 0.13, set(range(0, 141, 2)), VSS_BAR[1] - 0.05, COLLECTOR[1])
+    drains = fingers(cell, strips, polys, 0.13, set(range(0, 141, 2)), VSS_BAR[1] - 0.05, COLLECTOR[1], SWITCH_FINGER)
 
     # drains doubled on Metal3 up into the collector
     for i in drains:
         x = strips[i]
-        grid(cell, "Via2", x - 0.095, 0.1, x + 0.095, 4.9)
+        grid(cell, "Via2", x - 0.095, 0.1, x + 0.095, SWITCH_FINGER - 0.1)
         grid(cell, "Via2", x - 0.33, COLLECTOR[0] + 0.05, x + 0.33, COLLECTOR[1] - 0.05)
         rect(cell, "Metal3", x - 0.3, 0, x + 0.3, COLLECTOR[0])
     return cell
@@ -263,7 +265,7 @@ def cascode_row(cell, taken, y):
 
 def draw(folder):
     devices = pcells({
-        "kiebal_stage_sw": ("nmos", {"w": "700u", "l": "0.13u", "ng": 140}),
+        "kiebal_stage_sw": ("nmos", {"w": "1099u", "l": "0.13u", "ng": 140}),
         "kiebal_stage_cascode": ("nmosHV", {"w": "250u", "l": "0.45u", "ng": 50}),
         "kiebal_stage_clamp_pmos": ("pmos", {"w": "200u", "l": "0.13u", "ng": 40}),
         "kiebal_stage_boot": ("cmim", {"w": "63u", "l": "63u"}),
@@ -296,7 +298,7 @@ def draw(folder):
 
     # substrate ties: ring around the nmos block, a strip over the switch
     tie(top, taken, TIE_LEFT[0], -4.9, TIE_RIGHT[1], -3.0)
-    tie(top, taken, TIE_LEFT[0], 5.5, TIE_RIGHT[1], 6.2)
+    tie(top, taken, TIE_LEFT[0], SWITCH_FINGER + 0.5, TIE_RIGHT[1], SWITCH_FINGER + 1.2)
     for x0, x1 in (TIE_LEFT, TIE_RIGHT):
         tie(top, taken, x0, -4.9, x1, THICK_OXIDE_BOTTOM - 0.35)
         tie(top, taken, x0, THICK_OXIDE_BOTTOM + 0.35, x1, last + 6.2)
@@ -313,7 +315,7 @@ def draw(folder):
     rect(top, "Metal2", TIE_LEFT[0], VSS_BAR[0], TIE_RIGHT[1], VSS_BAR[1])
     vias(top, "Via1", TIE_LEFT[0], -4.9, TIE_RIGHT[1], -3.0)
     stack(top, "Metal2", "Metal5", TIE_LEFT[0], VSS_BAR[0], BLOCK_RIGHT - 1.6, VSS_BAR[1])
-    rect(top, "TopMetal1", TIE_LEFT[0], VSS_BAR[0], BLOCK_RIGHT - 1.6, 8.0)
+    rect(top, "TopMetal1", TIE_LEFT[0], VSS_BAR[0], BLOCK_RIGHT - 1.6, 8.0 + LIFT)
     vias(top, "TopVia1", TIE_LEFT[0], VSS_BAR[0], BLOCK_RIGHT - 1.6, VSS_BAR[1])
 
     # gate strap from the switch to the bootstrap capacitor's bottom plate. Its cuts stop short

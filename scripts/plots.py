@@ -33,7 +33,7 @@ def waveforms(runs, out):
         axes.plot((time[keep] - start) * 1e12, plot.voltage(node)[keep], label=label)
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("voltage (V)")
-    axes.set_title("Section 1 at tt, both sections on (pa bench, schematic)")
+    axes.set_title("Section 1 at tt, both sections on (pa bench, extracted core)")
     axes.grid(alpha=0.3)
     axes.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
@@ -98,9 +98,9 @@ def main():
     args.out.mkdir(parents=True, exist_ok=True)
     waveforms(args.runs, args.out)
     spectrum(args.runs, args.out)
-    envelope(args.runs, args.out, "wake", "Wake-up, both enables rise at 10 ns (wake bench, schematic)",
+    envelope(args.runs, args.out, "wake", "Wake-up, both enables rise at 10 ns (wake bench, extracted core)",
              "wake_envelope.png")
-    envelope(args.runs, args.out, "step", "EN2 falls at 40 ns and rises at 120 ns (step bench, schematic)",
+    envelope(args.runs, args.out, "step", "EN2 falls at 40 ns and rises at 120 ns (step bench, extracted core)",
              "step_envelope.png")
     return 0
 

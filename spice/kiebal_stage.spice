@@ -3,9 +3,12 @@
 .subckt kiebal_stage drain gate vddpa vss
 
 * switch
-* 700 um: Ron x W of 707 ohm um at ss, -40 C gives 1.0 ohm, under R_in/10 (tables/mos_summary.csv)
-* 5 um fingers keep the gate poly short
-Xsw mid gate vss vss sg13_lv_nmos w=700u l=0.13u ng=140
+* 1099 um: Ron x W of 850 ohm um at ss, 85 C gives 0.77 ohm, which keeps the stack at 110 mA
+* with 0.3 V across it at ss, 85 C and 1.14 V (tables/mos_summary.csv); 700 um left 95 mA there
+* (doc/notes/stage-current-hot.md). Gate 1.8 pF (Cgg 1.65 fF/um at ss, -40 C) beside the 6 pF
+* bootstrap capacitor on the driver.
+* 140 fingers of 7.85 um keep the switch under the 84.6 um cascode block
+Xsw mid gate vss vss sg13_lv_nmos w=1099u l=0.13u ng=140
 
 * cascode, twelve 250 um instances
 * 3 mm carries 125 mA at Vgs 1.2 V and Vds 0.3 V at ss, -40 C (tables/mos_summary.csv), 1.3x the 95 mA peak

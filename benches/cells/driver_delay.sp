@@ -1,6 +1,6 @@
 kiebal_driver delay: 50 ohm source into two drivers, each on a stage gate built from kit devices
 * The pin carries the other section's driver too, so its edge is the one the chip sees. The load
-* repeats the gate side of spice/kiebal_stage.spice: the 700 um switch, the 6 pF bootstrap
+* repeats the gate side of spice/kiebal_stage.spice: the 1099 um switch, the 6 pF bootstrap
 * capacitor into twelve cascode gates, the clamp and the bias resistor, with the drain fed
 * through 20 ohm so the switch's Miller charge is there.
 
@@ -18,7 +18,7 @@ kiebal_driver delay: 50 ohm source into two drivers, each on a stage gate built 
 
 .subckt gate_load gate vddpa vss
 Rdrain vddpa drain 20
-Xsw mid gate vss vss sg13_lv_nmos w=700u l=0.13u ng=140
+Xsw mid gate vss vss sg13_lv_nmos w=1099u l=0.13u ng=140
 Xc0 drain cgate mid vss sg13_hv_nmos w=250u l=0.45u ng=50
 Xc1 drain cgate mid vss sg13_hv_nmos w=250u l=0.45u ng=50
 Xc2 drain cgate mid vss sg13_hv_nmos w=250u l=0.45u ng=50

@@ -34,24 +34,24 @@ The core is drawn. kiebal_stage, kiebal_driver and kiebal_header are simulated f
 
 | Specification row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Pout, both sections on | at least 17 dBm | 19.01 | 18.47 | 19.13 | pa |
-| Pout, five fixed-seed mismatch samples | at least 17 dBm | 18.99 to 19.03 | | | pa |
-| Drain efficiency, header loss included | at least 30% | 44.4 | 45.2 | 41.9 | pa |
-| Total DC power | at most 400 mW | 305.5 | | | pa |
-| Overall efficiency (stretch) | at least 25% | 26.04 | | | pa |
-| Peak hv Vds, both on | at most 3.6 V | 2.05 | 1.88 | 2.15 | pa |
-| Peak lv Vds, both on | at most 1.32 V | 1.235 | 1.207 | 1.288 | pa |
-| Drop with one section off | 4.5 to 7.5 dB | 5.03 | 4.96 | 5.09 | step |
-| Peak hv / lv Vds, one section off | 3.6 / 1.32 V | 1.92 / 1.265 | 1.84 / 1.220 | 1.98 / 1.304 | step |
-| Wake-up to within 1 dB | at most 100 ns | 16.6 | 18.3 | 14.0 | wake |
-| Power-down current, both supplies | at most 20 uA | | | 12.9 | powerdown |
-| Ripple sideband, 10 mV at 10 MHz on VDDD | at most -30 dBc | -41.7 | -38.7 | | ripple |
-| Largest spur with drive | at most -50 dBc | -90.8 | -87.4 | -96.4 | stability_driven |
-| Largest tone with the drive stopped | at most -50 dBc | -105.5 | -101.8 | -108.9 | stability_stopped |
-| Model Pout less transistor Pout, both on | within 0.5 dB | -0.04 | +0.02 | +0.03 | model |
-| Model Pout less transistor Pout, one section off | within 0.5 dB | -0.05 | +0.06 | -0.03 | model |
+| Pout, both sections on | at least 17 dBm | 19.34 | 18.92 | 19.41 | pa |
+| Pout, five fixed-seed mismatch samples | at least 17 dBm | 19.33 to 19.36 | | | pa |
+| Drain efficiency, header loss included | at least 30% | 44.3 | 45.8 | 41.3 | pa |
+| Total DC power | at most 400 mW | 327.5 | | | pa |
+| Overall efficiency (stretch) | at least 25% | 26.24 | | | pa |
+| Peak hv Vds, both on | at most 3.6 V | 2.21 | 2.03 | 2.30 | pa |
+| Peak lv Vds, both on | at most 1.32 V | 1.235 | 1.201 | 1.288 | pa |
+| Drop with one section off | 4.5 to 7.5 dB | 5.13 | 5.09 | 5.16 | step |
+| Peak hv / lv Vds, one section off | 3.6 / 1.32 V | 2.04 / 1.270 | 1.96 / 1.229 | 2.09 / 1.315 | step |
+| Wake-up to within 1 dB | at most 100 ns | 16.5 | 18.1 | 14.5 | wake |
+| Power-down current, both supplies | at most 20 uA | | | 13.4 | powerdown |
+| Ripple sideband, 10 mV at 10 MHz on VDDD | at most -30 dBc | -41.5 | -38.6 | | ripple |
+| Largest spur with drive | at most -50 dBc | -90.0 | -87.3 | -95.2 | stability_driven |
+| Largest tone with the drive stopped | at most -50 dBc | -105.1 | -101.4 | -108.5 | stability_stopped |
+| Model Pout less transistor Pout, both on | within 0.5 dB | -0.03 | +0.03 | +0.03 | model |
+| Model Pout less transistor Pout, one section off | within 0.5 dB | -0.04 | +0.08 | -0.02 | model |
 
-The model rows compare the Verilog-A model (model/kiebal_pa.va), with its parameters from block runs of the extracted stage, driver and header at the same corner, against the transistor circuit on the drawn core. At three points of supply and temperature that no corner uses, it agrees within 0.13 dB (`make sweep`, doc/sweep.md). The second to fifth harmonics at RFOUT are -24.4, -21.5, -32.6 and -34.4 dBc at tt (pa, both on), -22.9 and -21.1 dBc for the second and third at fast. The datasheet (doc/datasheet.md) has the project's own rows on device and supply peaks through power-up, shutdown, park and restart, and the block benches. Three power-up rows miss at fast (below, and doc/notes/powerup-supply-ramp.md).
+The model rows compare the Verilog-A model (model/kiebal_pa.va), with its parameters from block runs of the extracted stage, driver and header at the same corner, against the transistor circuit on the drawn core. At three points of supply and temperature that no corner uses, it agrees within 0.13 dB (`make sweep`, doc/sweep.md). The second to fifth harmonics at RFOUT are -23.2, -22.3, -31.7 and -34.8 dBc at tt (pa, both on), -22.1 and -22.0 dBc for the second and third at fast. The datasheet (doc/datasheet.md) has the project's own rows on device and supply peaks through power-up, shutdown, park and restart, and the block benches. Three power-up rows miss at fast (below, and doc/notes/powerup-supply-ramp.md).
 
 ## Set-up and use
 
@@ -103,6 +103,6 @@ The run times below are wall-clock times of single ngspice runs (one thread each
 | stage, driver, header, ctrl | 2.5 to 480 ns | 3 to 12 s |
 | model (block runs, model, two 40 ns transistor runs) | | 250 to 290 s |
 
-Three planted faults are caught. tests/faults/shared_input_leg.patch feeds both drivers of each section from RFIN_P, and function_tt then fails (signoff/kiebal.toml). tests/faults/clamp_gate_vss.patch ties the stage's clamp gate to VSS in the schematic and the layout alike, so LVS still matches, and stage_current then fails at every corner (signoff/kiebal.toml). tests/faults/header_replica_via.patch leaves out the Via1 cuts of the header's replica drains in the layout script, and LVS then fails (signoff/kiebal_header.toml). KIEBAL has no synthesised logic, since its sequencing is transistor logic in the control, header drive and driver cells, so it has no logic bench, flow or logic fault.
+Three planted faults are caught. tests/faults/shared_input_leg.patch feeds both drivers of each section from RFIN_P, and function_tt then fails (signoff/kiebal.toml). tests/faults/clamp_gate_vss.patch ties the stage's clamp gate to VSS in the schematic and the layout alike, so LVS still matches, and stage_current then fails at slow, with 96.9 mA against 110 mA (signoff/kiebal.toml). tests/faults/header_replica_via.patch leaves out the Via1 cuts of the header's replica drains in the layout script, and LVS then fails (signoff/kiebal_header.toml). KIEBAL has no synthesised logic, since its sequencing is transistor logic in the control, header drive and driver cells, so it has no logic bench, flow or logic fault.
 
-Listed in signoff/pending, each with its recorded attempts: the power-up lv peaks at fast (1.374 to 1.380 V, the rails overshooting at the end of the bench's 10 ns ramps, doc/notes/powerup-supply-ramp.md), the driver's own row in its analog configuration (169.5 ps on Magic's per-finger netlist, against 141.9 ps on the merged one, a 'tool:' row), the stage current at two hot, low-supply crossings (doc/notes/stage-current-hot.md), and the two cells that stay schematic.
+Listed in signoff/pending, each with its recorded attempts: the power-up lv peaks at fast (1.375 to 1.378 V, the rails overshooting at the end of the bench's 10 ns ramps, doc/notes/powerup-supply-ramp.md), the driver's own row in its analog configuration (171.1 ps on Magic's per-finger netlist, against 142.3 ps on the merged one, a 'tool:' row), and the two cells that stay schematic. The stage current at the hot, low-supply crossings, listed in the previous revision, is met since the switch was widened to 1099 um (doc/notes/stage-current-hot.md, doc/crossings.md).

@@ -1,6 +1,6 @@
 # KIEBAL datasheet
 
-KIEBAL is a 2.45 GHz switching power amplifier hard macro for a Bluetooth-class radio on IHP SG13G2. From a 1.2 V drain supply it delivers 19.0 dBm into 50 ohm with 44% drain efficiency at tt, 18.5 to 19.1 dBm at the slow and fast corners, and 17.6 dBm at the worst crossing simulated (ss, 1.14 V, 85 C). The output power has two steps: turning one of its two sections off lowers Pout by about 5 dB, and turning both off leaves at most 13 uA of leakage at 85 C. The drive is a differential square wave at the logic supply's levels.
+KIEBAL is a 2.45 GHz switching power amplifier hard macro for a Bluetooth-class radio on IHP SG13G2. From a 1.2 V drain supply it delivers 19.3 dBm into 50 ohm with 44% drain efficiency at tt, 18.9 to 19.4 dBm at the slow and fast corners, and 18.1 dBm at the worst crossing simulated (ss, 1.14 V, 85 C, doc/crossings.md). The output power has two steps: turning one of its two sections off lowers Pout by about 5 dB, and turning both off leaves at most 14 uA of leakage at 85 C. The drive is a differential square wave at the logic supply's levels.
 
 Unless a figure names another run, it comes from the sign-off run of this revision (`make test`, rows from `signoff run signoff/kiebal.toml`) at the corners tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs), with VDDD equal to VDDPA. The stage, driver and header are simulated from their drawn and extracted netlists. The control cell and the header drive are simulated from their schematics with estimated wire loads, so signoff labels every whole-circuit row "met on the schematic". The "Source" column says which, and "model" marks a figure from the Verilog-A model.
 
@@ -18,7 +18,7 @@ Unless a figure names another run, it comes from the sign-off run of this revisi
  VDDD (3 nF, damped): drivers, control and header drive
 ```
 
-Each section is one lattice LC balun (Z0 = 75 ohm) driven by a differential pair of cascoded Class E stages. A stage is a 700 um sg13_lv_nmos switch under a 3 mm sg13_hv_nmos cascode, whose gate is biased from VDDPA, clamped there in the off phase and lifted about 0.4 V in the on phase by a bootstrap capacitor from the switch gate. The balun's shunt elements are merged into each drain's feed coil from VSEC (3.5 nH at A, 1.44 nH at B), and the two baluns current-combine at RFOUT, where each drain sees Z0^2 / (2 N R_L), 28 ohm with both sections on (Reynaert and Steyaert, "A 2.45-GHz 0.13-um CMOS PA With Parallel Amplification", sections II and III). Each section's VSEC comes through its own thin-oxide PMOS header. A disabled section holds its four switches on, so its balun becomes a tank of 273 to 396 ohm across RFOUT (`make ac`, ac_disabled bench).
+Each section is one lattice LC balun (Z0 = 75 ohm) driven by a differential pair of cascoded Class E stages. A stage is a 1099 um sg13_lv_nmos switch under a 3 mm sg13_hv_nmos cascode, whose gate is biased from VDDPA, clamped there in the off phase and lifted about 0.4 V in the on phase by a bootstrap capacitor from the switch gate. The balun's shunt elements are merged into each drain's feed coil from VSEC (3.5 nH at A, 1.44 nH at B), and the two baluns current-combine at RFOUT, where each drain sees Z0^2 / (2 N R_L), 28 ohm with both sections on (Reynaert and Steyaert, "A 2.45-GHz 0.13-um CMOS PA With Parallel Amplification", sections II and III). Each section's VSEC comes through its own thin-oxide PMOS header. A disabled section holds its four switches on, so its balun becomes a tank of 273 to 396 ohm across RFOUT (`make ac`, ac_disabled bench).
 
 ## Pins
 
@@ -39,7 +39,7 @@ These follow from the device limits of the kit that the design is held to. The m
 |---|---|
 | VDDPA, VDDD | 1.32 V |
 | RFIN_P, RFIN_N, EN1, EN2 | 0 V to VDDD, at most 1.32 V |
-| Drain-source voltage inside, sg13_hv | 3.6 V (highest seen on the extracted stages: 2.37 V, restart with one section at fast) |
+| Drain-source voltage inside, sg13_hv | 3.6 V (highest seen on the extracted stages: 2.54 V, restart with one section at fast) |
 | Drain-source voltage inside, sg13_lv | 1.32 V |
 
 ## Operating conditions
@@ -60,24 +60,24 @@ Both sections on unless stated. Every row below is a limit of the specification 
 
 | Figure | Conditions | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| Pout | both on | at least 17 dBm | 19.01 | 18.47 | 19.13 | extracted core (pa) |
-| Pout, five fixed-seed mismatch samples | tt | at least 17 dBm | 18.99 to 19.03 | | | extracted core (pa) |
-| Drain efficiency | VDDPA power, header loss included | at least 30% | 44.4 | 45.2 | 41.9 | extracted core (pa) |
-| Total DC power | VDDPA 179.0 mW and VDDD 126.5 mW at tt | at most 400 mW | 305.5 | | | extracted core (pa) |
-| Overall efficiency | Pout over both supplies | at least 25% (stretch) | 26.04 | | | extracted core (pa) |
-| Drop with one section off | EN2 low, then high again | 4.5 to 7.5 dB | 5.03 | 4.96 | 5.09 | extracted core (step) |
-| Pout, one section on | EN2 low from the start | | 13.93 | 13.43 | 14.03 | extracted core (model bench) |
-| Wake-up | enable edge to within 1 dB of final Pout | at most 100 ns | 16.6 | 18.3 | 14.0 | extracted core (wake) |
-| Power-down current | both off, drive running, both supplies | at most 20 uA | | | 12.9 | extracted core (powerdown) |
-| Ripple sideband | 10 mV at 10 MHz on VDDD | at most -30 dBc | -41.7 | -38.7 | | extracted core (ripple) |
-| Largest spur, drive running | 100 ns after settling | at most -50 dBc | -90.8 | -87.4 | -96.4 | extracted core (stability_driven) |
-| Largest tone, drive stopped | 100 ns after the drive stops | at most -50 dBc | -105.5 | -101.8 | -108.9 | extracted core (stability_stopped) |
-| Peak Vds, sg13_hv / sg13_lv | both on | 3.6 / 1.32 V | 2.05 / 1.235 | 1.88 / 1.207 | 2.15 / 1.288 | extracted core (pa) |
-| Peak Vds, sg13_hv / sg13_lv | one section off | 3.6 / 1.32 V | 1.92 / 1.265 | 1.84 / 1.220 | 1.98 / 1.304 | extracted core (step) |
-| Model Pout less transistor Pout | both on | within 0.5 dB | -0.04 | +0.02 | +0.03 | model and extracted core (model) |
-| Model Pout less transistor Pout | one section off | within 0.5 dB | -0.05 | +0.06 | -0.03 | model and extracted core (model) |
+| Pout | both on | at least 17 dBm | 19.34 | 18.92 | 19.41 | extracted core (pa) |
+| Pout, five fixed-seed mismatch samples | tt | at least 17 dBm | 19.33 to 19.36 | | | extracted core (pa) |
+| Drain efficiency | VDDPA power, header loss included | at least 30% | 44.3 | 45.8 | 41.3 | extracted core (pa) |
+| Total DC power | VDDPA 193.8 mW and VDDD 133.7 mW at tt | at most 400 mW | 327.5 | | | extracted core (pa) |
+| Overall efficiency | Pout over both supplies | at least 25% (stretch) | 26.24 | | | extracted core (pa) |
+| Drop with one section off | EN2 low, then high again | 4.5 to 7.5 dB | 5.13 | 5.09 | 5.16 | extracted core (step) |
+| Pout, one section on | EN2 low from the start | | 14.17 | 13.74 | 14.23 | extracted core (model bench) |
+| Wake-up | enable edge to within 1 dB of final Pout | at most 100 ns | 16.5 | 18.1 | 14.5 | extracted core (wake) |
+| Power-down current | both off, drive running, both supplies | at most 20 uA | | | 13.4 | extracted core (powerdown) |
+| Ripple sideband | 10 mV at 10 MHz on VDDD | at most -30 dBc | -41.5 | -38.6 | | extracted core (ripple) |
+| Largest spur, drive running | 100 ns after settling | at most -50 dBc | -90.0 | -87.3 | -95.2 | extracted core (stability_driven) |
+| Largest tone, drive stopped | 100 ns after the drive stops | at most -50 dBc | -105.1 | -101.4 | -108.5 | extracted core (stability_stopped) |
+| Peak Vds, sg13_hv / sg13_lv | both on | 3.6 / 1.32 V | 2.21 / 1.235 | 2.03 / 1.201 | 2.30 / 1.288 | extracted core (pa) |
+| Peak Vds, sg13_hv / sg13_lv | one section off | 3.6 / 1.32 V | 2.04 / 1.270 | 1.96 / 1.229 | 2.09 / 1.315 | extracted core (step) |
+| Model Pout less transistor Pout | both on | within 0.5 dB | -0.03 | +0.03 | +0.03 | model and extracted core (model) |
+| Model Pout less transistor Pout | one section off | within 0.5 dB | -0.04 | +0.08 | -0.02 | model and extracted core (model) |
 
-The VDDD power is mostly the drivers charging the switch gate, the 6 pF bootstrap capacitor and the clamp, about 7 pF for each of the four drivers. At tt the supply currents are 149 mA from VDDPA and 105 mA from VDDD with both sections on.
+The VDDD power is mostly the drivers charging the switch gate, the 6 pF bootstrap capacitor and the clamp, about 8 pF for each of the four drivers. At tt the supply currents are 161 mA from VDDPA and 111 mA from VDDD with both sections on.
 
 ### Against supply and temperature
 
@@ -99,12 +99,12 @@ The curves come from the model (`make sweep`, doc/sweep.csv), with its parameter
 
 | Harmonic (pa, both on) | tt | slow | fast |
 |---|---|---|---|
-| Second (dBc) | -24.4 | -27.4 | -22.9 |
-| Third (dBc) | -21.5 | -22.3 | -21.1 |
-| Fourth (dBc) | -32.6 | -36.0 | -32.3 |
-| Fifth (dBc) | -34.4 | -38.0 | -32.2 |
+| Second (dBc) | -23.2 | -25.7 | -22.1 |
+| Third (dBc) | -22.3 | -22.8 | -22.0 |
+| Fourth (dBc) | -31.7 | -35.1 | -31.5 |
+| Fifth (dBc) | -34.8 | -37.2 | -32.8 |
 
-The five mismatch samples at tt give -24.0 to -24.7 dBc for the second harmonic, and a nominal package ground (6 down-bonds) raises it to -21.3 dBc (doc/ground.md). With a 19 dBm carrier the second and third harmonics are near -2 to -5 dBm, and the usual short-range-device limit for spurious emission above 1 GHz is -30 dBm. The module therefore needs a low-pass or harmonic filter between RFOUT and the antenna with at least 30 dB of rejection at 4.9 and 7.35 GHz and a passband loss that the link budget allows (0.5 dB costs 0.5 dB of Pout). The fourth and fifth harmonics need about 20 dB.
+The five mismatch samples at tt give -22.9 to -23.4 dBc for the second harmonic, and a nominal package ground (6 down-bonds) raises it to -21.3 dBc (doc/ground.md). With a 19 dBm carrier the second and third harmonics are near -2 to -5 dBm, and the usual short-range-device limit for spurious emission above 1 GHz is -30 dBm. The module therefore needs a low-pass or harmonic filter between RFOUT and the antenna with at least 30 dB of rejection at 4.9 and 7.35 GHz and a passband loss that the link budget allows (0.5 dB costs 0.5 dB of Pout). The fourth and fifth harmonics need about 20 dB.
 
 ## Operation
 
@@ -114,17 +114,17 @@ With an enable high, its section's header conducts, VSEC rises and the section's
 
 **Drive.** The drive must run, or be parked low on both pins, whenever a section is enabled. A pin parked high closes a switch across its feed coil, and at the restart the drain rings far above its limit: with the P pin held high for 10 ns and restarted, the hv Vds reaches 4.39 V at tt, 3.89 V at slow and 4.59 V at fast, and the lv Vds 1.57 V at fast (`make drive-stop` on this revision). The macro does not detect a stopped drive. Parking low and restarting is safe at every corner (restart benches, peaks in the table below).
 
-**Power-up.** The supplies may come up in either order or together, with both enables low and the drive parked low. Both latches of the header drive wake the right way, VSEC stays under 5 uV and the VDDPA current settles under 7 uA (powerup benches). Each supply must ramp over 50 ns or more. With the benches' 10 ns ramps the rails overshoot in their bond wires to about 1.35 V (VDDPA) and 1.38 V (VDDD) at fast, and the lv devices then see 1.374 to 1.380 V, above their 1.32 V limit (doc/notes/powerup-supply-ramp.md).
+**Power-up.** The supplies may come up in either order or together, with both enables low and the drive parked low. Both latches of the header drive wake the right way, VSEC stays under 5 uV and the VDDPA current settles under 7 uA (powerup benches). Each supply must ramp over 50 ns or more. With the benches' 10 ns ramps the rails overshoot in their bond wires to about 1.35 V (VDDPA) and 1.38 V (VDDD) at fast, and the lv devices then see 1.375 to 1.378 V, above their 1.32 V limit (doc/notes/powerup-supply-ramp.md).
 
-**Decoupling.** The macro holds 4 nF on VDDPA and 3 nF on VDDD, each half of it behind a series damper near sqrt(L/C), and 200 pF on each VSEC. These are sized for the package inductances in the operating conditions. With them, VDDPA and VDDD stay under 1.31 V through every mode change at fast:
+**Decoupling.** The macro holds 4 nF on VDDPA and 3 nF on VDDD, each half of it behind a series damper near sqrt(L/C), and 200 pF on each VSEC. These are sized for the package inductances in the operating conditions. With them, VDDPA and VDDD stay at or under 1.311 V through every mode change at fast:
 
 | Bench | Event | hv Vds (V) | lv Vds (V) | VDDPA peak (V) | VDDD peak (V) |
 |---|---|---|---|---|---|
-| shutdown | both enables fall | 2.15 | 1.308 | 1.278 | 1.306 |
-| restart | drive parked low for 20 ns, both on | 2.15 | 1.308 | 1.299 | 1.308 |
-| restart_one | the same, one section on | 2.37 | 1.290 | 1.275 | 1.285 |
-| wake | both enables rise | 1.77 | 1.299 | 1.260 | not measured |
-| step | one section leaving and joining | 1.98 | 1.304 | 1.265 | not measured |
+| shutdown | both enables fall | 2.30 | 1.310 | 1.279 | 1.308 |
+| restart | drive parked low for 20 ns, both on | 2.31 | 1.311 | 1.302 | 1.311 |
+| restart_one | the same, one section on | 2.54 | 1.290 | 1.276 | 1.286 |
+| wake | both enables rise | 1.87 | 1.299 | 1.260 | not measured |
+| step | one section leaving and joining | 2.09 | 1.315 | 1.265 | not measured |
 
 **Ground.** Every figure on this page assumes an ideal VSS. In the package VSS returns the switch current, pulses of about 0.17 A at 2f0, through down-bonds. With 6 bonds of 0.9 nH (0.15 nH in all) Pout falls by 0.27 dB at tt and 0.19 dB at fast, drain efficiency by 1.2 to 1.9 points, and every peak stays under its limit. With 2 bonds (0.45 nH) Pout falls by 0.6 to 0.7 dB and the lv, VDDPA and VDDD peaks after a park and restart at fast reach 1.322 to 1.327 V, over the 1.32 V limit. The ground return must therefore be at most 0.15 nH, and the VSS pads should sit next to the stages (doc/ground.md, `make ground`).
 
@@ -140,11 +140,11 @@ The model bench (`signoff sim signoff/kiebal.toml model`, kiebal/model.py) takes
 
 | Corner | Model, both on | Transistors, both on | Model, one on | Transistors, one on |
 |---|---|---|---|---|
-| tt | 18.97 dBm, 45.5% | 19.01 dBm, 44.4% | 13.88 dBm, 38.9% | 13.93 dBm, 38.3% |
-| slow | 18.49 dBm, 47.6% | 18.47 dBm, 45.2% | 13.49 dBm, 42.6% | 13.43 dBm, 41.2% |
-| fast | 19.16 dBm, 43.5% | 19.13 dBm, 41.9% | 13.99 dBm, 35.7% | 14.03 dBm, 34.7% |
+| tt | 19.31 dBm, 45.5% | 19.34 dBm, 44.3% | 14.13 dBm, 38.2% | 14.17 dBm, 37.3% |
+| slow | 18.95 dBm, 48.2% | 18.92 dBm, 45.8% | 13.81 dBm, 42.2% | 13.74 dBm, 40.6% |
+| fast | 19.44 dBm, 43.0% | 19.41 dBm, 41.3% | 14.21 dBm, 34.7% | 14.23 dBm, 33.5% |
 
-The model reads drain efficiency 0.6 to 2.4 points higher than the transistors. Only its Pout is held to the 0.5 dB rows.
+The model reads drain efficiency 0.8 to 2.3 points higher than the transistors. Only its Pout is held to the 0.5 dB rows.
 
 ## Area
 
@@ -165,8 +165,8 @@ Each drawn cell passes the kit's DRC with no error and matches its schematic in 
 
 | Cell | Area | Row of its configuration | Result |
 |---|---|---|---|
-| kiebal_stage | 11430 um2 | stack on-resistance, at most 2.8 ohm | 2.51, 2.73 and 2.49 ohm at tt, slow and fast, met |
-| kiebal_driver | 5216 um2 | delay at slow, at most 150 ps | 169.5 ps on Magic's per-finger netlist, pending (141.9 ps on the merged netlist that every bench uses) |
+| kiebal_stage | 11430 um2 | stack on-resistance, at most 2.8 ohm | 2.16, 2.35 and 2.12 ohm at tt, slow and fast, met |
+| kiebal_driver | 5216 um2 | delay at slow, at most 150 ps | 171.1 ps on Magic's per-finger netlist, pending (143.5 ps on the merged netlist that every bench uses) |
 | kiebal_header | 10476 um2 | drop at 60 mA, at most 40 mV | 32.4, 31.6 and 30.9 mV at tt, slow and fast, met |
 
 ![kiebal_stage](img/layout_kiebal_stage.png)
@@ -181,5 +181,4 @@ Each drawn cell passes the kit's DRC with no error and matches its schematic in 
 - Load mismatch, and RFOUT against a reactive or open load.
 - The control cell and the header drive are not drawn, and the coils are lumped models with a Q of 10, not an electromagnetic simulation of drawn spirals.
 - Supply ramps faster than 50 ns, and a package ground above 0.15 nH.
-- The stage current at 85 C with 1.14 V is below the project's own 110 mA sizing margin, which costs Pout there but keeps every limit (doc/crossings.md).
 - Finer power steps from binary-weighted sections are later work.

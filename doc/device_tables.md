@@ -41,7 +41,7 @@ The hv threshold at ss, -40 C is 0.69 V by this definition, lower than the 0.85 
 
 ## Cascode current capability
 
-In the stage, the cascode source rides on the switch's drop. With 100 mA through the 700 um switch (about 1.0 ohm at slow, see below), the source sits near 0.1 V. A gate held at VDDPA (1.14 V) gives a Vgs near 1.0 V, and a gate bootstrapped by 0.3 to 0.4 V gives 1.34 to 1.44 V. The table below gives the hv drain current at fixed Vgs and at Vds of 0.3 V and 1.0 V, per mm of width, and the width that carries 130 mA (a 100 mA peak with 1.3x margin) at Vds = 0.3 V.
+In the stage, the cascode source rides on the switch's drop. With 100 mA through the 700 um switch of the first cut (about 1.0 ohm at slow, see below), the source sits near 0.1 V; the drawn stage's 1099 um switch halves that (doc/notes/stage-current-hot.md). A gate held at VDDPA (1.14 V) gives a Vgs near 1.0 V, and a gate bootstrapped by 0.3 to 0.4 V gives 1.34 to 1.44 V. The table below gives the hv drain current at fixed Vgs and at Vds of 0.3 V and 1.0 V, per mm of width, and the width that carries 130 mA (a 100 mA peak with 1.3x margin) at Vds = 0.3 V.
 
 From tables/mos_summary.csv (`make tables`, schematic), sg13_hv_nmos at L = 0.45 um:
 
@@ -58,14 +58,14 @@ With its gate at VDDPA alone, the 3 mm first-cut cascode (KIEBAL architecture, B
 
 From tables/mos_summary.csv (`make tables`, schematic), at Vgs = VDD and Vds = 30 mV. The hv column is the bootstrapped gate (Vgs = VDD + 0.3 V).
 
-| Corner | lv Ron x W (ohm um) | 700 um lv switch (ohm) | hv Ron x W, bootstrapped (ohm um) | 3 mm hv cascode (ohm) |
-|---|---|---|---|---|
-| tt, 27 C | 666 | 0.95 | 3018 | 1.01 |
-| ss, -40 C | 707 | 1.01 | 2597 | 0.87 |
-| ff, 85 C | 699 | 1.00 | 3242 | 1.08 |
-| ss, 85 C | 850 | 1.21 | 4557 | 1.52 |
+| Corner | lv Ron x W (ohm um) | 700 um lv switch (ohm) | 1099 um lv switch (ohm) | hv Ron x W, bootstrapped (ohm um) | 3 mm hv cascode (ohm) |
+|---|---|---|---|---|---|
+| tt, 27 C | 666 | 0.95 | 0.61 | 3018 | 1.01 |
+| ss, -40 C | 707 | 1.01 | 0.64 | 2597 | 0.87 |
+| ff, 85 C | 699 | 1.00 | 0.64 | 3242 | 1.08 |
+| ss, 85 C | 850 | 1.21 | 0.77 | 4557 | 1.52 |
 
-The stack is about 1.9 ohm at ss, -40 C, inside the R_in / 10 budget of 2.5 to 3 ohm. At ss, 85 C it reaches 2.7 ohm, which is close to the budget's limit. Note that the lv on-resistance hardly changes across the lock corners. At ff the stronger process and higher supply are offset by the lower mobility at 85 C, and at ss the weaker process is offset by the higher mobility at -40 C.
+The stack is about 1.9 ohm at ss, -40 C, inside the R_in / 10 budget of 2.5 to 3 ohm. At ss, 85 C it reaches 2.7 ohm, which is close to the budget's limit; the stage bench there read 95 mA against the project's 110 mA row, and the switch was widened to 1099 um, which brings the stack to about 2.3 ohm (doc/notes/stage-current-hot.md). Note that the lv on-resistance hardly changes across the lock corners. At ff the stronger process and higher supply are offset by the lower mobility at 85 C, and at ss the weaker process is offset by the higher mobility at -40 C.
 
 ## Header drop and leakage
 

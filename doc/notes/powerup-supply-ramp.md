@@ -22,4 +22,4 @@ The overshoot follows the ramp rate, roughly V sqrt(L C) / T, so more capacitanc
 
 The powerup lv rows therefore stand in signoff/pending at fast with their figures, and the datasheet asks for supply ramps of 50 ns or longer (10 to 90 %).
 
-With the stage, driver and header drawn and extracted, and the header drive and control cell as they now stand, the sign-off run of this revision reads 1.380, 1.374 and 1.375 V at fast (VDDPA first, VDDD first, both together), with VSEC at most 4.9 uV and the VDDPA current at most 6.95 uA after the ramps.
+With the stage, driver and header drawn and extracted, and the header drive and control cell as they now stand, the sign-off run of this revision reads 1.380, 1.374 and 1.375 V at fast (VDDPA first, VDDD first, both together), with VSEC at most 4.9 uV and the VDDPA current at most 6.95 uA after the ramps. With the stage's switch widened to 1099 um, `signoff run signoff/kiebal.toml --only spec` reads 1.378, 1.375 and 1.375 V, with VSEC at most 4.4 uV and the VDDPA current at most 6.95 uA.

@@ -97,6 +97,22 @@ in place of w=700u and ng=140, with the cascodes, bootstrap capacitor, clamp and
 
 A clamp change was not taken as an attempt, because the lift at slow_hot is already 0.43 V. With the clamp cut to one 0.15 um finger the gate averages near VDDPA again, and the current fell to 90.7 mA at slow_hot (NAME = quick/noclamp, schematic).
 
-## Decision for this revision
+## The redrawn stage
 
-The drawn stage is kept at 700 um in this revision. The wider switch needs the switch row redrawn (220 fingers do not fit under the cascode block, so the fingers grow instead), a new DRC, LVS and extraction, and then every whole-circuit figure and record moves. The crossing therefore stays listed in signoff/pending with the figures above, and attempt 3 is the change that the next revision of the stage layout takes.
+Attempt 3 was taken. The switch keeps 140 fingers, each 7.85 um in place of 5 um, for 1099 um (220 fingers at the 0.51 um pitch would not fit under the cascode block; doc/notes/stage-layout.md), and the schematic's Xsw and the driver_delay bench's copy of the gate load changed with it. `signoff run signoff/kiebal_stage.toml` passed DRC and LVS, with stage_ron at 2.16, 2.35 and 2.12 ohm (tt, slow, fast). On the drawn and extracted stage:
+
+| Figure | Limit | 700 um, drawn | 1099 um, drawn | Run |
+|---|---|---|---|---|
+| stage_current, slow_hot / fast_hot_low (mA) | at least 110 | 95.3 / 106.9 | 114.9 / 127.0 | make crossings |
+| stage_lift, slow_hot / fast_hot_low (V) | at least 0.25 | 0.415 / 0.281 | 0.406 / 0.268 | make crossings |
+| stage_current, tt / slow / fast (mA) | at least 110 | 130.6 / 130.5 / 123.8 | 158.1 / 165.2 / 147.6 | signoff run --only spec |
+| stage_lift, tt / slow / fast (V) | at least 0.25 | 0.371 / 0.449 / 0.287 | 0.359 / 0.437 / 0.274 | signoff run --only spec |
+| driver_delay at slow (ps) | at most 150 | 141.9 | 143.5 | signoff run --only spec |
+| driver_delay at slow_fast_passives (ps) | at most 150 | 141.7 | 143.3 | make crossings |
+| pout, slow_hot / fast_hot_low (dBm) | at least 17 | 17.63 / 17.88 | 18.07 / 18.19 | make crossings |
+| pout, tt / slow / fast (dBm) | at least 17 | 19.01 / 18.47 / 19.13 | 19.34 / 18.92 / 19.41 | signoff run --only spec |
+| pdc_total, tt (mW) | at most 400 | 305.5 | 327.5 | signoff run --only spec |
+| vds_lv_one, fast (V) | at most 1.32 | 1.304 | 1.315 | signoff run --only spec |
+| restart_vds_lv, fast (V) | at most 1.32 | 1.308 | 1.311 | signoff run --only spec |
+
+The drawn cell gives a little more current than the merged estimate (114.9 against 113.7 mA at slow_hot), and every row of the specification still holds at the three corners, the power-up rows aside, which were open before and are unchanged in cause (doc/notes/powerup-supply-ramp.md). The closest new margin is the lv peak with one section off at fast, 1.315 V against 1.32 V. The stage current row is met at every crossing, so it has left signoff/pending.

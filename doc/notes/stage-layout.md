@@ -26,3 +26,7 @@ Pads now sit under every other drain strip, 0.3 x 0.495 um, and each feeds the f
 The switch's gate strap now stops its cuts 0.5 um before the clamp's strap, and only Metal5 runs on to the bootstrap capacitor's bottom plate.
 
 After the change `signoff run signoff/kiebal_stage.toml` ends in SIGNOFF PASS with zero DRC errors, the LVS match and stage_ron at 2.725 ohm (slow) against 2.8 ohm. The straps' current figures are listed beside the floorplan in the layout script.
+
+## The wider switch
+
+The stage current at ss, 85 C and 1.14 V called for a switch of about 1100 um (doc/notes/stage-current-hot.md). 220 fingers of 5 um at the 0.51 um pitch would span 112 um, wider than the 84.6 um cascode block, so the switch keeps its 140 fingers and each grows from 5 to 7.85 um (1099 um in all). The layout script takes the finger height as SWITCH_FINGER, and the tie strip, the mid collector, the cascode rows and the thick-oxide edge move up by the 2.85 um difference. The switch's straps keep their widths: each strip still serves two of the 140 fingers, so the DC current per strip stays 0.9 mA. The cell's outline is set by the bootstrap capacitor, so its area stays 11430 um2. `signoff run signoff/kiebal_stage.toml` passed DRC and LVS on the first drawing, with stage_ron met.
