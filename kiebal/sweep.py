@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import csv
 import datetime
+import functools
 import os
 import re
 import subprocess
@@ -75,7 +76,9 @@ def write_csv(path, rows):
                              for key, value in row.items()})
 
 
+@functools.lru_cache(maxsize=None)
 def commit():
+    """The commit that the sweep ran at, read once before any output is written."""
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=model.ROOT, capture_output=True, text=True)
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=model.ROOT,
                            capture_output=True, text=True).stdout.strip()
@@ -150,6 +153,7 @@ def main(argv=None):
     parser.add_argument("--cards", default=os.path.join(model.ROOT, "model", "kiebal_pa_cards.spice"))
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
+    commit()
 
     corners = {}
     for corner in ("tt", "slow", "fast"):

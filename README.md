@@ -24,7 +24,7 @@ KIEBAL is a 2.45 GHz switching power amplifier hard macro for a Bluetooth-class 
 | VDDD | supply, 1.14 to 1.26 V | Pre-drivers and control |
 | VSS | ground | Common ground |
 
-The drive must run, or be parked low on both pins, whenever a section is enabled. A pin parked high closes a switch across its feed coil, and the restart then drives the hv drain far above its limit (see the drive-stop record below).
+The drive must run, or be parked low on both pins, whenever a section is enabled. A pin parked high closes a switch across its feed coil, and the restart then drives the hv drain far above its limit (with the P pin held high for 10 ns, 5.27 V at fast on `make drive-stop`; the datasheet, section Integration rules, has every corner).
 
 ## Results
 

@@ -18,7 +18,7 @@ Unless a figure names another run, it comes from the sign-off run of this revisi
  VDDD (3 nF, damped): drivers, control and header drive
 ```
 
-Each section is one lattice LC balun (Z0 = 75 ohm) driven by a differential pair of cascoded Class E stages. A stage is a 1099 um sg13_lv_nmos switch under a 3 mm sg13_hv_nmos cascode, whose gate is biased from VDDPA, clamped there in the off phase and lifted about 0.4 V in the on phase by a bootstrap capacitor from the switch gate. The balun's shunt elements are merged into each drain's feed coil from VSEC (3.5 nH at A, 1.44 nH at B), and the two baluns current-combine at RFOUT, where each drain sees Z0^2 / (2 N R_L), 28 ohm with both sections on (Reynaert and Steyaert, "A 2.45-GHz 0.13-um CMOS PA With Parallel Amplification", sections II and III). Each section's VSEC comes through its own thin-oxide PMOS header. A disabled section holds its four switches on, so its balun becomes a tank of 273 to 396 ohm across RFOUT (`make ac`, ac_disabled bench).
+Each section is one lattice LC balun (Z0 = 75 ohm) driven by a differential pair of cascoded Class E stages. A stage is a 1099 um sg13_lv_nmos switch under a 3 mm sg13_hv_nmos cascode, whose gate is biased from VDDPA, clamped there in the off phase and lifted about 0.4 V in the on phase by a bootstrap capacitor from the switch gate. The balun's shunt elements are merged into each drain's feed coil from VSEC (3.5 nH at A, 1.44 nH at B), and the two baluns current-combine at RFOUT, where each drain sees Z0^2 / (2 N R_L), 28 ohm with both sections on (Reynaert and Steyaert, "A 2.45-GHz 0.13-um CMOS PA With Parallel Amplification", sections II and III). Each section's VSEC comes through its own thin-oxide PMOS header. A disabled section holds its four switches on, so its balun becomes a tank of 280 to 412 ohm across RFOUT (`make ac`, ac_disabled bench).
 
 ## Pins
 
@@ -112,7 +112,7 @@ With an enable high, its section's header conducts, VSEC rises and the section's
 
 ## Integration rules
 
-**Drive.** The drive must run, or be parked low on both pins, whenever a section is enabled. A pin parked high closes a switch across its feed coil, and at the restart the drain rings far above its limit: with the P pin held high for 10 ns and restarted, the hv Vds reaches 4.39 V at tt, 3.89 V at slow and 4.59 V at fast, and the lv Vds 1.57 V at fast (`make drive-stop` on this revision). The macro does not detect a stopped drive. Parking low and restarting is safe at every corner (restart benches, peaks in the table below).
+**Drive.** The drive must run, or be parked low on both pins, whenever a section is enabled. A pin parked high closes a switch across its feed coil, and at the restart the drain rings far above its limit: with the P pin held high for 10 ns and restarted, the hv Vds reaches 5.06 V at tt, 4.55 V at slow and 5.27 V at fast, and the lv Vds 1.58 V at fast (`make drive-stop` on this revision). The macro does not detect a stopped drive. Parking low and restarting is safe at every corner (restart benches, peaks in the table below).
 
 **Power-up.** The supplies may come up in either order or together, with both enables low and the drive parked low. Both latches of the header drive wake the right way, VSEC stays under 5 uV and the VDDPA current settles under 7 uA (powerup benches). Each supply must ramp over 50 ns or more. With the benches' 10 ns ramps the rails overshoot in their bond wires to about 1.35 V (VDDPA) and 1.38 V (VDDD) at fast, and the lv devices then see 1.375 to 1.378 V, above their 1.32 V limit (doc/notes/powerup-supply-ramp.md).
 

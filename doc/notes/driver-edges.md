@@ -37,3 +37,5 @@ The held current at fast is 1.47 uA a driver on the extracted cell. About 1 uA o
 The running power is 37 mW a driver at fast (29.3 mA at 1.26 V) and 32 mW at tt, above the 30 mW a stage in the section budget. Most of it is the 7 pF load itself (7 pF x 1.26 V squared x 2.45 GHz is 27 mW at fast).
 
 The highest Vds is 1.29 V at fast, on the NOR output kicked above VDDD through the Miller capacitance when rfin falls with its 20 ps source edge, against the 1.32 V limit.
+
+The stage switch has since grown from 700 to 1099 um (doc/notes/stage-current-hot.md), which adds about 0.6 pF of gate to each driver's load. On the merged driver, driver_delay at slow reads 143.5 ps against 150 ps (`signoff run signoff/kiebal.toml --only spec`).

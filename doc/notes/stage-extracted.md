@@ -52,3 +52,5 @@ Nearly all of the difference comes from the cascodes. The kit's hv NMOS model gi
 The lv outer fringe capacitance (cfrw, written as 2e-16/ng in the kit's lv parameters) is counted once per device line, so the merged switch carries it once and Magic's 140 switch lines carry it 140 times. That adds gate capacitance, which only changes how fast the driver moves the gate. The bench samples with the gate already high, so the lv devices account for -0.1% of the current and nothing of the lift here. Its effect on the driver delay belongs to the driver bench, which was not run on the drawn stage here.
 
 These two test runs only check the cause. Their netlists were made from the two files above and live only in build/stage.
+
+The figures above are for the 700 um switch of that revision. The switch has since been widened to 1099 um in the same 140 fingers (doc/notes/stage-current-hot.md), and the merge treats it the same way: one device, ng = 140, w = 1099 um.
