@@ -131,7 +131,7 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - Every bench ties VSS to the ideal ground.
      - minor
      - A record with VSS through a down-bond model, and the ground assumed in the datasheet.
-     - make ground: with 6 down-bonds (0.15 nH) Pout falls 0.27 dB at tt and 0.19 dB at fast and every peak holds. With 2 bonds the restart peaks at fast reach 1.322 to 1.327 V (doc/ground.md, doc/notes/ground-restart-peaks.md). The datasheet asks for at most 0.15 nH.
+     - make ground: with 6 down-bonds (0.15 nH) Pout falls 0.26 dB at tt and 0.20 dB at fast and every peak holds. With 2 bonds the restart peaks at fast reach 1.327 to 1.331 V (doc/ground.md, doc/notes/ground-restart-peaks.md). The datasheet asks for at most 0.15 nH.
    * - 25
      - The decoupling capacitors take about 4.9 mm2, several times the drawn core.
      - minor

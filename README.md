@@ -51,7 +51,7 @@ The core is drawn. kiebal_stage, kiebal_driver and kiebal_header are simulated f
 | Model Pout less transistor Pout, both on | within 0.5 dB | -0.03 | +0.03 | +0.03 | model |
 | Model Pout less transistor Pout, one section off | within 0.5 dB | -0.04 | +0.08 | -0.02 | model |
 
-The model rows compare the Verilog-A model (model/kiebal_pa.va), with its parameters from block runs of the extracted stage, driver and header at the same corner, against the transistor circuit on the drawn core. At three points of supply and temperature that no corner uses, it agrees within 0.13 dB (`make sweep`, doc/sweep.md). The second to fifth harmonics at RFOUT are -23.2, -22.3, -31.7 and -34.8 dBc at tt (pa, both on), -22.1 and -22.0 dBc for the second and third at fast. The datasheet (doc/datasheet.md) has the project's own rows on device and supply peaks through power-up, shutdown, park and restart, and the block benches. Three power-up rows miss at fast (below, and doc/notes/powerup-supply-ramp.md).
+The model rows compare the Verilog-A model (model/kiebal_pa.va), with its parameters from block runs of the extracted stage, driver and header at the same corner, against the transistor circuit on the drawn core. At three points of supply and temperature that no corner uses, it agrees within 0.11 dB (`make sweep`, doc/sweep.md). The second to fifth harmonics at RFOUT are -23.2, -22.3, -31.7 and -34.8 dBc at tt (pa, both on), -22.1 and -22.0 dBc for the second and third at fast. The datasheet (doc/datasheet.md) has the project's own rows on device and supply peaks through power-up, shutdown, park and restart, and the block benches. Three power-up rows miss at fast (below, and doc/notes/powerup-supply-ramp.md).
 
 ## Set-up and use
 

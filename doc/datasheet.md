@@ -81,7 +81,7 @@ The VDDD power is mostly the drivers charging the switch gate, the 6 pF bootstra
 
 ### Against supply and temperature
 
-The curves come from the model (`make sweep`, doc/sweep.csv), with its parameters from the model bench's block runs at tt. At three points that no corner uses, the model is within 0.13 dB of the transistors on Pout (doc/sweep.md).
+The curves come from the model (`make sweep`, doc/sweep.csv), with its parameters from the model bench's block runs at tt. At three points that no corner uses, the model is within 0.11 dB of the transistors on Pout (doc/sweep.md).
 
 ![Pout and drain efficiency against VDDPA](img/model_pout_eff.png)
 
@@ -104,7 +104,7 @@ The curves come from the model (`make sweep`, doc/sweep.csv), with its parameter
 | Fourth (dBc) | -31.7 | -35.1 | -31.5 |
 | Fifth (dBc) | -34.8 | -37.2 | -32.8 |
 
-The five mismatch samples at tt give -22.9 to -23.4 dBc for the second harmonic, and a nominal package ground (6 down-bonds) raises it to -21.3 dBc (doc/ground.md). With a 19 dBm carrier the second and third harmonics are near -2 to -5 dBm, and the usual short-range-device limit for spurious emission above 1 GHz is -30 dBm. The module therefore needs a low-pass or harmonic filter between RFOUT and the antenna with at least 30 dB of rejection at 4.9 and 7.35 GHz and a passband loss that the link budget allows (0.5 dB costs 0.5 dB of Pout). The fourth and fifth harmonics need about 20 dB.
+The five mismatch samples at tt give -22.9 to -23.4 dBc for the second harmonic, and a nominal package ground (6 down-bonds) raises it to -19.8 dBc at tt (doc/ground.md). With a 19 dBm carrier the second and third harmonics are near -2 to -5 dBm, and the usual short-range-device limit for spurious emission above 1 GHz is -30 dBm. The module therefore needs a low-pass or harmonic filter between RFOUT and the antenna with at least 30 dB of rejection at 4.9 and 7.35 GHz and a passband loss that the link budget allows (0.5 dB costs 0.5 dB of Pout). The fourth and fifth harmonics need about 20 dB.
 
 ## Operation
 
@@ -126,7 +126,7 @@ With an enable high, its section's header conducts, VSEC rises and the section's
 | wake | both enables rise | 1.87 | 1.299 | 1.260 | not measured |
 | step | one section leaving and joining | 2.09 | 1.315 | 1.265 | not measured |
 
-**Ground.** Every figure on this page assumes an ideal VSS. In the package VSS returns the switch current, pulses of about 0.17 A at 2f0, through down-bonds. With 6 bonds of 0.9 nH (0.15 nH in all) Pout falls by 0.27 dB at tt and 0.19 dB at fast, drain efficiency by 1.2 to 1.9 points, and every peak stays under its limit. With 2 bonds (0.45 nH) Pout falls by 0.6 to 0.7 dB and the lv, VDDPA and VDDD peaks after a park and restart at fast reach 1.322 to 1.327 V, over the 1.32 V limit. The ground return must therefore be at most 0.15 nH, and the VSS pads should sit next to the stages (doc/ground.md, `make ground`).
+**Ground.** Every figure on this page assumes an ideal VSS. In the package VSS returns the switch current, pulses of about 0.17 A at 2f0, through down-bonds. With 6 bonds of 0.9 nH (0.15 nH in all) Pout falls by 0.26 dB at tt and 0.20 dB at fast, drain efficiency by 1.3 to 2.0 points, and every peak stays under its limit (the lv peak after a park and restart at fast reads 1.319 V). With 2 bonds (0.45 nH) Pout falls by 0.6 to 0.7 dB and the lv, VDDPA and VDDD peaks after a park and restart at fast reach 1.327 to 1.331 V, over the 1.32 V limit. The ground return must therefore be at most 0.15 nH, and the VSS pads should sit next to the stages (doc/ground.md, `make ground`).
 
 **Load.** RFOUT is DC-blocked inside. It must see 50 ohm at the carrier; Pout and the drain peaks under load mismatch are not characterised.
 

@@ -16,3 +16,15 @@ The peaks are the ring of the supply bond wires when the drive parks, as "Thin l
 
 ## Fix
 No circuit change was tried. The peak grows by about 4 mV for each 0.1 nH of down-bond, and four down-bonds (0.225 nH) leave less than 1 mV to the limit. The integration rule is therefore at least six down-bonds of at most 0.9 nH each, or a VSS return of at most 0.15 nH in all. A lower peak on a poorer ground needs more VDDD and VDDPA decoupling, and "Thin lv margins at the fast corner" puts halving the ring at about four times the capacitance.
+
+## With the 1099 um switch
+
+After the stage's switch was widened (doc/notes/stage-current-hot.md), `make ground` at fast reads:
+
+| Down-bonds | Inductance | lv Vds | VDDPA | VDDD | Run |
+|---|---|---|---|---|---|
+| ideal | 0 | 1.311 V | 1.302 V | 1.311 V | make ground (build/ground/ideal) |
+| 6 | 0.15 nH | 1.319 V | 1.312 V | 1.319 V | make ground (build/ground/bond) |
+| 2 | 0.45 nH | 1.331 V | 1.327 V | 1.331 V | make ground (build/ground/bond) |
+
+Every peak rose by 3 to 5 mV with the larger stack current. The nominal ground of six down-bonds now leaves 1 mV under the limit, so the rule of at most 0.15 nH stands with nothing to spare, and the four-bond case was not run again.

@@ -12,3 +12,5 @@ The model's stage waveform factors (drain amplitude per volt of drain supply, an
 **Attempt 2.** The model bench now runs the four stage benches (drain A and B at the one-on and both-on loads) at -40, 27 and 85 C at the corner's supply, and at 1.14, 1.20 and 1.26 V (VDDD with VDDPA) at the corner's temperature, and fits quadratics to the mean relative change of the drain amplitude factor and the mean change of the loss share. The model applies them about the corner, with VDDD as the supply variable. The block runs add about 50 s to each corner. The corner rows came out within -0.04 to +0.03 dB (both on) and -0.05 to +0.06 dB (one off), and the check points within 0.13 dB. Drain efficiency at the check points is within 2 points of the transistors, the model reading high.
 
 The figures are from `signoff sim signoff/kiebal.toml model --corner tt,slow,fast --samples 0` and `python3 -m kiebal.sweep` on its run folders, on the drawn and extracted stage, driver and header; doc/sweep.md holds the latest.
+
+With the stage switch widened to 1099 um, `make sweep` at commit a055cb4 reads errors of -0.09, +0.09, +0.03, -0.11, +0.01 and +0.04 dB at the same six points (doc/sweep.md), and the model rows read -0.03 to +0.08 dB at the three corners (`signoff run signoff/kiebal.toml --only spec`).
