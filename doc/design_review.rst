@@ -106,7 +106,7 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - Drawn core, any bench. Magic writes one device line per finger, about 9,000 in the whole circuit, and an extracted 140-finger switch runs 40 to 45 times slower than its schematic, so CI could not finish.
      - blocker
      - scripts/extracted.py merges Magic's netlist back to one device for each drawn PCell instance (fingers' w, ad, as, pd and ps summed, the drain side into ad, ng the count, pre_layout=0, every capacitor kept). The header uses 15 um fingers.
-     - stage bench at tt: 6.6 s merged against 165 to 185 s per finger, stack current 128.7 against 131.5 mA. Driver bench at tt: 10.5 s against 199 s, 116.3 against 143.9 ps (doc/notes/stage-extracted.md, doc/notes/driver-extracted.md). The two do not agree within 1%, for the cause of finding 26. make test on this revision 14.9 minutes. tests/test_extracted.py checks the merge on a known and a garbled input.
+     - stage bench at tt: 6.6 s merged against 165 to 185 s per finger, stack current 128.7 against 131.5 mA. Driver bench at tt: 10.5 s against 199 s, 116.3 against 143.9 ps (doc/notes/stage-extracted.md, doc/notes/driver-extracted.md). The two do not agree within 1%, for the cause of finding 26. make test then took 14.9 minutes (finding 27 has the current time). tests/test_extracted.py checks the merge on a known and a garbled input.
    * - 20
      - Power-up at fast with VDDPA first: the header's level shifter and strong detector are latches with no defined power-up state.
      - major
@@ -146,7 +146,7 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - Clean clone: ``signoff extract`` on a configuration with the extracted key returns the project's file, which does not exist yet.
      - major
      - The analog configurations carry no extracted key. make test draws, extracts in them, merges, then runs the models configuration.
-     - .ci/run on a fresh clone with an empty HOME: layout, extraction and merge, then every configuration, in 16.0 minutes, ending in SIGNOFF OPEN for kiebal and kiebal_driver and SIGNOFF PASS for kiebal_stage and kiebal_header.
+     - .ci/run on a fresh clone with an empty HOME: layout, extraction and merge, then every configuration, in 19.2 minutes, ending in SIGNOFF OPEN for kiebal and kiebal_driver and SIGNOFF PASS for kiebal_stage and kiebal_header, with the three planted faults caught.
    * - 28
      - Power-up at slow: leakage of a few nA prints as 0.002 uA, which signoff takes for a missing unit prefix.
      - minor

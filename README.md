@@ -86,22 +86,22 @@ Other targets record what CI does not run: `make sweep` (the model over supply, 
 
 The sign-off runs every whole-circuit bench from kiebal_top with the supplies through their bond wires (VDDPA 0.5 nH and 0.1 ohm, VDDD 1 nH and 0.2 ohm), the drive through 50 ohm with 20 ps edges, and the enables through 1 kohm with 100 ps edges. The post scripts in kiebal/post.py read each run's raw file and print the figures. Peak Vds covers every kit MOS device of the netlist, both polarities, from benches/probes.sp, which scripts/probes.py writes from spice/ (`make test` checks that it is current).
 
-The run times below are wall-clock times of single ngspice runs (one thread each) with the drawn cells extracted, measured during the sign-off run with about eight runs sharing the 8 cores. The whole of `make test` took 14.9 minutes on this machine with the layout, extraction and merge included, and the whole of `.ci/run` 16.0 minutes on a fresh clone with ../shared beside it, an empty HOME and the 8 cores to itself.
+The run times below are wall-clock times of single ngspice runs (one thread each) with the drawn cells extracted, measured during the sign-off run with about eight runs sharing the 8 cores. The whole of `.ci/run`, which calls `make test` with the layout, extraction and merge included, took 19.2 minutes on a fresh clone with ../shared beside it, an empty HOME and the 8 cores to itself; the times below come from that run's folders.
 
 | Bench | Simulated time | Run time |
 |---|---|---|
-| pa | 40 ns | 65 to 67 s |
-| step | 160 ns | 279 to 284 s |
-| wake | 120 ns | 205 to 208 s |
-| shutdown | 60 ns | 98 to 118 s |
-| powerdown | 65 ns | 97 s |
-| restart, restart_one | 90 ns | 142 to 162 s |
-| ripple | 120 ns | 211 to 214 s |
-| stability_driven | 120 ns | 211 to 222 s |
-| stability_stopped | 160 ns | 220 to 233 s |
-| powerup_pa_first, powerup_dd_first, powerup_both | 600 ns | 5 to 6 s |
-| stage, driver, header, ctrl | 2.5 to 480 ns | 3 to 12 s |
-| model (block runs, model, two 40 ns transistor runs) | | 250 to 290 s |
+| pa | 40 ns | 81 to 92 s |
+| step | 160 ns | 347 to 375 s |
+| wake | 120 ns | 263 to 282 s |
+| shutdown | 60 ns | 114 to 131 s |
+| powerdown | 65 ns | 124 s |
+| restart, restart_one | 90 ns | 173 to 203 s |
+| ripple | 120 ns | 260 to 285 s |
+| stability_driven | 120 ns | 276 to 303 s |
+| stability_stopped | 160 ns | 264 to 274 s |
+| powerup_pa_first, powerup_dd_first, powerup_both | 600 ns | 5 to 10 s |
+| stage, driver, header, ctrl | 2.5 to 480 ns | 3 to 22 s |
+| model (block runs, model, two 40 ns transistor runs) | | 250 to 266 s |
 
 Three planted faults are caught. tests/faults/shared_input_leg.patch feeds both drivers of each section from RFIN_P, and function_tt then fails (signoff/kiebal.toml). tests/faults/clamp_gate_vss.patch ties the stage's clamp gate to VSS in the schematic and the layout alike, so LVS still matches, and stage_current then fails at slow, with 96.9 mA against 110 mA (signoff/kiebal.toml). tests/faults/header_replica_via.patch leaves out the Via1 cuts of the header's replica drains in the layout script, and LVS then fails (signoff/kiebal_header.toml). KIEBAL has no synthesised logic, since its sequencing is transistor logic in the control, header drive and driver cells, so it has no logic bench, flow or logic fault.
 

@@ -11,3 +11,5 @@ With the gate on VSS the clamp conducts through the whole cycle and drains most 
 | fast | 147.6 | 117.4 | -20.5 % | 0.274 | 0.043 |
 
 The clean figures come from `signoff run signoff/kiebal.toml --only spec` on this revision, and the fault's from `signoff sim signoff/kiebal.toml stage --corner tt,slow,fast --samples 0` on a copy of the project with the patch applied and the three cells rebuilt (layout, `signoff extract` in each cell's configuration, scripts/extracted.py). The model bench on the same patched copy at tt (`signoff sim signoff/kiebal.toml model --corner tt --samples 0`) shows how far the model moves. The stage benches' drain amplitude factor with both sections on falls from 1.146 to 1.078 at drain A and from 1.127 to 1.062 at drain B, and the model's Pout from 19.31 to 18.81 dBm (14.13 to 13.82 dBm with one section on). The transistors give 18.85 and 13.88 dBm with the fault, so model_on and model_one still hold, at -0.04 and -0.05 dB. The fault reaches the model through its parameters, as a slip in the stage should, and stage_current is the row that catches it.
+
+In the faults check of `.ci/run` on a fresh clone of this revision (`signoff run signoff/kiebal.toml`), both faults of signoff/kiebal.toml are caught (faults, 2 of 2 items passed).
