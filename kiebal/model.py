@@ -211,16 +211,20 @@ Xdut vddpa vsec gate cond strong 0 kiebal_header
     return body
 
 
+def _power_law(values):
+    """Slope and intercept of log R against log T (kelvin), fitted over the temperature runs."""
+    kelvin = np.array(TEMPERATURES) + 273.15
+    slope, intercept = np.polyfit(np.log(kelvin), np.log(np.array(values)), 1)
+    return float(slope), float(intercept)
+
+
 def _exponent(values):
     """Exponent a of R(T) = R(T0) (T/T0)^a, fitted over the temperature runs."""
-    kelvin = np.log(np.array(TEMPERATURES) + 273.15)
-    slope, _ = np.polyfit(kelvin, np.log(np.array(values)), 1)
-    return float(slope)
+    return _power_law(values)[0]
 
 
 def _at_corner(values, temp):
-    kelvin = np.array(TEMPERATURES) + 273.15
-    slope, intercept = np.polyfit(np.log(kelvin), np.log(np.array(values)), 1)
+    slope, intercept = _power_law(values)
     return float(math.exp(intercept + slope * math.log(temp + 273.15)))
 
 
@@ -423,14 +427,12 @@ HARNESS_PARAMS = """.param ripple=0 tdrive=1n tpark=1 trestart=2 thigh=1 thigh_e
 """
 
 
-def transistors(folder, header, netlist, sections_on):
-    name = f"transistors_{sections_on}"
-    body = preamble(f"model bench: the transistor circuit, {sections_on} section(s) on", header, netlist)
-    body += f".include {ROOT}/spice/kiebal_section.spice\n.include {TOP}\n"
-    body += _harness(HARNESS_PARAMS.format(en2=1 if sections_on == 2 else 0))
+def _whole_run(folder, name, body, osdi=False):
+    """Runs 40 ns of the whole circuit (or the model in its place) and returns Pout and the supplies."""
+    load = f"pre_osdi {OSDI}\n" if osdi else ""
     body += f"""
 .control
-save v(rfout) v(vpa_src) v(vdd_src) i(vpa) i(vdd)
+{load}save v(rfout) v(vpa_src) v(vdd_src) i(vpa) i(vdd)
 tran 2p {WHOLE_STOP} 0 2p
 write {name}.raw
 .endc
@@ -438,6 +440,14 @@ write {name}.raw
 """
     simulate(folder, name, body)
     return _whole_figures(folder, name)
+
+
+def transistors(folder, header, netlist, sections_on):
+    name = f"transistors_{sections_on}"
+    body = preamble(f"model bench: the transistor circuit, {sections_on} section(s) on", header, netlist)
+    body += f".include {ROOT}/spice/kiebal_section.spice\n.include {TOP}\n"
+    body += _harness(HARNESS_PARAMS.format(en2=1 if sections_on == 2 else 0))
+    return _whole_run(folder, name, body)
 
 
 def model_run(folder, header, model, sections_on):
@@ -451,17 +461,7 @@ Npa rfin_p rfin_n en1 en2 rfout vddpa vddd vss kiebal_pa_corner
 .model kiebal_pa_corner kiebal_pa {values}
 """
     body += _harness(HARNESS_PARAMS.format(en2=1 if sections_on == 2 else 0))
-    body += f"""
-.control
-pre_osdi {OSDI}
-save v(rfout) v(vpa_src) v(vdd_src) i(vpa) i(vdd)
-tran 2p {WHOLE_STOP} 0 2p
-write {name}.raw
-.endc
-.end
-"""
-    simulate(folder, name, body)
-    return _whole_figures(folder, name)
+    return _whole_run(folder, name, body, osdi=True)
 
 
 def _whole_figures(folder, name):

@@ -35,25 +35,10 @@ def read_parameters(path):
     return values
 
 
-def point_header(source, folder, vdd, temp):
-    """The corner's header with the supply and temperature of one point."""
-    with open(source) as handle:
-        text = handle.read()
-    for pattern, line in ((r"^\.temp .*$", f".temp {temp:g}"), (r"^\.param vdd=.*$", f".param vdd={vdd:g}"),
-                          (r"^\.param vddd=.*$", f".param vddd={vdd:g}")):
-        text, count = re.subn(pattern, line, text, flags=re.M)
-        if count != 1:
-            raise model.BenchError(f"{source}: expected one line matching {pattern}, found {count}")
-    path = os.path.abspath(os.path.join(folder, "header.spice"))
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
-
-
 def model_point(corner_dir, out, corner, vdd, temp, sections):
     folder = os.path.join(out, "model", f"{corner}_{vdd:.2f}_{temp:g}_{sections}")
     os.makedirs(folder, exist_ok=True)
-    header = point_header(os.path.join(corner_dir, "header.spice"), folder, vdd, temp)
+    header = model.point_header(os.path.join(corner_dir, "header.spice"), folder, vdd, vdd, temp)
     params = read_parameters(os.path.join(corner_dir, "parameters.txt"))
     figures = model.model_run(folder, header, params, sections)
     return {"corner": corner, "vddpa_v": vdd, "temp_c": temp, "sections": sections, **figures}
@@ -62,7 +47,7 @@ def model_point(corner_dir, out, corner, vdd, temp, sections):
 def transistor_point(corner_dir, out, corner, vdd, temp, sections):
     folder = os.path.join(out, "check", f"{corner}_{vdd:.2f}_{temp:g}_{sections}")
     os.makedirs(folder, exist_ok=True)
-    header = point_header(os.path.join(corner_dir, "header.spice"), folder, vdd, temp)
+    header = model.point_header(os.path.join(corner_dir, "header.spice"), folder, vdd, vdd, temp)
     figures = model.transistors(folder, header, os.path.abspath(os.path.join(corner_dir, "cells.spice")), sections)
     return {"corner": corner, "vddpa_v": vdd, "temp_c": temp, "sections": sections, **figures}
 

@@ -22,6 +22,7 @@ LARGE_ARRAY = {"Cont": 4, "Via1": 3, "Via2": 3, "Via3": 3, "Via4": 3}
 # floorplan (um); y = 0 is the bottom of the switch's active area and x = 0 the left edge of
 # the first cascode column
 SWITCH_X = 6.45
+SWITCH_FINGERS = 140
 SWITCH_FINGER = 7.85
 LIFT = SWITCH_FINGER - 5.0
 ROW_Y = 10.85 + LIFT
@@ -178,9 +179,10 @@ def switch_cell(device):
     collector under the cascodes."""
     cell = gdstk.Cell("kiebal_stage_switch")
     cell.add(gdstk.Reference(device))
-    strips = [0.15 + 0.51 * i for i in range(141)]
-    polys = [0.34 + 0.51 * j for j in range(140)]
-    drains = fingers(cell, strips, polys, 0.13, set(range(0, 141, 2)), VSS_BAR[1] - 0.05, COLLECTOR[1], SWITCH_FINGER)
+    strips = [0.15 + 0.51 * i for i in range(SWITCH_FINGERS + 1)]
+    polys = [0.34 + 0.51 * j for j in range(SWITCH_FINGERS)]
+    drains = fingers(cell, strips, polys, 0.13, set(range(0, SWITCH_FINGERS + 1, 2)), VSS_BAR[1] - 0.05, COLLECTOR[1],
+                     SWITCH_FINGER)
 
     # drains doubled on Metal3 up into the collector
     for i in drains:
@@ -265,7 +267,8 @@ def cascode_row(cell, taken, y):
 
 def draw(folder):
     devices = pcells({
-        "kiebal_stage_sw": ("nmos", {"w": "1099u", "l": "0.13u", "ng": 140}),
+        "kiebal_stage_sw": ("nmos", {"w": f"{SWITCH_FINGER * SWITCH_FINGERS:.6g}u", "l": "0.13u",
+                                     "ng": SWITCH_FINGERS}),
         "kiebal_stage_cascode": ("nmosHV", {"w": "250u", "l": "0.45u", "ng": 50}),
         "kiebal_stage_clamp_pmos": ("pmos", {"w": "200u", "l": "0.13u", "ng": 40}),
         "kiebal_stage_boot": ("cmim", {"w": "63u", "l": "63u"}),
