@@ -28,7 +28,7 @@ layout-images: layout
 
 extracted: layout
 	for cell in $(DRAWN); do \
-	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  signoff extract -D merged= signoff/$$cell.toml $$cell || exit 1; \
 	  $(PYTHON) scripts/extracted.py $$cell || exit 1; \
 	done
 

@@ -298,10 +298,15 @@ def charge_current(time, v, capacitance, t_start, t_stop):
 
 # Device stress
 
-def peak_vds(vectors, devices, t_start, t_stop, kinds=("lv", "hv")):
-    """Largest |v(drain) - v(source)| in the window for each device kind, with the device that sets it.
+# Terminal pairs held to the oxide's limit, as (name, first terminal, second terminal)
+PAIRS = (("ds", "drain", "source"), ("gs", "gate", "source"), ("gd", "gate", "drain"))
 
-    vectors is a raw.Plot. Every kind in kinds must have at least one device.
+
+def peak_stress(vectors, devices, t_start, t_stop, kinds=("lv", "hv")):
+    """Largest |Vds|, |Vgs| and |Vgd| in the window for each device kind, with the device that sets each.
+
+    Returns {kind: {"ds": Peak, "gs": Peak, "gd": Peak}}. vectors is a raw.Plot. Every kind in
+    kinds must have at least one device.
     """
     time = np.asarray(vectors.time, dtype=float)
     covers(time, t_start, t_stop)
@@ -312,12 +317,15 @@ def peak_vds(vectors, devices, t_start, t_stop, kinds=("lv", "hv")):
     for device in devices:
         if device.kind not in kinds:
             continue
-        drain = np.asarray(vectors.voltage(device.drain))[inside]
-        source = np.asarray(vectors.voltage(device.source))[inside]
-        value = float(np.max(np.abs(_finite(drain - source, f"vds of {device.name}"))))
-        if device.kind not in peaks or value > peaks[device.kind].value:
-            peaks[device.kind] = Peak(value, device)
+        worst = peaks.setdefault(device.kind, {})
+        for pair, first, second in PAIRS:
+            high = np.asarray(vectors.voltage(getattr(device, first)))[inside]
+            low = np.asarray(vectors.voltage(getattr(device, second)))[inside]
+            value = float(np.max(np.abs(_finite(high - low, f"v{pair} of {device.name}"))))
+            if pair not in worst or value > worst[pair].value:
+                worst[pair] = Peak(value, device)
     missing = [kind for kind in kinds if kind not in peaks]
     if missing:
         raise MeasureError(f"no {' or '.join(missing)} device in the netlist")
     return peaks
+

@@ -16,7 +16,7 @@ WINDOW = 20e-9
 DRIVE_SETTLE = 40e-9
 
 # Options taken as text, not as numbers
-TEXT_OPTIONS = ("sections", "caps", "ground")
+TEXT_OPTIONS = ("sections", "caps", "ground", "scope", "kinds")
 
 SUFFIXES = {
     "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
@@ -56,10 +56,24 @@ def _harmonics(plot, carrier, t_start, t_stop, f0):
     return figures
 
 
-def _vds(plot, deck, t_start, t_stop):
+def _stress(plot, deck, t_start, t_stop, scope=None, kinds=("lv", "hv")):
+    """Peak |Vds|, |Vgs| and |Vgd| of each oxide kind, with the device behind each on standard error.
+
+    scope, where given, keeps only the devices under those top-level instances.
+    """
     devices = netlist.devices(deck)
-    peaks = measure.peak_vds(plot, devices, t_start, t_stop)
-    return {"vds_hv_v": peaks["hv"].value, "vds_lv_v": peaks["lv"].value}
+    if scope is not None:
+        absent = [name for name in scope if not any(d.name.startswith(name + ".") for d in devices)]
+        if absent:
+            raise MeasureError(f"no kit MOS device under {', '.join(absent)} in {deck}")
+        devices = [d for d in devices if d.name.partition(".")[0] in scope]
+    peaks = measure.peak_stress(plot, devices, t_start, t_stop, kinds)
+    figures = {}
+    for kind, worst in sorted(peaks.items()):
+        for pair, peak in worst.items():
+            figures[f"v{pair}_{kind}_v"] = peak.value
+            print(f"v{pair}_{kind}_v set by {peak.device.name}", file=sys.stderr)
+    return figures
 
 
 def _die(plot, node, ground):
@@ -90,11 +104,11 @@ def _section_nodes(plot, leaf):
     return sorted(found.items())
 
 
-def _sections(text):
-    """Section tags from a list such as "1,2"."""
+def _names(text, what="section"):
+    """Distinct names from a list such as "1,2" or "xa1,xh"."""
     tags = [part.strip() for part in text.split(",")]
     if not all(tags) or len(set(tags)) != len(tags):
-        raise MeasureError(f"cannot read the section list {text!r}")
+        raise MeasureError(f"cannot read the {what} list {text!r}")
     return tags
 
 
@@ -160,7 +174,7 @@ def pa(plot, deck, start=20e-9, stop=40e-9, drive_start=1e-9, f0=F0, load=50.0, 
         "overall_eff_pct": 100 * pout / (pdc_pa + pdc_dd),
     }
     figures.update(_harmonics(plot, carrier, start, stop, f0))
-    figures.update(_vds(plot, deck, drive_start, time[-1]))
+    figures.update(_stress(plot, deck, drive_start, time[-1]))
 
     for tag, node in _section_nodes(plot, "vsec"):
         figures[f"vsec{tag}_mean_v"] = measure.mean(time, _die(plot, node, ground), start, stop)
@@ -183,7 +197,7 @@ def step(plot, deck, edge=40e-9, on_start=20e-9, on_stop=40e-9, off_start=80e-9,
         "pout_on_dbm": pout_on,
         "pout_one_dbm": pout_one,
     }
-    figures.update(_vds(plot, deck, edge, time[-1]))
+    figures.update(_stress(plot, deck, edge, time[-1]))
     figures["vdrain_min_v"] = min(
         measure.minimum(time, plot.voltage(node), edge, time[-1])
         for leaf in ("drain_a", "drain_b")
@@ -202,7 +216,7 @@ def wake(plot, deck, supply_stop=5e-9, final_start=100e-9, final_stop=120e-9, to
     centres, amplitudes = measure.envelope(time, plot.voltage("rfout"), f0, edge, final_stop)
     settle = measure.settle_time(centres, measure.power_dbm(amplitudes, load), edge, final_dbm, tolerance)
     figures = {"wake_ns": settle * 1e9, "pout_final_dbm": final_dbm}
-    figures.update(_vds(plot, deck, edge, time[-1]))
+    figures.update(_stress(plot, deck, edge, time[-1]))
     figures["vddpa_peak_v"] = measure.maximum(time, plot.voltage("vddpa"), edge, time[-1])
     return figures
 
@@ -212,7 +226,7 @@ def shutdown(plot, deck, supply_stop=20e-9, stop=60e-9, drive_start=1e-9):
     edge = _enable_edge(plot, rising=False, supply_stop=supply_stop)
     measure.covers(time, edge, stop)
     end = time[-1]
-    figures = _vds(plot, deck, drive_start, end)
+    figures = _stress(plot, deck, drive_start, end)
     figures["vddd_peak_v"] = measure.maximum(time, plot.voltage("vddd"), edge, end)
     figures["vddpa_peak_v"] = measure.maximum(time, plot.voltage("vddpa"), edge, end)
     figures["vsec_min_v"] = min(
@@ -244,7 +258,7 @@ def powerup(plot, deck, start=80e-9, stop=100e-9, caps=""):
     time = plot.time
     if not time[0] < start < stop:
         raise MeasureError(f"the window from {start * 1e9:.4g} to {stop * 1e9:.4g} ns is not after the run's start")
-    figures = _vds(plot, deck, time[0], time[-1])
+    figures = _stress(plot, deck, time[0], time[-1])
     figures["vsec_max_v"] = max(
         measure.maximum(time, plot.voltage(node), start, stop) for _, node in _section_nodes(plot, "vsec")
     )
@@ -267,12 +281,12 @@ def restart(plot, deck, park=30e-9, restart=50e-9, end=90e-9, sections="1,2", f0
     _, pout_before = _output_power(plot, park - WINDOW, park, f0, load)
     _, pout_after = _output_power(plot, end - WINDOW, end, f0, load)
     figures = {"pout_before_dbm": pout_before, "pout_after_dbm": pout_after}
-    figures.update(_vds(plot, deck, park, end))
+    figures.update(_stress(plot, deck, park, end))
     figures["vddpa_peak_v"] = measure.maximum(time, _die(plot, "vddpa", ground), park, end)
     figures["vddd_peak_v"] = measure.maximum(time, _die(plot, "vddd", ground), park, end)
 
     # The first period after the park still holds the last drive edge.
-    enabled = _sections(sections)
+    enabled = _names(sections)
     peaks = []
     for leaf in ("gate_a", "gate_b"):
         gates = dict(_section_nodes(plot, leaf))
@@ -311,8 +325,15 @@ def stability_stopped(plot, deck, driven_start=20e-9, driven_stop=40e-9, stopped
     spur = measure.largest_spur(time, plot.voltage("rfout"), f0, stopped_start, stopped_stop,
                                 carrier=carrier, harmonics=False)
     figures = {"spur_dbc": spur.dbc, "spur_mhz": spur.frequency / 1e6, "pout_dbm": pout_dbm}
-    figures.update(_vds(plot, deck, drive_start, time[-1]))
+    figures.update(_stress(plot, deck, drive_start, time[-1]))
     return figures
+
+
+def stress(plot, deck, start=0.0, scope="", kinds="lv,hv"):
+    """Device stress of a block bench, over the instances in scope, from start to the run's end."""
+    time = plot.time
+    instances = set(_names(scope, "instance"))
+    return _stress(plot, deck, start, time[-1], scope=instances, kinds=tuple(_names(kinds, "device kind")))
 
 
 BENCHES = {
@@ -331,6 +352,7 @@ BENCHES = {
     "stability_stopped": (stability_stopped, {"driven_start": "20n", "driven_stop": "40n", "stopped_start": "60n",
                                               "stopped_stop": "160n", "drive_start": "1n", "f0": "2.45g",
                                               "load": "50"}),
+    "stress": (stress, {"start": "0", "scope": "", "kinds": "lv,hv"}),
 }
 
 

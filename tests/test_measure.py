@@ -242,48 +242,93 @@ def _stress_plot():
         "v(x1.low)": 0.2 * np.ones_like(time),
         "v(x2.deep)": -1.1 * np.clip(swing, 0, None),
         "v(x2.mid)": 0.5 + 0.3 * swing,
+        "v(x1.cgate)": 1.2 + 0.5 * np.clip(swing, 0, None),
+        "v(x2.pgate)": 1.2 * np.ones_like(time),
     })
 
 
 DEVICES = [
-    Device("x1.xhv", "sg13_hv_nmos", "hv", "x1.high", "g", "x1.low", "0"),      # drain above, 2.8 at most
-    Device("x2.xhv", "sg13_hv_nmos", "hv", "x2.mid", "g", "x1.high", "0"),      # source above, 2.2 at most
-    Device("x1.xlv", "sg13_lv_nmos", "lv", "x1.low", "g", "x2.deep", "0"),      # drain above, 1.3 at most
-    Device("x2.xlv", "sg13_lv_pmos", "lv", "x2.deep", "g", "x2.mid", "0"),      # source above, 1.9 at most
+    # drain above, 2.8 at most; gate 1.5 above the source and 1.3 below the drain at most
+    Device("x1.xhv", "sg13_hv_nmos", "hv", "x1.high", "x1.cgate", "x1.low", "0"),
+    # source above, 2.2 at most; gate 1.3 below the source and 1.0 above the drain at most
+    Device("x2.xhv", "sg13_hv_nmos", "hv", "x2.mid", "x1.cgate", "x1.high", "0"),
+    # drain above, 1.3 at most; gate grounded, so |vgs| 1.1 and |vgd| 0.2
+    Device("x1.xlv", "sg13_lv_nmos", "lv", "x1.low", "0", "x2.deep", "0"),
+    # source above, 1.9 at most; gate at 1.2 V, so |vgd| 2.3 and |vgs| 0.9
+    Device("x2.xlv", "sg13_lv_pmos", "lv", "x2.deep", "x2.pgate", "x2.mid", "0"),
 ]
 
 
 @pytest.mark.parametrize("order", [DEVICES, DEVICES[::-1]])
-def test_peak_vds_finds_the_worst_device_in_either_order(order):
-    peaks = measure.peak_vds(_stress_plot(), order, 0, 10e-9)
-    assert peaks["hv"].value == pytest.approx(2.8, abs=2e-3)
-    assert peaks["hv"].device.name == "x1.xhv"
-    assert peaks["lv"].value == pytest.approx(0.5 + 0.3 + 1.1, abs=2e-3)
-    assert peaks["lv"].device.name == "x2.xlv"
+def test_peak_stress_finds_the_worst_device_in_either_order(order):
+    peaks = measure.peak_stress(_stress_plot(), order, 0, 10e-9)
+    assert peaks["hv"]["ds"].value == pytest.approx(2.8, abs=2e-3)
+    assert peaks["hv"]["ds"].device.name == "x1.xhv"
+    assert peaks["lv"]["ds"].value == pytest.approx(0.5 + 0.3 + 1.1, abs=2e-3)
+    assert peaks["lv"]["ds"].device.name == "x2.xlv"
 
 
-def test_peak_vds_counts_both_polarities():
-    reversed_devices = [
-        Device(d.name, d.model, d.kind, d.source, d.gate, d.drain, d.bulk) for d in DEVICES
-    ]
-    forward = measure.peak_vds(_stress_plot(), DEVICES, 0, 10e-9)
-    backward = measure.peak_vds(_stress_plot(), reversed_devices, 0, 10e-9)
+@pytest.mark.parametrize("order", [DEVICES, DEVICES[::-1]])
+def test_peak_stress_reads_both_gate_pairs(order):
+    peaks = measure.peak_stress(_stress_plot(), order, 0, 10e-9)
+
+    # x1.xhv: cgate 1.7 against 0.2 at the source and 3.0 at the drain
+    assert peaks["hv"]["gs"].value == pytest.approx(1.5, abs=2e-3)
+    assert peaks["hv"]["gs"].device.name == "x1.xhv"
+    assert peaks["hv"]["gd"].value == pytest.approx(1.3, abs=2e-3)
+    assert peaks["hv"]["gd"].device.name == "x1.xhv"
+
+    # x2.xlv: gate 1.2 against a drain at -1.1
+    assert peaks["lv"]["gd"].value == pytest.approx(2.3, abs=2e-3)
+    assert peaks["lv"]["gd"].device.name == "x2.xlv"
+    # x1.xlv: grounded gate against a source at -1.1; x2.xlv: 1.2 against 0.2, so 1.0 at most
+    assert peaks["lv"]["gs"].value == pytest.approx(1.1, abs=2e-3)
+    assert peaks["lv"]["gs"].device.name == "x1.xlv"
+
+
+def test_peak_stress_counts_both_polarities():
+    swapped = [Device(d.name, d.model, d.kind, d.source, d.gate, d.drain, d.bulk) for d in DEVICES]
+    forward = measure.peak_stress(_stress_plot(), DEVICES, 0, 10e-9)
+    backward = measure.peak_stress(_stress_plot(), swapped, 0, 10e-9)
     for kind in ("lv", "hv"):
-        assert backward[kind].value == forward[kind].value
-        assert backward[kind].device.name == forward[kind].device.name
+        assert backward[kind]["ds"].value == forward[kind]["ds"].value
+        assert backward[kind]["ds"].device.name == forward[kind]["ds"].device.name
+        # with drain and source swapped, the gate-source and gate-drain peaks trade places
+        assert backward[kind]["gs"].value == forward[kind]["gd"].value
+        assert backward[kind]["gd"].value == forward[kind]["gs"].value
 
 
-def test_peak_vds_respects_the_window():
-    peaks = measure.peak_vds(_stress_plot(), DEVICES, 0.6e-9, 0.9e-9)
-    assert peaks["hv"].value < 2.0
+def test_peak_stress_sees_a_gate_pushed_below_ground():
+    plot = _stress_plot()
+    plot.vectors["v(x3.shift_b)"] = -0.43 * np.clip(np.sin(2 * np.pi * 1e9 * plot.time), 0, None)
+    plot.vectors["v(x3.vddpa)"] = 1.24 * np.ones_like(plot.time)
+    inverter = Device("x3.xen0_p", "sg13_lv_pmos", "lv", "x3.en_a", "x3.shift_b", "x3.vddpa", "x3.vddpa")
+    plot.vectors["v(x3.en_a)"] = 1.24 * np.ones_like(plot.time)
+    peaks = measure.peak_stress(plot, DEVICES + [inverter], 0, 10e-9)
+    assert peaks["lv"]["gs"].value == pytest.approx(1.67, abs=2e-3)
+    assert peaks["lv"]["gs"].device.name == "x3.xen0_p"
 
 
-def test_peak_vds_fails_without_a_kind():
+def test_peak_stress_respects_the_window():
+    peaks = measure.peak_stress(_stress_plot(), DEVICES, 0.6e-9, 0.9e-9)
+    assert peaks["hv"]["ds"].value < 2.0
+    assert peaks["lv"]["gd"].value < 2.0
+
+
+def test_peak_stress_fails_without_a_kind():
     with pytest.raises(MeasureError, match="no hv device"):
-        measure.peak_vds(_stress_plot(), DEVICES[2:], 0, 10e-9)
+        measure.peak_stress(_stress_plot(), DEVICES[2:], 0, 10e-9)
 
 
-def test_peak_vds_fails_on_an_absent_net():
-    devices = DEVICES + [Device("x3.xlv", "sg13_lv_nmos", "lv", "x3.drain", "g", "0", "0")]
-    with pytest.raises(Exception, match="x3.drain"):
-        measure.peak_vds(_stress_plot(), devices, 0, 10e-9)
+def test_peak_stress_fails_on_an_absent_gate_net():
+    devices = DEVICES + [Device("x3.xlv", "sg13_lv_nmos", "lv", "x1.low", "x3.gate", "0", "0")]
+    with pytest.raises(Exception, match="x3.gate"):
+        measure.peak_stress(_stress_plot(), devices, 0, 10e-9)
+
+
+def test_peak_stress_fails_on_a_garbled_trace():
+    plot = _stress_plot()
+    plot.vectors["v(x2.pgate)"] = plot.vectors["v(x2.pgate)"].copy()
+    plot.vectors["v(x2.pgate)"][50] = np.nan
+    with pytest.raises(MeasureError, match="vg. of x2.xlv"):
+        measure.peak_stress(plot, DEVICES, 0, 10e-9)

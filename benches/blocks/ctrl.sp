@@ -51,6 +51,7 @@ Xload_xhi on_xhi hold_xhi vdd_xhi bench_load
 .control
 set num_threads=1
 tran 20p 160n 0 20p
+write ctrl.raw
 let half = 0.5*mean(v(vdd_xa))
 
 * release and bleed, instance xa
@@ -76,30 +77,6 @@ meas tran hold_vsec_high_xlo max v(hold_xlo) from=0 to=14n
 meas tran hold_vsec_high_xhi max v(hold_xhi) from=0 to=14n
 let hold_vsec_high_v = max(max(hold_vsec_high_xa, hold_vsec_high_xb), max(hold_vsec_high_xlo, hold_vsec_high_xhi))
 
-* peak Vds of every device, all instances
-let vds_max_v = 0
-foreach inst xa xb xlo xhi
-  let vd = v(vdd_$inst)
-  let n = v({$inst}.enb)
-  let vds = vecmax(abs(n))
-  let vds = max(vds, vecmax(abs(vd - n)))
-  let n = v(on_$inst)
-  let vds = max(vds, vecmax(abs(n)))
-  let vds = max(vds, vecmax(abs(vd - n)))
-  let n = v({$inst}.vsec_low)
-  let vds = max(vds, vecmax(abs(n)))
-  let vds = max(vds, vecmax(abs(vd - n)))
-  let n = v({$inst}.vsec_high)
-  let vds = max(vds, vecmax(abs(n)))
-  let vds = max(vds, vecmax(abs(vd - n)))
-  let n = v({$inst}.hold_i)
-  let vds = max(vds, vecmax(abs(n)))
-  let vds = max(vds, vecmax(abs(n - v({$inst}.hold_mid))))
-  let vds = max(vds, vecmax(abs(vd - v({$inst}.hold_mid))))
-  let vds = max(vds, vecmax(abs(v({$inst}.bleed_mid))))
-  let vds_max_v = max(vds_max_v, vds)
-end
-
 let hold_release_ns = t_release*1e9
 let hold_delay_ns = t_hold_vsec*1e9
 let bleed_ns = t_bleed*1e9
@@ -118,6 +95,5 @@ echo "idd_off_ua = $&idd_off_ua"
 echo "idd_on_ua = $&idd_on_ua"
 echo "hold_en_high_v = $&hold_en_high_v"
 echo "hold_vsec_high_v = $&hold_vsec_high_v"
-echo "vds_max_v = $&vds_max_v"
 .endc
 .end

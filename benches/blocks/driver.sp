@@ -68,9 +68,9 @@ Xlr out_r vddpa 0 bench_load
 
 .control
 set num_threads=1
-save src_a in_a out_a1 out_lo1 out_hi1 out_h i(vdd_a1) i(vdd_h)
-save xa1.nor_out xa1.mid xh.nor_out xh.mid
+save all
 tran 1p $&tto 0 2p
+write driver.raw
 
 * a failed meas keeps its old value, so each starts from a marker that is checked below
 foreach name rise_a fall_a rise_lo fall_lo rise_hi fall_hi pin_rise pin_fall tr tf thigh top bottom tin irun ihold gate_hold_min
@@ -113,18 +113,6 @@ meas tran irun avg i(vdd_a1) from=tfrom to=tto
 meas tran ihold avg i(vdd_h) from=tfrom to=tto
 meas tran gate_hold_min min v(out_h) from=tfrom to=tto
 
-* device voltages, running and held
-let vds_run = vecmax(v(out_a1))
-let vds_run = max(vds_run, vddd-vecmin(v(out_a1)))
-let vds_run = max(vds_run, vecmax(v(xa1.nor_out)))
-let vds_run = max(vds_run, vddd-vecmin(v(xa1.nor_out)))
-let vds_run = max(vds_run, vddd-vecmin(v(xa1.mid)))
-let vds_run = max(vds_run, vecmax(v(xa1.mid)-v(xa1.nor_out)))
-let vds_hold = max(vecmax(v(xh.nor_out)), vddd-vecmin(v(xh.mid)))
-let vds_hold = max(vds_hold, vecmax(v(xh.mid)-v(xh.nor_out)))
-let vds_hold = max(vds_hold, vddd-vecmin(v(out_h)))
-let vds_hold = max(vds_hold, vecmax(v(out_h)))
-
 let failed = 0
 foreach name rise_a fall_a rise_lo fall_lo rise_hi fall_hi pin_rise pin_fall tr tf thigh top bottom tin irun ihold gate_hold_min
   if $name eq 999
@@ -155,7 +143,6 @@ let input_edge_ps = tin*1e12
 let iddd_ma = -irun*1e3
 let gate_hold_min_v = gate_hold_min
 let idd_hold_ua = -ihold*1e6
-let vds_max_v = max(vds_run, vds_hold)
 
 echo "delay_ps = $&delay_ps"
 echo "delay_rise_ps = $&delay_rise_ps"
@@ -173,6 +160,5 @@ echo "input_edge_2080_ps = $&input_edge_ps"
 echo "iddd_ma = $&iddd_ma"
 echo "gate_hold_min_v = $&gate_hold_min_v"
 echo "idd_hold_ua = $&idd_hold_ua"
-echo "vds_max_v = $&vds_max_v"
 .endc
 .end
