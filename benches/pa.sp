@@ -12,6 +12,9 @@ kiebal pa bench: both sections on, Pout, efficiency and device peaks
 
 .control
 set num_threads=1
+* channel current of each stage's lv switch, for the stack current's basis
+save @n.xtop.x1.xst_a.xsw.nsg13_lv_nmos[ids] @n.xtop.x1.xst_b.xsw.nsg13_lv_nmos[ids]
+save @n.xtop.x2.xst_a.xsw.nsg13_lv_nmos[ids] @n.xtop.x2.xst_b.xsw.nsg13_lv_nmos[ids]
 
 tran 2p 40n 0 2p
 write pa.raw

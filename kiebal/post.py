@@ -76,6 +76,23 @@ def _stress(plot, deck, t_start, t_stop, scope=None, kinds=("lv", "hv")):
     return figures
 
 
+# channel current of a stage's lv switch, as the pa deck saves it (ngspice 45 writes i(@n...[ids]))
+SWITCH_CURRENT = re.compile(r"^(i\()?@n\.(?:.*\.)?xst_([ab])\.xsw\.nsg13_lv_nmos\[ids\](?(1)\))$")
+
+
+def _switch_peaks(plot, t_start, t_stop):
+    """Largest switch channel current of the A and B stages over every section, in mA."""
+    found = {"a": [], "b": []}
+    for name in plot.vectors:
+        match = SWITCH_CURRENT.match(name)
+        if match:
+            found[match.group(2)].append(measure.maximum(plot.time, plot.vectors[name], t_start, t_stop))
+    missing = [leaf.upper() for leaf, peaks in found.items() if not peaks]
+    if missing:
+        raise MeasureError(f"no switch current of a stage {' or '.join(missing)} in {plot.source or 'the raw file'}")
+    return {f"istage_{leaf}_peak_ma": max(peaks) * 1e3 for leaf, peaks in found.items()}
+
+
 def _die(plot, node, ground):
     """v(node) against the die ground, which is the board ground unless the deck puts a down-bond between."""
     return plot.voltage(node) - plot.voltage(ground)
@@ -175,6 +192,7 @@ def pa(plot, deck, start=20e-9, stop=40e-9, drive_start=1e-9, f0=F0, load=50.0, 
     }
     figures.update(_harmonics(plot, carrier, start, stop, f0))
     figures.update(_stress(plot, deck, drive_start, time[-1]))
+    figures.update(_switch_peaks(plot, start, stop))
 
     for tag, node in _section_nodes(plot, "vsec"):
         figures[f"vsec{tag}_mean_v"] = measure.mean(time, _die(plot, node, ground), start, stop)

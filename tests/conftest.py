@@ -82,6 +82,10 @@ def _quiet_vectors(time):
         "v(xtop.x1.gate_b)": 0 * ones,
         "v(xtop.x2.gate_a)": 0 * ones,
         "v(xtop.x2.gate_b)": 0 * ones,
+        "i(@n.xtop.x1.xst_a.xsw.nsg13_lv_nmos[ids])": 0.05 * ones,
+        "i(@n.xtop.x1.xst_b.xsw.nsg13_lv_nmos[ids])": 0.05 * ones,
+        "i(@n.xtop.x2.xst_a.xsw.nsg13_lv_nmos[ids])": 0.05 * ones,
+        "i(@n.xtop.x2.xst_b.xsw.nsg13_lv_nmos[ids])": 0.05 * ones,
     }
 
 

@@ -17,12 +17,14 @@ Rsource rf_src rfout 50
 Rload rfout 0 50
 
 * sections
-X1 vddpa probe_section offset_a=0.6 swing_a=0.5 swing_b=0.25
-X2 vddpa probe_section offset_a=0.55 swing_a=0.3 swing_b=0.45
+X1 vddpa probe_section offset_a=0.6 swing_a=0.5 swing_b=0.25 vd_a=0.1 vd_b=0.2
+X2 vddpa probe_section offset_a=0.55 swing_a=0.3 swing_b=0.45 vd_a=0.05 vd_b=0.3
 
 .control
 set num_threads=1
 save all
+save @n.x1.xst_a.xsw.nsg13_lv_nmos[ids] @n.x1.xst_b.xsw.nsg13_lv_nmos[ids]
+save @n.x2.xst_a.xsw.nsg13_lv_nmos[ids] @n.x2.xst_b.xsw.nsg13_lv_nmos[ids]
 tran 2p 40n 0 2p
 write pa.raw
 set filetype=ascii
