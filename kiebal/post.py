@@ -76,21 +76,33 @@ def _stress(plot, deck, t_start, t_stop, scope=None, kinds=("lv", "hv")):
     return figures
 
 
-# channel current of a stage's lv switch, as the pa deck saves it (ngspice 45 writes i(@n...[ids]))
-SWITCH_CURRENT = re.compile(r"^(i\()?@n\.(?:.*\.)?xst_([ab])\.xsw\.nsg13_lv_nmos\[ids\](?(1)\))$")
+def _stage_peaks(plot, deck, t_start, t_stop):
+    """Largest stack current of the A and B stages over every section, in mA.
 
-
-def _switch_peaks(plot, t_start, t_stop):
-    """Largest switch channel current of the A and B stages over every section, in mA."""
-    found = {"a": [], "b": []}
-    for name in plot.vectors:
-        match = SWITCH_CURRENT.match(name)
-        if match:
-            found[match.group(2)].append(measure.maximum(plot.time, plot.vectors[name], t_start, t_stop))
-    missing = [leaf.upper() for leaf, peaks in found.items() if not peaks]
+    The stack current is the sum of the channel currents of a stage's cascodes, the hv NMOS
+    directly under an xst_a or xst_b instance. Each must have its ids saved, as
+    @n.PATH.nMODEL[ids] (ngspice 45 writes i(@n...[ids])).
+    """
+    stages = {}
+    for device in netlist.devices(deck):
+        parent, _, _ = device.name.rpartition(".")
+        leaf = parent.rpartition(".")[2]
+        if device.model == "sg13_hv_nmos" and leaf in ("xst_a", "xst_b"):
+            stages.setdefault(parent, []).append(device)
+    peaks = {"a": [], "b": []}
+    for parent, cascodes in sorted(stages.items()):
+        total = 0
+        for device in cascodes:
+            name = f"@n.{device.name}.n{device.model}[ids]"
+            key = next((key for key in (f"i({name})", name) if key in plot.vectors), None)
+            if key is None:
+                raise MeasureError(f"{name} is not saved in {plot.source or 'the raw file'}")
+            total = total + plot.vectors[key]
+        peaks[parent[-1]].append(measure.maximum(plot.time, total, t_start, t_stop))
+    missing = [leaf.upper() for leaf, found in peaks.items() if not found]
     if missing:
-        raise MeasureError(f"no switch current of a stage {' or '.join(missing)} in {plot.source or 'the raw file'}")
-    return {f"istage_{leaf}_peak_ma": max(peaks) * 1e3 for leaf, peaks in found.items()}
+        raise MeasureError(f"no cascode of a stage {' or '.join(missing)} in {deck}")
+    return {f"istage_{leaf}_peak_ma": max(found) * 1e3 for leaf, found in peaks.items()}
 
 
 def _die(plot, node, ground):
@@ -192,7 +204,7 @@ def pa(plot, deck, start=20e-9, stop=40e-9, drive_start=1e-9, f0=F0, load=50.0, 
     }
     figures.update(_harmonics(plot, carrier, start, stop, f0))
     figures.update(_stress(plot, deck, drive_start, time[-1]))
-    figures.update(_switch_peaks(plot, start, stop))
+    figures.update(_stage_peaks(plot, deck, start, stop))
 
     for tag, node in _section_nodes(plot, "vsec"):
         figures[f"vsec{tag}_mean_v"] = measure.mean(time, _die(plot, node, ground), start, stop)

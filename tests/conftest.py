@@ -82,10 +82,14 @@ def _quiet_vectors(time):
         "v(xtop.x1.gate_b)": 0 * ones,
         "v(xtop.x2.gate_a)": 0 * ones,
         "v(xtop.x2.gate_b)": 0 * ones,
-        "i(@n.xtop.x1.xst_a.xsw.nsg13_lv_nmos[ids])": 0.05 * ones,
-        "i(@n.xtop.x1.xst_b.xsw.nsg13_lv_nmos[ids])": 0.05 * ones,
-        "i(@n.xtop.x2.xst_a.xsw.nsg13_lv_nmos[ids])": 0.05 * ones,
-        "i(@n.xtop.x2.xst_b.xsw.nsg13_lv_nmos[ids])": 0.05 * ones,
+        "i(@n.xtop.x1.xst_a.xmc0.nsg13_hv_nmos[ids])": 0.025 * ones,
+        "i(@n.xtop.x1.xst_a.xmc1.nsg13_hv_nmos[ids])": 0.025 * ones,
+        "i(@n.xtop.x1.xst_b.xmc0.nsg13_hv_nmos[ids])": 0.025 * ones,
+        "i(@n.xtop.x1.xst_b.xmc1.nsg13_hv_nmos[ids])": 0.025 * ones,
+        "i(@n.xtop.x2.xst_a.xmc0.nsg13_hv_nmos[ids])": 0.025 * ones,
+        "i(@n.xtop.x2.xst_a.xmc1.nsg13_hv_nmos[ids])": 0.025 * ones,
+        "i(@n.xtop.x2.xst_b.xmc0.nsg13_hv_nmos[ids])": 0.025 * ones,
+        "i(@n.xtop.x2.xst_b.xmc1.nsg13_hv_nmos[ids])": 0.025 * ones,
     }
 
 

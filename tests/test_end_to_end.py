@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from kiebal import netlist, post, raw
+from kiebal.measure import MeasureError
 
 ROOT = Path(__file__).parent.parent
 CASE = Path(__file__).parent / "cases" / "bench"
@@ -71,7 +72,7 @@ def test_pa_figures_from_ngspice(ngspice_run):
     assert figures["vdrain_b1_mean_v"] == pytest.approx(0.6, abs=1e-4)
     assert figures["vdrain_b2_mean_v"] == pytest.approx(0.6, abs=1e-4)
 
-    # the stand-in switches sit on 0.1 and 0.05 V (A) and 0.2 and 0.3 V (B); their sources read the same current
+    # the stand-in cascodes sit on 0.1 and 0.05 V (A) and 0.2 and 0.3 V (B); their sources read the same current
     plot = raw.read(ngspice_run / "pa.raw")
     sense = {name: -float(np.mean(plot.current(f"v.{name}.vsense"))) * 1e3
              for name in ("x1.xst_a", "x2.xst_a", "x1.xst_b", "x2.xst_b")}
@@ -94,3 +95,20 @@ def test_pa_command_line(ngspice_run):
     assert list(printed) == list(expected)
     for name, value in expected.items():
         assert printed[name] == pytest.approx(value, rel=1e-5)
+
+
+def test_stress_keeps_to_its_scope(ngspice_run):
+    # x1.xma sees 0.6 + 0.5 V, the largest lv Vds of the deck; in x2 the largest is x2.xmb, 0.6 + 0.45 V
+    whole = post.run("stress", ngspice_run, raw_path="pa.raw", scope="x1,x2", kinds="lv,hv")
+    second = post.run("stress", ngspice_run, raw_path="pa.raw", scope="x2", kinds="lv")
+    assert whole["vds_lv_v"] == pytest.approx(1.1, abs=2e-3)
+    assert second["vds_lv_v"] == pytest.approx(1.05, abs=2e-3)
+    assert "vds_hv_v" not in second
+    # x2.xmb has its gate on ground and its source swinging to 1.05 V; x2.xma its drain to 0.85 V
+    assert second["vgs_lv_v"] == pytest.approx(1.05, abs=2e-3)
+    assert second["vgd_lv_v"] == pytest.approx(0.85, abs=2e-3)
+
+    with pytest.raises(MeasureError, match="no kit MOS device under x3"):
+        post.run("stress", ngspice_run, raw_path="pa.raw", scope="x2,x3", kinds="lv")
+    with pytest.raises(MeasureError, match="cannot read the instance list"):
+        post.run("stress", ngspice_run, raw_path="pa.raw", scope="x2,,x1", kinds="lv")

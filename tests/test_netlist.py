@@ -32,13 +32,17 @@ def test_bench_case_devices():
         ("x1.xma", "lv", "x1.drain_a", "0"),
         ("x1.xmb", "lv", "0", "x1.drain_b"),
         ("x1.xmc", "hv", "x1.vsec", "x1.drain_b"),
-        ("x1.xst_a.xsw", "lv", "x1.xst_a.d", "0"),
-        ("x1.xst_b.xsw", "lv", "x1.xst_b.d", "0"),
+        ("x1.xst_a.xc0", "hv", "x1.xst_a.d", "0"),
+        ("x1.xst_a.xc1", "hv", "x1.xst_a.d", "0"),
+        ("x1.xst_b.xc0", "hv", "x1.xst_b.d", "0"),
+        ("x1.xst_b.xc1", "hv", "x1.xst_b.d", "0"),
         ("x2.xma", "lv", "x2.drain_a", "0"),
         ("x2.xmb", "lv", "0", "x2.drain_b"),
         ("x2.xmc", "hv", "x2.vsec", "x2.drain_b"),
-        ("x2.xst_a.xsw", "lv", "x2.xst_a.d", "0"),
-        ("x2.xst_b.xsw", "lv", "x2.xst_b.d", "0"),
+        ("x2.xst_a.xc0", "hv", "x2.xst_a.d", "0"),
+        ("x2.xst_a.xc1", "hv", "x2.xst_a.d", "0"),
+        ("x2.xst_b.xc0", "hv", "x2.xst_b.d", "0"),
+        ("x2.xst_b.xc1", "hv", "x2.xst_b.d", "0"),
     ]
 
 

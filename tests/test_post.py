@@ -56,11 +56,13 @@ def test_pa_figures(run_folder, write_raw, make_time, quiet_vectors):
     vectors["v(xtop.x2.drain_b)"] = 0.5 + _bump(time, 30e-9, 1.5)
     vectors["v(xtop.x1.vsec)"] = 1.0 + 0.1 * np.sin(2 * np.pi * F0 * time)
     vectors["v(xtop.x2.vsec)"] = 0.9 * np.ones_like(time)
-    # switch currents: A peaks in section 1, B in section 2, and a larger pulse before the window
-    vectors["i(@n.xtop.x1.xst_a.xsw.nsg13_lv_nmos[ids])"] = _bump(time, 30e-9, 0.089) + _bump(time, 10e-9, 0.2)
-    vectors["i(@n.xtop.x2.xst_a.xsw.nsg13_lv_nmos[ids])"] = _bump(time, 30e-9, 0.085)
-    vectors["i(@n.xtop.x1.xst_b.xsw.nsg13_lv_nmos[ids])"] = _bump(time, 30e-9, 0.098)
-    vectors["i(@n.xtop.x2.xst_b.xsw.nsg13_lv_nmos[ids])"] = _bump(time, 30e-9, 0.104)
+    # stack currents, each the sum of two cascodes: A peaks in section 1, B in section 2, and a
+    # larger pulse before the window is left out
+    for stage, (first, second) in {"x1.xst_a": (0.05, 0.039), "x2.xst_a": (0.05, 0.035),
+                                   "x1.xst_b": (0.05, 0.048), "x2.xst_b": (0.05, 0.054)}.items():
+        vectors[f"i(@n.xtop.{stage}.xmc0.nsg13_hv_nmos[ids])"] = _bump(time, 30e-9, first)
+        vectors[f"i(@n.xtop.{stage}.xmc1.nsg13_hv_nmos[ids])"] = _bump(time, 30.5e-9, second, 1e-9)
+    vectors["i(@n.xtop.x2.xst_a.xmc1.nsg13_hv_nmos[ids])"] += _bump(time, 10e-9, 0.2)
     write_raw(run_folder / "pa.raw", vectors)
     figures = post.run("pa", run_folder)
 
@@ -84,16 +86,16 @@ def test_pa_figures(run_folder, write_raw, make_time, quiet_vectors):
     assert figures["vdrain_a1_mean_v"] == pytest.approx(0.5)
     assert figures["vdrain_b2_mean_v"] == pytest.approx(0.5 + 1.5 * 2e-9 / 20e-9, rel=1e-3)
     assert set(figures) >= {"vdrain_a2_mean_v", "vdrain_b1_mean_v"}
-    assert figures["istage_a_peak_ma"] == pytest.approx(89.0, abs=0.5)
-    assert figures["istage_b_peak_ma"] == pytest.approx(104.0, abs=0.5)
+    # the two bumps add to 0.05 * 0.75 + second at 30.5 ns
+    assert figures["istage_a_peak_ma"] == pytest.approx(1e3 * (0.0375 + 0.039), abs=0.3)
+    assert figures["istage_b_peak_ma"] == pytest.approx(1e3 * (0.0375 + 0.054), abs=0.3)
 
 
-def test_pa_fails_without_the_switch_currents(run_folder, write_raw, make_time, quiet_vectors):
+def test_pa_fails_without_a_cascode_current(run_folder, write_raw, make_time, quiet_vectors):
     vectors = quiet_vectors(make_time(40e-9))
-    for name in [name for name in vectors if "xst_b" in name]:
-        del vectors[name]
+    del vectors["i(@n.xtop.x2.xst_b.xmc1.nsg13_hv_nmos[ids])"]
     write_raw(run_folder / "pa.raw", vectors)
-    with pytest.raises(MeasureError, match="no switch current of a stage B"):
+    with pytest.raises(MeasureError, match=r"@n.xtop.x2.xst_b.xmc1.nsg13_hv_nmos\[ids\] is not saved"):
         post.run("pa", run_folder)
 
 

@@ -1,10 +1,11 @@
 * stand-in section with forced drain waveforms
 
-* stand-in stage: a closed switch on a fixed drain bias, whose source also reads its current
+* stand-in stage: two cascodes on a fixed drain bias, whose source also reads their current
 .subckt probe_stage vd=0.1
 Vsense d 0 {vd}
 Vgate g 0 1.2
-Xsw d g 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xc0 d g 0 0 sg13_hv_nmos w=10u l=0.45u ng=2
+Xc1 d g 0 0 sg13_hv_nmos w=5u l=0.45u ng=1
 .ends probe_stage
 
 .subckt probe_section vddpa offset_a=0.6 swing_a=0.5 swing_b=0.25 vd_a=0.1 vd_b=0.2

@@ -23,8 +23,10 @@ X2 vddpa probe_section offset_a=0.55 swing_a=0.3 swing_b=0.45 vd_a=0.05 vd_b=0.3
 .control
 set num_threads=1
 save all
-save @n.x1.xst_a.xsw.nsg13_lv_nmos[ids] @n.x1.xst_b.xsw.nsg13_lv_nmos[ids]
-save @n.x2.xst_a.xsw.nsg13_lv_nmos[ids] @n.x2.xst_b.xsw.nsg13_lv_nmos[ids]
+save @n.x1.xst_a.xc0.nsg13_hv_nmos[ids] @n.x1.xst_a.xc1.nsg13_hv_nmos[ids]
+save @n.x1.xst_b.xc0.nsg13_hv_nmos[ids] @n.x1.xst_b.xc1.nsg13_hv_nmos[ids]
+save @n.x2.xst_a.xc0.nsg13_hv_nmos[ids] @n.x2.xst_a.xc1.nsg13_hv_nmos[ids]
+save @n.x2.xst_b.xc0.nsg13_hv_nmos[ids] @n.x2.xst_b.xc1.nsg13_hv_nmos[ids]
 tran 2p 40n 0 2p
 write pa.raw
 set filetype=ascii

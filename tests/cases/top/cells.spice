@@ -5,6 +5,13 @@ X1 vddpa vss probe_section
 X2 vddpa vss probe_section
 .ends kiebal_top
 
+* stand-in stage, two cascodes from the drain to vsec. Both stages hang on drain_b, so they
+* see no stress that XMc does not.
+.subckt probe_stage drain vsec vss
+XMc0 drain vsec vsec vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMc1 drain vsec vsec vss sg13_hv_nmos w=1u l=0.45u ng=1
+.ends probe_stage
+
 .subckt probe_section vddpa vss
 Rtop vddpa vsec 1k
 Rbottom vsec vss 5k
@@ -17,4 +24,6 @@ Rgb gate_b vss 1k
 XMa drain_a vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMb vss vss drain_b vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMc vsec vss drain_b vss sg13_hv_nmos w=1u l=0.45u ng=1
+Xst_a drain_b vsec vss probe_stage
+Xst_b drain_b vsec vss probe_stage
 .ends probe_section
