@@ -6,6 +6,8 @@ import os
 import re
 import sys
 
+import numpy as np
+
 from kiebal import measure, netlist, raw
 from kiebal.measure import F0, MeasureError
 
@@ -76,8 +78,14 @@ def _stress(plot, deck, t_start, t_stop, scope=None, kinds=("lv", "hv")):
     return figures
 
 
-def _stage_peaks(plot, deck, t_start, t_stop):
-    """Largest stack current of the A and B stages over every section, in mA.
+# Drain voltage up to which a stack counts as conducting, the voltage of the stage bench's
+# stack current row
+STACK_ON_V = 0.3
+
+
+def _stage_peaks(plot, deck, t_start, t_stop, ground="0"):
+    """Largest stack current of the A and B stages over every section, in mA, and the largest
+    while the stack has at most STACK_ON_V across it.
 
     The stack current is the sum of the channel currents of a stage's cascodes, the hv NMOS
     directly under an xst_a or xst_b instance. Each must have its ids saved, as
@@ -90,7 +98,13 @@ def _stage_peaks(plot, deck, t_start, t_stop):
         if device.model == "sg13_hv_nmos" and leaf in ("xst_a", "xst_b"):
             stages.setdefault(parent, []).append(device)
     peaks = {"a": [], "b": []}
+    conducting = []
+    time = plot.time
+    inside = (time >= t_start) & (time <= t_stop)
     for parent, cascodes in sorted(stages.items()):
+        drains = {device.drain for device in cascodes}
+        if len(drains) != 1:
+            raise MeasureError(f"the cascodes of {parent} do not share one drain ({', '.join(sorted(drains))})")
         total = 0
         for device in cascodes:
             name = f"@n.{device.name}.n{device.model}[ids]"
@@ -98,11 +112,17 @@ def _stage_peaks(plot, deck, t_start, t_stop):
             if key is None:
                 raise MeasureError(f"{name} is not saved in {plot.source or 'the raw file'}")
             total = total + plot.vectors[key]
-        peaks[parent[-1]].append(measure.maximum(plot.time, total, t_start, t_stop))
+        peaks[parent[-1]].append(measure.maximum(time, total, t_start, t_stop))
+        low = inside & (np.asarray(_die(plot, drains.pop(), ground)) <= STACK_ON_V)
+        if not np.any(low):
+            raise MeasureError(f"the drain of {parent} never falls to {STACK_ON_V} V in the window")
+        conducting.append(float(np.max(np.asarray(total)[low])))
     missing = [leaf.upper() for leaf, found in peaks.items() if not found]
     if missing:
         raise MeasureError(f"no cascode of a stage {' or '.join(missing)} in {deck}")
-    return {f"istage_{leaf}_peak_ma": max(found) * 1e3 for leaf, found in peaks.items()}
+    figures = {f"istage_{leaf}_peak_ma": max(found) * 1e3 for leaf, found in peaks.items()}
+    figures["istage_on_peak_ma"] = max(conducting) * 1e3
+    return figures
 
 
 def _die(plot, node, ground):
@@ -204,7 +224,7 @@ def pa(plot, deck, start=20e-9, stop=40e-9, drive_start=1e-9, f0=F0, load=50.0, 
     }
     figures.update(_harmonics(plot, carrier, start, stop, f0))
     figures.update(_stress(plot, deck, drive_start, time[-1]))
-    figures.update(_stage_peaks(plot, deck, start, stop))
+    figures.update(_stage_peaks(plot, deck, start, stop, ground))
 
     for tag, node in _section_nodes(plot, "vsec"):
         figures[f"vsec{tag}_mean_v"] = measure.mean(time, _die(plot, node, ground), start, stop)

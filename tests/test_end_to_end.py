@@ -72,13 +72,14 @@ def test_pa_figures_from_ngspice(ngspice_run):
     assert figures["vdrain_b1_mean_v"] == pytest.approx(0.6, abs=1e-4)
     assert figures["vdrain_b2_mean_v"] == pytest.approx(0.6, abs=1e-4)
 
-    # the stand-in cascodes sit on 0.1 and 0.05 V (A) and 0.2 and 0.3 V (B); their sources read the same current
+    # the stand-in cascodes sit on 0.1 and 0.05 V (A) and 0.2 and 0.25 V (B); their sources read the same current
     plot = raw.read(ngspice_run / "pa.raw")
     sense = {name: -float(np.mean(plot.current(f"v.{name}.vsense"))) * 1e3
              for name in ("x1.xst_a", "x2.xst_a", "x1.xst_b", "x2.xst_b")}
     assert sense["x1.xst_a"] > sense["x2.xst_a"] and sense["x2.xst_b"] > sense["x1.xst_b"]
     assert figures["istage_a_peak_ma"] == pytest.approx(sense["x1.xst_a"], rel=1e-3)
     assert figures["istage_b_peak_ma"] == pytest.approx(sense["x2.xst_b"], rel=1e-3)
+    assert figures["istage_on_peak_ma"] == pytest.approx(max(sense.values()), rel=1e-3)
 
 
 def test_pa_command_line(ngspice_run):

@@ -53,7 +53,8 @@ def test_pa_figures(run_folder, write_raw, make_time, quiet_vectors):
     harmonics = {2: 0.2, 3: 0.02, 4: 2e-3, 5: 0.05}
     vectors["v(rfout)"] = _carrier(time, 2.0) + sum(
         amplitude * np.sin(2 * np.pi * order * F0 * time) for order, amplitude in harmonics.items())
-    vectors["v(xtop.x2.drain_b)"] = 0.5 + _bump(time, 30e-9, 1.5)
+    vectors["v(xtop.x1.drain_b)"] = 0.2 * np.ones_like(time)
+    vectors["v(xtop.x2.drain_b)"] = 0.2 + _bump(time, 30e-9, 1.8)
     vectors["v(xtop.x1.vsec)"] = 1.0 + 0.1 * np.sin(2 * np.pi * F0 * time)
     vectors["v(xtop.x2.vsec)"] = 0.9 * np.ones_like(time)
     # stack currents, each the sum of two cascodes: A peaks in section 1, B in section 2, and a
@@ -84,18 +85,34 @@ def test_pa_figures(run_folder, write_raw, make_time, quiet_vectors):
     assert figures["vsec1_mean_v"] == pytest.approx(1.0, abs=1e-3)
     assert figures["vsec2_mean_v"] == pytest.approx(0.9)
     assert figures["vdrain_a1_mean_v"] == pytest.approx(0.5)
-    assert figures["vdrain_b2_mean_v"] == pytest.approx(0.5 + 1.5 * 2e-9 / 20e-9, rel=1e-3)
+    assert figures["vdrain_b2_mean_v"] == pytest.approx(0.2 + 1.8 * 2e-9 / 20e-9, rel=1e-3)
     assert set(figures) >= {"vdrain_a2_mean_v", "vdrain_b1_mean_v"}
     # the two bumps add to 0.05 * 0.75 + second at 30.5 ns
     assert figures["istage_a_peak_ma"] == pytest.approx(1e3 * (0.0375 + 0.039), abs=0.3)
     assert figures["istage_b_peak_ma"] == pytest.approx(1e3 * (0.0375 + 0.054), abs=0.3)
+    # Only section 1's drains stay at 0.2 V through the bumps, so its B stage sets the peak
+    # with the stack conducting.
+    assert figures["istage_on_peak_ma"] == pytest.approx(1e3 * (0.0375 + 0.048), abs=0.3)
 
 
 def test_pa_fails_without_a_cascode_current(run_folder, write_raw, make_time, quiet_vectors):
-    vectors = quiet_vectors(make_time(40e-9))
+    time = make_time(40e-9)
+    vectors = quiet_vectors(time)
+    vectors["v(xtop.x1.drain_b)"] = 0.2 * np.ones_like(time)
+    vectors["v(xtop.x2.drain_b)"] = 0.2 * np.ones_like(time)
+    write_raw(run_folder / "pa.raw", vectors)
+    assert post.run("pa", run_folder)["istage_on_peak_ma"] == pytest.approx(50.0)
+
     del vectors["i(@n.xtop.x2.xst_b.xmc1.nsg13_hv_nmos[ids])"]
     write_raw(run_folder / "pa.raw", vectors)
     with pytest.raises(MeasureError, match=r"@n.xtop.x2.xst_b.xmc1.nsg13_hv_nmos\[ids\] is not saved"):
+        post.run("pa", run_folder)
+
+
+def test_pa_fails_when_no_stack_conducts(run_folder, write_raw, make_time, quiet_vectors):
+    # quiet drains sit at 0.5 V, above the conducting stack's 0.3 V
+    write_raw(run_folder / "pa.raw", quiet_vectors(make_time(40e-9)))
+    with pytest.raises(MeasureError, match="never falls to 0.3 V"):
         post.run("pa", run_folder)
 
 
@@ -120,7 +137,8 @@ def test_pa_on_a_die_ground(run_folder, write_raw, make_time, quiet_vectors):
     time = make_time(40e-9)
     vectors = quiet_vectors(time)
     vectors["v(rfout)"] = _carrier(time, 2.0)
-    vectors["v(xtop.x2.drain_b)"] = 0.5 + _bump(time, 30e-9, 1.5)
+    vectors["v(xtop.x1.drain_b)"] = 0.2 * np.ones_like(time)
+    vectors["v(xtop.x2.drain_b)"] = 0.2 + _bump(time, 30e-9, 1.8)
     write_raw(run_folder / "pa.raw", vectors)
     ideal = post.run("pa", run_folder)
     assert "ground_peak_v" not in ideal

@@ -18,7 +18,7 @@ Rload rfout 0 50
 
 * sections
 X1 vddpa probe_section offset_a=0.6 swing_a=0.5 swing_b=0.25 vd_a=0.1 vd_b=0.2
-X2 vddpa probe_section offset_a=0.55 swing_a=0.3 swing_b=0.45 vd_a=0.05 vd_b=0.3
+X2 vddpa probe_section offset_a=0.55 swing_a=0.3 swing_b=0.45 vd_a=0.05 vd_b=0.25
 
 .control
 set num_threads=1
