@@ -64,7 +64,7 @@ make test    # installs the Python packages, runs the unit tests and the whole s
 
 `signoff` is a tool that the project needs and does not contain: it judges the benches against the locked limits of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which also names every part not built yet. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
-`make test` first draws the three core cells (`make layout`, scripts/layout.py into build/gds/), extracts each in its own configuration of kind analog and merges the result (`make extracted`, into build/merged/), and only then runs the configurations. signoff/kiebal.toml names each merged netlist by the cell's extracted key, and a missing one fails its rows instead of falling back to the schematic.
+`make test` first draws the three core cells (`make layout`, scripts/layout.py into build/gds/), has Magic extract each in its own configuration of kind analog (`signoff extract -D merged=`, which takes that configuration's extracted key away for the extraction) and merges the result (`make extracted`, into build/merged/), and only then runs the configurations. Each analog configuration and signoff/kiebal.toml name the merged netlist by the cell's extracted key, so the cell's own row and every bench simulate the same netlist, and a missing one fails its rows instead of falling back to the schematic.
 
 Other targets record what CI does not run: `make sweep` (the model over supply, temperature and sections at each process corner, into doc/sweep.csv, doc/sweep.md, model/kiebal_pa_cards.spice and the datasheet's curves, with three points checked against the transistors), `make ground` (pa and restart with VSS through down-bonds, doc/ground.md), `make area` (the area by part, doc/area.md), `make blocks` (block benches at the three corners), `make crossings` (each block's shortest bench at six crossings of process, supply, temperature and passives, recorded in doc/crossings.md), `make ac` (drain admittances and the disabled section), `make drive-stop` (a leg parked high), `make plots` (the datasheet plots from the last sign-off run), `make layout-images` (doc/img/layout_*.png) and `make tables` (the device and delay tables, which CI does not rebuild).
 
@@ -84,7 +84,7 @@ Other targets record what CI does not run: `make sweep` (the model over supply, 
 
 ## Verification
 
-The sign-off runs every whole-circuit bench from kiebal_top with the supplies through their bond wires (VDDPA 0.5 nH and 0.1 ohm, VDDD 1 nH and 0.2 ohm), the drive through 50 ohm with 20 ps edges, and the enables through 1 kohm with 100 ps edges. The post scripts in kiebal/post.py read each run's raw file and print the figures. Peak Vds covers every kit MOS device of the netlist, both polarities, from benches/probes.sp, which scripts/probes.py writes from spice/ (`make test` checks that it is current).
+The sign-off runs every whole-circuit bench from kiebal_top with the supplies through their bond wires (VDDPA 0.5 nH and 0.1 ohm, VDDD 1 nH and 0.2 ohm), the drive through 50 ohm with 20 ps edges, and the enables through 1 kohm with 100 ps edges. The post scripts in kiebal/post.py read each run's raw file and print the figures. The device peaks cover every kit MOS device of the netlist: the largest |Vds|, |Vgs| and |Vgd| of each oxide, both polarities, from benches/probes.sp, which scripts/probes.py writes from spice/ (`make test` checks that it is current). The project's rows hold each of them to 1.32 V (sg13_lv) or 3.6 V (sg13_hv) on every bench that has a Vds row, the header, control and driver block benches included (doc/notes/gate-stress.md).
 
 The run times below are wall-clock times of single ngspice runs (one thread each) with the drawn cells extracted, measured during the sign-off run with about eight runs sharing the 8 cores. The whole of `.ci/run`, which calls `make test` with the layout, extraction and merge included, took 19.2 minutes on a fresh clone with ../shared beside it, an empty HOME and the 8 cores to itself; the times below come from that run's folders.
 
