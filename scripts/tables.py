@@ -75,6 +75,11 @@ class Device:
         return self.polarity < 0
 
     @property
+    def cascode(self):
+        # the body, bootstrap and fixed-bias columns are for the stage's hv NMOS cascode
+        return self.hv and not self.pmos
+
+    @property
     def tag(self):
         kind = ("hv" if self.hv else "lv") + ("p" if self.pmos else "n")
         return f"{kind}{round(self.length * 1000)}"
@@ -93,6 +98,7 @@ DEVICES = [
     Device("sg13_lv_pmos", 0.20),
     Device("sg13_lv_pmos", 0.30),
     Device("sg13_hv_nmos", 0.45),
+    Device("sg13_hv_pmos", 0.40),
 ]
 
 
@@ -128,7 +134,7 @@ def device_deck(section, temp, vdd):
         lines.append(instance(f"cg_{tag}", "0", f"gc_{tag}", "0", "0", device, WIDTH_UM))
         lines.append(f"vdc_{tag} dc_{tag} 0 dc {fmt(s * vdd / 2)} ac 1")
         lines.append(instance(f"cd_{tag}", f"dc_{tag}", "0", "0", "0", device, WIDTH_UM))
-        if device.hv:
+        if device.cascode:
             # cascode source sits above the grounded substrate
             lines.append(f"vdb_{tag} db_{tag} 0 {fmt(BODY_VSB + device.gm_vds(vdd))}")
             lines.append(f"vgb_{tag} gb_{tag} 0 0")
@@ -146,14 +152,14 @@ def device_deck(section, temp, vdd):
         stop = s * (vdd + GATE_OVERRANGE)
         control.append(f"dc vg_{tag} 0 {fmt(stop)} {fmt(s * SWEEP_STEP)}")
         control.append(f"wrdata gm_{tag}.txt {current}")
-        if device.hv:
+        if device.cascode:
             control.append(f"dc vgb_{tag} {fmt(BODY_VSB)} {fmt(BODY_VSB + stop)} {fmt(SWEEP_STEP)}")
             control.append(f"wrdata body_{tag}.txt -i(vdb_{tag})")
 
     for device in DEVICES:
         tag, s = device.tag, device.polarity
         points = [("ron", vdd, RON_VDS), ("idsat", vdd, vdd), ("ioff", 0.0, vdd)]
-        if device.hv:
+        if device.cascode:
             points.append(("ronboot", vdd + BOOTSTRAP, RON_VDS))
             points += [(f"id_{vgs}_{vds}", vgs, vds) for vgs in HV_VGS for vds in HV_VDS]
         for key, vgs, vds in points:
@@ -172,7 +178,7 @@ def device_deck(section, temp, vdd):
             control += [f"let result = -imag(i({source}))/(2*pi*{AC_FREQ:g})",
                         f"echo RESULT {tag} {key} $&result"]
     for device in DEVICES:
-        if device.hv:
+        if device.cascode:
             tag = device.tag
             control += [f"alter vdc_{tag} dc = {fmt(HV_VDS_CAP)}",
                         f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
@@ -246,7 +252,7 @@ def device_tables(point, folder, results):
         }
         if device.pmos:
             row["ioff_stack_na_per_um"] = ua("ioffstack") * 1e3
-        if device.hv:
+        if device.cascode:
             start = BODY_VSB
             vgb, body_current = read_sweep(folder, f"body_{tag}.txt", start,
                                            start + vdd + GATE_OVERRANGE, SWEEP_STEP)
@@ -505,12 +511,12 @@ def main():
                         "ioff_stack_na_per_um"]
     summary_notes = device_notes + [
         "vth_v: constant-current threshold, vgs at id = 100 nA x W/L, at the vds of mos_gmid.csv",
-        f"vth_vsb_v (hv): the same with the source {BODY_VSB} V above the grounded bulk",
+        f"vth_vsb_v (hv nmos): the same with the source {BODY_VSB} V above the grounded bulk",
         f"ron_ohm_um: vds/id at vds = {RON_VDS * 1000:g} mV and vgs = vdd, "
-        f"ron_boot_ohm_um (hv) at vgs = vdd + {BOOTSTRAP} V",
-        "idsat_ua_per_um at vgs = vds = vdd, id_vgsX_vdsY (hv) at the given vgs and vds",
+        f"ron_boot_ohm_um (hv nmos) at vgs = vdd + {BOOTSTRAP} V",
+        "idsat_ua_per_um at vgs = vds = vdd, id_vgsX_vdsY (hv nmos) at the given vgs and vds",
         f"cgg at vgs = vdd and vds = 0, cdd with the device off at vds = vdd/2, "
-        f"cdd_hv2v at vds = {HV_VDS_CAP} V, both from an ac run at {AC_FREQ / 1e6:g} MHz",
+        f"cdd_hv2v (hv nmos) at vds = {HV_VDS_CAP} V, both from an ac run at {AC_FREQ / 1e6:g} MHz",
         "ioff at vgs = 0 and vds = vdd, into the drain",
         "ioff_stack (PMOS): two equal devices in series, both gates and the well at the source, "
         "per um of one device",

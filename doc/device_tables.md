@@ -36,8 +36,12 @@ From tables/mos_summary.csv (`make tables`, schematic). Ron is taken at Vgs = VD
 | sg13_hv_nmos | 0.45 | ss, -40 C, 1.14 V | 0.687 | 4291 | 41 | 2.21 | 0.44 | 1.6e-07 |
 | sg13_hv_nmos | 0.45 | ff, 85 C, 1.26 V | 0.459 | 4436 | 70 | 2.38 | 0.43 | 0.0104 |
 | sg13_hv_nmos | 0.45 | ss, 85 C, 1.14 V | 0.603 | 7397 | 30 | 2.16 | 0.45 | 0.000422 |
+| sg13_hv_pmos | 0.4 | tt, 27 C, 1.20 V | 0.618 | 13950 | 16 | 1.94 | 0.33 | 6.3e-05 |
+| sg13_hv_pmos | 0.4 | ss, -40 C, 1.14 V | 0.754 | 18665 | 8.6 | 1.87 | 0.33 | 1.2e-07 |
+| sg13_hv_pmos | 0.4 | ff, 85 C, 1.26 V | 0.481 | 11460 | 25 | 2.02 | 0.33 | 0.0148 |
+| sg13_hv_pmos | 0.4 | ss, 85 C, 1.14 V | 0.621 | 19328 | 10 | 1.84 | 0.34 | 0.0011 |
 
-The hv threshold at ss, -40 C is 0.69 V by this definition, lower than the 0.85 V assumed in the KIEBAL architecture (Signal path). What matters for the cascode is the current at a given Vgs, which the next section gives. The threshold rises by 0.04 V when the source sits 0.2 V above the grounded bulk (vth_vsb_v), which is where the cascode source is while the switch conducts. With the device off, the hv drain capacitance falls from 0.44 fF/um at VDD/2 to 0.38 fF/um at 2.0 V, so a 3 mm cascode adds 1.1 to 1.3 pF to its drain before wiring.
+The hv PMOS at its shortest length (0.4 um) passes only 8.6 to 25 uA/um at Vgs = Vds = VDD, 12 to 18 times less than the lv PMOS at 0.13 um. It sizes the thick-oxide enable inverter of the header drive. The hv threshold at ss, -40 C is 0.69 V by this definition, lower than the 0.85 V assumed in the KIEBAL architecture (Signal path). What matters for the cascode is the current at a given Vgs, which the next section gives. The threshold rises by 0.04 V when the source sits 0.2 V above the grounded bulk (vth_vsb_v), which is where the cascode source is while the switch conducts. With the device off, the hv drain capacitance falls from 0.44 fF/um at VDD/2 to 0.38 fF/um at 2.0 V, so a 3 mm cascode adds 1.1 to 1.3 pF to its drain before wiring.
 
 ## Cascode current capability
 
