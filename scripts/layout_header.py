@@ -8,8 +8,11 @@ from layout import cut_array, label, pcells, rect, snap, tap_box
 FINGER_W = 15.0
 LENGTH = 0.3
 PITCH = 0.68               # S/D strip pitch of the kit's PCell at L = 0.3 um
-FULL_ROW = 120             # fingers in rows 0, 1, 3 and 4
-HALF_ROW = 60              # fingers on each side of the replicas in row 2
+FULL_ROW = 150             # fingers in rows 0, 1, 3 and 4
+HALF_ROW = 75              # fingers on each side of the replicas in row 2
+COND_W = 20.0              # replica widths, 1/562.5 and 1/4500 of the header
+COND_FINGERS = 2           # two 10 um fingers, since one 20 um finger would reach into row 3
+STRONG_W = 2.5
 ROWS = 5
 REPLICA_ROW = 2
 ROW_PITCH = 19.5
@@ -18,13 +21,13 @@ DEVICE_GAP = 1.0           # Activ to Activ between the PCell instances of row 2
 # Drawn so that the widest strips stay under the DC current limits of the kit's technology
 # LEF (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, Via1 to Via4 0.4 mA a cut, TopVia1 1.4 mA
 # a cut, TopMetal1 15 mA/um, TopVia2 10 mA a cut, TopMetal2 16 mA/um). Figures are for
-# 60 mA average, with the 100 mA ramp peak in parentheses.
-#   Metal1 strips, 0.28 um: one strip feeds at most two 15 um fingers, 0.2 mA (0.33 mA),
-#   shared by three straps of its net, so under 0.4 mA/um (0.6 mA/um).
-#   Metal2 straps, 2.16 um: each carries the fingers within half a line pitch, under 0.2 mA.
-#   Lines, 2 um of Metal3, Metal4, Metal5 and TopMetal1 stacked, 12 a net: 5 mA (8.3 mA)
+# 84 mA average (pa at fast), with the 101 mA ramp peak (header bench, slow) in parentheses.
+#   Metal1 strips, 0.28 um: one strip feeds at most two 15 um fingers, 0.22 mA (0.27 mA),
+#   shared by three straps of its net, so under 0.45 mA/um (0.55 mA/um).
+#   Metal2 straps, 2.16 um: each carries the fingers within half a line pitch, under 0.25 mA.
+#   Lines, 2 um of Metal3, Metal4, Metal5 and TopMetal1 stacked, 15 a net: 5.6 mA (6.7 mA)
 #   each against 42 mA, entering through 20 cuts a via layer at every strap crossing.
-#   Bars, 5 um of TopMetal1 under TopMetal2: 155 mA from one end against 100 mA.
+#   Bars, 5 um of TopMetal1 under TopMetal2: 155 mA from one end against 84 mA (101 mA).
 M1_STRIP = 0.28
 STRAPS = 6                 # Metal2 straps a row, source at the bottom, then alternating
 STRAP_GAP = 0.4
@@ -70,31 +73,32 @@ def strap_edges():
 def draw(folder):
     row_w = snap(0.3 + FULL_ROW * PITCH)
     half_w = snap(0.3 + HALF_ROW * PITCH)
-    replica_w = snap(0.3 + PITCH)
+    cond_w = snap(0.3 + COND_FINGERS * PITCH)
+    strong_w = snap(0.3 + PITCH)
     devices = pcells({
-        "kiebal_header_pmos120": ("pmos", {"w": f"{FULL_ROW * FINGER_W:g}u", "l": f"{LENGTH}u", "ng": str(FULL_ROW)}),
-        "kiebal_header_pmos60": ("pmos", {"w": f"{HALF_ROW * FINGER_W:g}u", "l": f"{LENGTH}u", "ng": str(HALF_ROW)}),
-        "kiebal_header_cond": ("pmos", {"w": "16u", "l": f"{LENGTH}u", "ng": "1"}),
-        "kiebal_header_strong": ("pmos", {"w": "2u", "l": f"{LENGTH}u", "ng": "1"}),
+        "kiebal_header_pmos_full": ("pmos", {"w": f"{FULL_ROW * FINGER_W:g}u", "l": f"{LENGTH}u", "ng": str(FULL_ROW)}),
+        "kiebal_header_pmos_half": ("pmos", {"w": f"{HALF_ROW * FINGER_W:g}u", "l": f"{LENGTH}u", "ng": str(HALF_ROW)}),
+        "kiebal_header_cond": ("pmos", {"w": f"{COND_W:g}u", "l": f"{LENGTH}u", "ng": str(COND_FINGERS)}),
+        "kiebal_header_strong": ("pmos", {"w": f"{STRONG_W:g}u", "l": f"{LENGTH}u", "ng": "1"}),
     }, folder)
     top = gdstk.Cell("kiebal_header")
 
     # placement
     # Each entry is (cell, x, fingers, height, role); role names the net of the odd strips.
-    middle_w = 2 * half_w + 2 * replica_w + 3 * DEVICE_GAP
+    middle_w = 2 * half_w + cond_w + strong_w + 3 * DEVICE_GAP
     offset = snap((middle_w - row_w) / 2)
     rows = []
     for index in range(ROWS):
         base = index * ROW_PITCH
         if index != REPLICA_ROW:
-            rows.append((base, [("kiebal_header_pmos120", offset, FULL_ROW, FINGER_W, "vsec")]))
+            rows.append((base, [("kiebal_header_pmos_full", offset, FULL_ROW, FINGER_W, "vsec")]))
             continue
         x = 0.0
         members = []
-        for name, fingers, height, role in [("kiebal_header_pmos60", HALF_ROW, FINGER_W, "vsec"),
-                                            ("kiebal_header_cond", 1, 16.0, "cond"),
-                                            ("kiebal_header_strong", 1, 2.0, "strong"),
-                                            ("kiebal_header_pmos60", HALF_ROW, FINGER_W, "vsec")]:
+        for name, fingers, height, role in [("kiebal_header_pmos_half", HALF_ROW, FINGER_W, "vsec"),
+                                            ("kiebal_header_cond", COND_FINGERS, COND_W / COND_FINGERS, "cond"),
+                                            ("kiebal_header_strong", 1, STRONG_W, "strong"),
+                                            ("kiebal_header_pmos_half", HALF_ROW, FINGER_W, "vsec")]:
             members.append((name, snap(x), fingers, height, role))
             x += 0.3 + fingers * PITCH + DEVICE_GAP
         rows.append((base, members))

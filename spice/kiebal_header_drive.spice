@@ -17,15 +17,21 @@ Xls_p2 shift shift_b vddpa vddpa sg13_hv_pmos w=1u l=0.4u
 * enable buffer on VDDPA
 * Taken from shift_b, which the NMOS pulls down, because the turn-on then skips the slow
 * rise of the hv PMOS side (2 ns at ss, -40 C).
-Xen0_p en_a shift_b vddpa vddpa sg13_lv_pmos w=1u l=0.13u
-Xen0_n en_a shift_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xen1_p en_b en_a vddpa vddpa sg13_lv_pmos w=4u l=0.13u
-Xen1_n en_b en_a vss vss sg13_lv_nmos w=2u l=0.13u
+* The first inverter is thick oxide, because shift_b swings 0.3 to 0.4 V outside the rails on
+* both enable edges, which put 1.65 V across the gate of a thin-oxide one at fast (header bench).
+* It is small, so its gate-drain charge pulls en_a only 30 mV below ground when shift_b falls,
+* and the wider second inverter loads en_a for the same reason. 1 um and 0.3 um pass 9 and
+* 12 uA at ss, -40 C (8.6 and 41 uA/um, tables/mos_summary.csv), so en rises about 2 ns
+* after on at slow.
+Xen0_p en_a shift_b vddpa vddpa sg13_hv_pmos w=1u l=0.4u
+Xen0_n en_a shift_b vss vss sg13_hv_nmos w=0.3u l=0.45u
+Xen1_p en_b en_a vddpa vddpa sg13_lv_pmos w=8u l=0.13u ng=2
+Xen1_n en_b en_a vss vss sg13_lv_nmos w=4u l=0.13u
 Xen2_p en en_b vddpa vddpa sg13_lv_pmos w=8u l=0.13u ng=2
 Xen2_n en en_b vss vss sg13_lv_nmos w=4u l=0.13u
 
 * cond detector
-* The 16 um replica in kiebal_header is starved through the rhigh and read by a
+* The 20 um replica in kiebal_header is starved through the rhigh and read by a
 * low-threshold inverter, so cond rises near 5 mA of header current.
 * The replica's gate-drain charge pulls cond below ground while the gate falls, in
 * proportion to the rhigh value, so the rhigh is kept short (header bench, fast corner).
@@ -33,7 +39,7 @@ Xcond_r cond cond_s vss rhigh w=0.5u l=15u b=0
 Xcond_n cond_s gate vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * strong detector
-* The 2 um replica in kiebal_header against two rhigh loads, so the trip is a header current and
+* The 2.5 um replica in kiebal_header against two rhigh loads, so the trip is a header current and
 * follows neither the NMOS corner nor temperature. The turn-on load (about 100 mA
 * equivalent) is enabled by en until strong rises, and then strong latches high through
 * the replica. The turn-off load is enabled by en_b and stops the pre-swing up while the
@@ -62,17 +68,19 @@ Xsb3_p strong_ll strong_l vddpa vddpa sg13_lv_pmos w=12u l=0.13u ng=2
 Xsb3_n strong_ll strong_l vss vss sg13_lv_nmos w=6u l=0.13u
 
 * slow path
-* The rppd pair sets about 0.7 mA down and 2 mA up through the conduction window.
+* The rppd pair sets about 1 mA down and 2.2 mA up through the conduction window.
 * Pull-up is stronger, because on turn-off the Miller current of the falling VSEC works against it.
-* 9.5 um: with 8 um the turn-off ramp took 10.9 ns at ss, 1.14 V, 85 C, where the header's
-* conduction window is widest, and with 11 um 4.8 ns at slow (header bench, crossings).
-Xslow_p slow_up en vddpa vddpa sg13_lv_pmos w=9.5u l=0.13u ng=2
+* 11 um is 184 ohm at tt (2019 ohm um, tables/mos_summary.csv) ahead of the 78 ohm rppd. With
+* 9.5 um the 11.25 mm header's turn-off ramp took 10.7 ns at ss, 1.14 V, 85 C, where its
+* conduction window is widest, and 11 um gives 9.3 ns there and 5.75 ns at slow (header bench, crossings).
+Xslow_p slow_up en vddpa vddpa sg13_lv_pmos w=11u l=0.13u ng=2
 Xslow_n slow_dn en vss vss sg13_lv_nmos w=4u l=0.13u
 Xslow_ru slow_up gate vss rppd w=10u l=3u b=0
-* 13 um is 0.85 kohm (3.3 squares of 260 ohm), 1 kohm with slow_n (666 ohm um,
-* tables/mos_summary.csv). With 10 um the drawn header let VSEC rise at 0.16 V/ns at
-* fast, and the turn-on ramp took 4.0 ns.
-Xslow_rd gate slow_dn vss rppd w=4u l=13u b=0
+* 8.25 um is 0.54 kohm (2.06 squares of 260 ohm), 0.7 kohm with slow_n (666 ohm um,
+* tables/mos_summary.csv). The 11.25 mm header's Miller plateau takes 1.25 times the charge
+* of the 9 mm one, and with 13 um its turn-on ramp took 12.4 ns at slow on 84 mA. 8.25 um
+* keeps it between 5.7 ns at fast and 9.5 ns at ss, 1.14 V, 85 C (header bench, crossings).
+Xslow_rd gate slow_dn vss rppd w=4u l=8.25u b=0
 
 * fast path gates
 * Each gate is an inverter whose PMOS source is en (or NMOS source en), plus one device

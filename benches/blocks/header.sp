@@ -19,10 +19,10 @@ Rin on_src on 1k
 Xhdr vddpa_cell vsec_cell gate cond strong 0 kiebal_header
 Xdrv on gate cond strong vddpa_cell vddd 0 kiebal_header_drive
 
-* section load, 60 mA at full VSEC
+* section load, 84 mA at full VSEC at the fast corner, as pa draws
 Vhdr vsec_cell vsec 0
 Xcsec vsec 0 cap_cmim w=365u l=365u
-Rload vsec 0 19
+Rload vsec 0 14.5
 
 .control
 set num_threads=1
@@ -93,7 +93,7 @@ echo "vsec_off_mv = $&vsec_off_mv"
 * largest Vds over every device of the cell
 * One entry per drain-source pair, so a stack node or a node pushed outside the rails
 * is caught as well.
-let vds_lv = vector(40)
+let vds_lv = vector(38)
 let vds_lv[0] = vecmax(abs(v(cond) - v(vddpa_cell)))
 let vds_lv[1] = vecmax(abs(v(xdrv.cond_b) - v(vddpa_cell)))
 let vds_lv[2] = vecmax(abs(v(xdrv.cond_b)))
@@ -109,36 +109,36 @@ let vds_lv[11] = vecmax(abs(v(xdrv.en) - v(xdrv.pre_up_g)))
 let vds_lv[12] = vecmax(abs(v(xdrv.en) - v(xdrv.strong_en)))
 let vds_lv[13] = vecmax(abs(v(xdrv.en) - v(vddpa_cell)))
 let vds_lv[14] = vecmax(abs(v(xdrv.en)))
-let vds_lv[15] = vecmax(abs(v(xdrv.en_a) - v(vddpa_cell)))
-let vds_lv[16] = vecmax(abs(v(xdrv.en_a)))
-let vds_lv[17] = vecmax(abs(v(xdrv.en_b) - v(vddpa_cell)))
-let vds_lv[18] = vecmax(abs(v(xdrv.en_b)))
-let vds_lv[19] = vecmax(abs(v(xdrv.fin_dn_g)))
-let vds_lv[20] = vecmax(abs(v(xdrv.fin_up_g) - v(vddpa_cell)))
-let vds_lv[21] = vecmax(abs(v(gate) - v(vddpa_cell)))
-let vds_lv[22] = vecmax(abs(v(gate)))
-let vds_lv[23] = vecmax(abs(v(xdrv.on_b) - v(vddd)))
-let vds_lv[24] = vecmax(abs(v(xdrv.on_b)))
-let vds_lv[25] = vecmax(abs(v(xdrv.pre_dn_g)))
-let vds_lv[26] = vecmax(abs(v(xdrv.pre_up_g) - v(vddpa_cell)))
-let vds_lv[27] = vecmax(abs(v(xdrv.slow_dn)))
-let vds_lv[28] = vecmax(abs(v(xdrv.slow_up) - v(vddpa_cell)))
-let vds_lv[29] = vecmax(abs(v(strong) - v(vddpa_cell)))
-let vds_lv[30] = vecmax(abs(v(xdrv.strong_b) - v(vddpa_cell)))
-let vds_lv[31] = vecmax(abs(v(xdrv.strong_b)))
-let vds_lv[32] = vecmax(abs(v(xdrv.strong_en)))
-let vds_lv[33] = vecmax(abs(v(xdrv.strong_l) - v(vddpa_cell)))
-let vds_lv[34] = vecmax(abs(v(xdrv.strong_l)))
-let vds_lv[35] = vecmax(abs(v(xdrv.strong_ll) - v(vddpa_cell)))
-let vds_lv[36] = vecmax(abs(v(xdrv.strong_ll)))
-let vds_lv[37] = vecmax(abs(v(xdrv.strong_off)))
-let vds_lv[38] = vecmax(abs(v(xdrv.strong_on)))
-let vds_lv[39] = vecmax(abs(v(vddpa_cell) - v(vsec_cell)))
-let vds_hv = vector(4)
-let vds_hv[0] = vecmax(abs(v(xdrv.shift) - v(vddpa_cell)))
-let vds_hv[1] = vecmax(abs(v(xdrv.shift)))
-let vds_hv[2] = vecmax(abs(v(xdrv.shift_b) - v(vddpa_cell)))
-let vds_hv[3] = vecmax(abs(v(xdrv.shift_b)))
+let vds_lv[15] = vecmax(abs(v(xdrv.en_b) - v(vddpa_cell)))
+let vds_lv[16] = vecmax(abs(v(xdrv.en_b)))
+let vds_lv[17] = vecmax(abs(v(xdrv.fin_dn_g)))
+let vds_lv[18] = vecmax(abs(v(xdrv.fin_up_g) - v(vddpa_cell)))
+let vds_lv[19] = vecmax(abs(v(gate) - v(vddpa_cell)))
+let vds_lv[20] = vecmax(abs(v(gate)))
+let vds_lv[21] = vecmax(abs(v(xdrv.on_b) - v(vddd)))
+let vds_lv[22] = vecmax(abs(v(xdrv.on_b)))
+let vds_lv[23] = vecmax(abs(v(xdrv.pre_dn_g)))
+let vds_lv[24] = vecmax(abs(v(xdrv.pre_up_g) - v(vddpa_cell)))
+let vds_lv[25] = vecmax(abs(v(xdrv.slow_dn)))
+let vds_lv[26] = vecmax(abs(v(xdrv.slow_up) - v(vddpa_cell)))
+let vds_lv[27] = vecmax(abs(v(strong) - v(vddpa_cell)))
+let vds_lv[28] = vecmax(abs(v(xdrv.strong_b) - v(vddpa_cell)))
+let vds_lv[29] = vecmax(abs(v(xdrv.strong_b)))
+let vds_lv[30] = vecmax(abs(v(xdrv.strong_en)))
+let vds_lv[31] = vecmax(abs(v(xdrv.strong_l) - v(vddpa_cell)))
+let vds_lv[32] = vecmax(abs(v(xdrv.strong_l)))
+let vds_lv[33] = vecmax(abs(v(xdrv.strong_ll) - v(vddpa_cell)))
+let vds_lv[34] = vecmax(abs(v(xdrv.strong_ll)))
+let vds_lv[35] = vecmax(abs(v(xdrv.strong_off)))
+let vds_lv[36] = vecmax(abs(v(xdrv.strong_on)))
+let vds_lv[37] = vecmax(abs(v(vddpa_cell) - v(vsec_cell)))
+let vds_hv = vector(6)
+let vds_hv[0] = vecmax(abs(v(xdrv.en_a) - v(vddpa_cell)))
+let vds_hv[1] = vecmax(abs(v(xdrv.en_a)))
+let vds_hv[2] = vecmax(abs(v(xdrv.shift) - v(vddpa_cell)))
+let vds_hv[3] = vecmax(abs(v(xdrv.shift)))
+let vds_hv[4] = vecmax(abs(v(xdrv.shift_b) - v(vddpa_cell)))
+let vds_hv[5] = vecmax(abs(v(xdrv.shift_b)))
 let vds_lv_v = vecmax(vds_lv)
 let vds_hv_v = vecmax(vds_hv)
 echo "vds_lv_v = $&vds_lv_v"

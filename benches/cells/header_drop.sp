@@ -1,8 +1,8 @@
-kiebal_header drop: gate at VSS, VSEC loaded by 60 mA
+kiebal_header drop: gate at VSS, VSEC loaded by 84 mA
 
 Vpa vddpa 0 {vdd}
 Rgate gate 0 1k
-Isec vsec 0 60m
+Isec vsec 0 84m
 
 * replica loads, near the drive's rhigh values
 Rcond cond 0 40k

@@ -1,14 +1,14 @@
 # Header gate ramp
 
-The 9 mm header (L = 0.3 um) has a gate of about 33 pF, and its whole current change lies within about 0.3 V of gate swing. We drive the gate in three phases, each set by where the gate sits relative to a replica of the header:
+The 11.25 mm header (L = 0.3 um) has a gate of about 41 pF, and its whole current change lies within about 0.3 V of gate swing. We drive the gate in three phases, each set by where the gate sits relative to a replica of the header:
 
 | Phase | Turn-on | Turn-off |
 |---|---|---|
 | Fast | 0.75 um NMOS pulls the gate down until cond rises (header near 5 mA at DC) | 15 um PMOS pulls the gate up until strong falls (near 300 mA of header saturation current) |
-| Slow | rppd from the gate to ground, about 0.7 mA | rppd from VDDPA to the gate, about 2 mA |
+| Slow | rppd from the gate to ground, about 1 mA | rppd from VDDPA to the gate, about 2.2 mA |
 | Finish | 8 um NMOS once strong rises (replica at about 100 mA) | 30 um PMOS once cond falls |
 
-In the slow phase the header's gate-drain capacitance holds the gate on a Miller plateau while VSEC moves, so VSEC slews at the slow-path current over that capacitance and the header current is the load plus the VSEC charging current. The turn-on ramp reaches its 90% point once the load current has grown to 90% of the final current less the charging current, which makes the 10 to 90% time roughly 0.9 VSEC / slew less the 3.8 ns of the 19 ohm load on the 200 pF VSEC decoupling. The turn-on finish waits until the gate has left the plateau, which happens only once VSEC is close to VDDPA, so the finish adds little current.
+In the slow phase the header's gate-drain capacitance holds the gate on a Miller plateau while VSEC moves, so VSEC slews at the slow-path current over that capacitance and the header current is the load plus the VSEC charging current. The turn-on ramp reaches its 90% point once the load current has grown to 90% of the final current less the charging current, which makes the 10 to 90% time roughly 0.9 VSEC / slew less the 2.9 ns of the 14.5 ohm load on the 200 pF VSEC decoupling. The turn-on finish waits until the gate has left the plateau, which happens only once VSEC is close to VDDPA, so the finish adds little current.
 
 Both detectors are L = 0.3 um replicas of the header whose drain is loaded by an rhigh, so each trips at a header current and not at a gate voltage. strong has two loads. The turn-on load is enabled by en through a gate that strong itself turns off, so strong latches high through the replica once it trips, and no current flows with the header on. The turn-off load is enabled by en_b. With the gate at VDDPA the replicas are off, so neither state has a DC path.
 
@@ -16,23 +16,23 @@ The fast-path gates are inverters with en (or en for the NMOS source) as their s
 
 ## Figures on the drawn header
 
-The figures below come from `signoff sim signoff/kiebal.toml header --corner C --samples 0` (C is tt, slow or fast), with the merged netlist of the drawn header (build/merged/kiebal_header.spice) and the drive from its schematic. The 10 to 90% ramps must lie within 5 to 10 ns, and VSEC should be within 2% about 20 ns after the on edge.
+The figures below come from `signoff sim signoff/kiebal.toml header --corner C --samples 0` (C is tt, slow or fast), with the merged netlist of the drawn 11.25 mm header (build/merged/kiebal_header.spice), the drive from its schematic and the bench loaded at 84 mA at fast (14.5 ohm). The 10 to 90% ramps must lie within 5 to 10 ns, and VSEC should be within 2% about 20 ns after the on edge.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| drop_mv | 33.2 | 30.8 | 33.2 |
-| ioff_ua | 0.055 | 0.002 | 3.45 |
-| ramp_on_ns | 6.78 | 8.42 | 5.59 |
-| ramp_off_ns | 6.80 | 5.56 | 5.51 |
-| vsec_settle_ns | 19.7 | 20.2 | 19.2 |
-| t_off_ns (off edge to 10% current) | 12.2 | 11.8 | 12.3 |
-| ihdr_peak_ma (load) | 66.8 (61.1) | 73.9 (58.1) | 71.6 (64.2) |
-| vddpa_peak_v | 1.204 | 1.144 | 1.266 |
-| vds_lv_v | 1.234 | 1.217 | 1.287 |
-| vds_hv_v | 1.614 | 1.555 | 1.649 |
-| iq_on_ua | 0.24 | 0.04 | 1.44 |
+| drop_mv | 34.8 | 32.3 | 34.8 |
+| ioff_ua | 0.067 | 0.001 | 4.27 |
+| ramp_on_ns | 6.78 | 8.39 | 5.70 |
+| ramp_off_ns | 6.98 | 5.75 | 6.08 |
+| vsec_settle_ns | 17.3 | 19.7 | 17.3 |
+| t_off_ns (off edge to 10% current) | 12.8 | 13.3 | 12.7 |
+| ihdr_peak_ma (load) | 89.7 (79.8) | 101.0 (75.9) | 88.8 (83.9) |
+| vddpa_peak_v | 1.207 | 1.147 | 1.267 |
+| vds_lv_v | 1.225 | 1.220 | 1.277 |
+| vds_hv_v | 1.604 | 1.545 | 1.642 |
+| iq_on_ua | 0.29 | 0.05 | 1.73 |
 
-With the replicas mismatched (`signoff sim signoff/kiebal.toml header --corner tt --samples 5`), ramp_on_ns reads 6.75 to 6.84 and ramp_off_ns 7.75 to 8.42 over the five samples. The header_drop cell row (`signoff sim signoff/kiebal_header.toml header_drop`) reads 32.4, 31.6 and 30.9 mV at tt, slow and fast.
+With the replicas mismatched (`signoff sim signoff/kiebal.toml header --corner tt --samples 5`), ramp_on_ns reads 6.74 to 6.83 and ramp_off_ns 6.79 to 7.30 over the five samples. The header_drop cell row at 84 mA (`signoff sim signoff/kiebal_header.toml header_drop`) reads 36.4, 35.5 and 34.7 mV at tt, slow and fast. doc/notes/header-current.md has the widening from 9 mm and the re-tuning that came with it. The figures and runs below, up to the end of "Re-tuning for the drawn header", are those of the 9 mm header on its 19 ohm (60 mA) load.
 
 The whole-circuit benches that exercise the drive were run at tt (step also at fast), with the drawn header and every other cell from its schematic. wake gives 16.7 ns. step gives 4.94 dB and an lv peak of 1.301 V. shutdown gives 1.248 V lv and 1.213 V on VDDPA. The three powerup benches give lv peaks of 1.306, 1.307 and 1.312 V (VDDPA first, VDDD first, both), each across an off header while VDDPA overshoots at the end of its ramp, with VSEC below 0.2 uV. Every one of those rows is met at tt. The step bench at fast misses its lv row with this drive and with the previous one, as described in "Disabled header at fast in the step bench".
 
@@ -79,11 +79,11 @@ cond dipped 70 mV below ground during the pre-swing at the fast corner, putting 
 
 The first strong detector was a ratioed inverter of a 2 um replica against a 2 um NMOS at L = 0.5 um, both on the gate. Its NMOS sits near threshold at that gate level, so it tripped at about 62 mA of header capability at the slow corner and 225 mA at the fast corner. The replica with rhigh loads fixed the spread.
 
-At the slow corner en rose 2.2 ns after the on edge, most of it the rise of the hv PMOS side of the latch. The enable buffer now starts from shift_b, which the hv NMOS pulls down. The larger hv NMOS couples the on edge into the latch nodes, which swing 0.2 to 0.4 V outside the rails (vds_hv_v 1.65 V against 3.6 V). That also appears as gate-source voltage on the first enable inverter, but no lv Vds is affected.
+At the slow corner en rose 2.2 ns after the on edge, most of it the rise of the hv PMOS side of the latch. The enable buffer now starts from shift_b, which the hv NMOS pulls down. The larger hv NMOS couples the on edge into the latch nodes, which swing 0.2 to 0.4 V outside the rails (vds_hv_v 1.65 V against 3.6 V). No lv Vds is affected, but the thin-oxide first enable inverter had up to 1.67 V across its gate, so it is now thick oxide (doc/notes/header-enable-oxide.md).
 
 ## Trade-offs and open points
 
 - The turn-off now takes about 12 ns from the off edge to 10% current, against 5.7 to 8.4 ns before, because the pre-swing is half as strong and stops earlier. The control cell waits for VSEC anyway, and shutdown and step at tt still pass.
-- The slow corner settles at 20.2 ns, 0.2 ns over the aim. Run 6 settles in 18.6 ns there but leaves the fast turn-on ramp at 5.10 ns, so we gave up the settling for ramp margin.
-- ramp_off_ns at fast (6.25) and slow (6.57) has about 1.2 ns of margin. At fast it is set by the slow pull-up alone.
+- With the 9 mm header the slow corner settled at 20.2 ns, 0.2 ns over the aim. The 11.25 mm header with its faster slow path settles in 19.7 ns there.
+- ramp_off_ns at slow (5.75) and ramp_on_ns at fast (5.70) have about 0.7 ns of margin, and so do both ramps at ss, 1.14 V, 85 C (9.50 and 9.32 ns). The 5 to 10 ns window holds a ratio of two, and the turn-on ramp spans 1.67 over the corners and crossings.
 - cond rises well after its DC trip. A faster cond detector would need a wider replica in kiebal_header, so we kept the pre-swing small instead.
