@@ -19,10 +19,10 @@ Rin on_src on 1k
 Xhdr vddpa_cell vsec_cell gate cond strong 0 kiebal_header
 Xdrv on gate cond strong vddpa_cell vddd 0 kiebal_header_drive
 
-* section load, 60 mA at full VSEC
+* section load, 84 mA at full VSEC at the fast corner, as pa draws
 Vhdr vsec_cell vsec 0
 Xcsec vsec 0 cap_cmim w=365u l=365u
-Rload vsec 0 19
+Rload vsec 0 14.5
 
 .control
 set num_threads=1
