@@ -33,8 +33,8 @@ WHOLE_STOP = 40e-9
 TEMPERATURES = (-40.0, 27.0, 85.0)
 SUPPLIES = (1.14, 1.20, 1.26)
 
-# DC source currents of the header run, near the section's 75 mA
-HEADER_CURRENT = 0.06
+# DC source current of the header run, within the 75 to 84 mA that pa reads for a section
+HEADER_CURRENT = 0.08
 
 
 class BenchError(Exception):

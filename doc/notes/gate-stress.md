@@ -21,4 +21,4 @@ The project's rows hold |Vgs| and |Vgd| to the specification's device limits, 1.
 
 Every hv gate voltage stayed under 2.31 V. The power-up misses are the rail overshoot that the Vds rows already show for 10 ns ramps (doc/notes/powerup-supply-ramp.md). With 50 ns ramps every gate row holds, the closest at 1.3165 V (a driver's output devices, with nor_out kicked 34 mV below ground).
 
-The two circuit faults and their mends are in doc/notes/header-drive-enable.md (the enable inverter) and doc/notes/stage-clamp.md (the clamp).
+The two circuit faults and their mends are in doc/notes/header-enable-oxide.md (the enable inverter) and doc/notes/stage-clamp.md (the clamp).
