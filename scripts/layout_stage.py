@@ -34,9 +34,32 @@ TIE_LEFT = (-1.5, -0.8)
 TIE_RIGHT = (85.4, 86.1)
 THICK_OXIDE_BOTTOM = 7.5 + LIFT
 BUS = (85.2, 88.2)
-CLAMP_ORIGIN = (95.4, 1.5)
-BIAS_ORIGIN = (97.0, 25.0)
-BOOT_ORIGIN = (101.0, -1.8)
+
+# clamp: a thick-oxide PMOS of CLAMP_FINGERS fingers CLAMP_FINGER um wide at the pmosHV PCell's
+# 0.78 um pitch, drawn in its own frame and placed turned by 90 degrees, with its drains towards
+# the bus. The two thin-oxide PMOS that keep its n-well at the higher of vddpa and cgate sit in
+# the same n-well past the row's end, outside the thick oxide.
+# 800 um at L = 0.4 um as in the schematic (23 ohm at ss, -40 C, doc/notes/stage-clamp.md); fingers
+# of 16 um keep every part of the p+ active within 20 um of the n-well tie (LU.a)
+CLAMP_FINGERS = 50
+CLAMP_FINGER = 16.0
+CLAMP_PITCH = 0.78
+CLAMP_L = 0.4
+# the two well PMOS, 2 um each (doc/notes/stage-clamp.md)
+WELL_PMOS_W = 2.0
+# frame: n-well tie, drain plate and the Metal3 band into the bus, above the fingers
+TIE = (CLAMP_FINGER + 0.75, CLAMP_FINGER + 1.45)
+DRAIN_PLATE = (CLAMP_FINGER + 1.65, CLAMP_FINGER + 2.35)
+DRAIN_BAND_TOP = CLAMP_FINGER + 3.35
+CLAMP_LAST = 0.15 + CLAMP_PITCH * CLAMP_FINGERS
+WELL_PMOS_X = (CLAMP_LAST + 2.5, CLAMP_LAST + 5.5)
+WELL_PMOS_Y = CLAMP_FINGER - 2.0
+CLAMP_WELL_END = WELL_PMOS_X[1] + 1.42
+# the drain band overlaps the bus by 0.1 um
+CLAMP_ORIGIN = (BUS[1] - 0.1 + DRAIN_BAND_TOP, 1.5)
+BIAS_ORIGIN = (CLAMP_ORIGIN[0] + 5.6, CLAMP_ORIGIN[1] + 3.0)
+BOOT_ORIGIN = (CLAMP_ORIGIN[0] + 8.6, -1.8)
+PLATE_SPLIT = (27.9, 31.5)
 VSS_BAR = (-5.2, -2.7)
 GATE_STRAP = (-2.4, -0.3)
 COLLECTOR = (6.4 + LIFT, 8.6 + LIFT)
@@ -193,32 +216,56 @@ def switch_cell(device):
     return cell
 
 
-def clamp_cell(device):
-    """The clamp PMOS in its own frame: drains (cgate) up to the n-well tie, sources (vddpa)
-    down across the gate bar to the vddpa bar. It is placed turned by 90 degrees."""
+def clamp_cell(device, well_pmos):
+    """The clamp PMOS in its own frame: drains (cgate) up across the n-well tie to the drain
+    plate, sources (vddpa) down across the gate bar to the vddpa bar. Past the row's end, in the
+    same n-well, two thin PMOS hold the well (the tie) at the higher of vddpa and cgate. It is
+    placed turned by 90 degrees."""
     cell = gdstk.Cell("kiebal_stage_clamp")
     cell.add(gdstk.Reference(device))
-    strips = [0.15 + 0.51 * i for i in range(41)]
-    polys = [0.34 + 0.51 * j for j in range(40)]
-    fingers(cell, strips, polys, 0.13, set(range(0, 41, 2)), -2.75, 6.3)
+    count = CLAMP_FINGERS
+    strips = [0.15 + CLAMP_PITCH * i for i in range(count + 1)]
+    polys = [0.34 + CLAMP_PITCH * j for j in range(count)]
+    fingers(cell, strips, polys, CLAMP_L, set(range(0, count + 1, 2)), -2.75, DRAIN_PLATE[1], CLAMP_FINGER)
+    rect(cell, "ThickGateOx", -1.0, -1.0, strips[-1] + 1.0, TIE[1] + 0.4)
 
-    # n-well tie on cgate, along the drain side
-    rect(cell, "NWell", -0.31, -0.31, 21.01, 6.6)
-    rect(cell, "Activ", 0, 5.6, 20.7, 6.3)
-    rect(cell, "Metal1", 0, 5.6, 20.7, 6.3)
-    for i in range(1, 41, 2):
-        rect(cell, "Metal1", strips[i] - 0.105, 5.0, strips[i] + 0.105, 5.6)
-    grid(cell, "Cont", 0.07, 5.67, 20.63, 6.23)
-    rect(cell, "Metal2", 0, 5.6, 20.7, 6.3)
-    vias(cell, "Via1", 0, 5.6, 20.7, 6.3)
-    rect(cell, "Metal3", 0, 5.6, 20.7, 7.3)
-    vias(cell, "Via2", 0, 5.6, 20.7, 6.3)
+    # n-well tie on the well net, along the drain side; the drains cross it on Metal2
+    rect(cell, "NWell", -0.62, -0.62, CLAMP_WELL_END, TIE[1] + 0.65)
+    rect(cell, "Activ", 0, TIE[0], strips[-1] + 0.15, TIE[1])
+    grid(cell, "Cont", 0.07, TIE[0] + 0.07, strips[-1] + 0.08, TIE[1] - 0.07)
+    rect(cell, "Metal1", 0, TIE[0], WELL_PMOS_X[1] + 0.765, TIE[1])
+
+    # drain plate, and the Metal3 band that runs into the bus
+    right = WELL_PMOS_X[1] + 0.6
+    rect(cell, "Metal2", 0, DRAIN_PLATE[0], right, DRAIN_PLATE[1])
+    rect(cell, "Metal3", 0, DRAIN_PLATE[0], right, DRAIN_BAND_TOP)
+    vias(cell, "Via2", 0, DRAIN_PLATE[0], right, DRAIN_PLATE[1])
 
     # vddpa bar
-    rect(cell, "Metal2", -0.3, -4.7, 21.0, -2.7)
+    rect(cell, "Metal2", -0.3, -4.7, WELL_PMOS_X[1] + 1.65, -2.7)
+
+    # well PMOS: a (source vddpa, gate cgate) and b (source cgate, gate vddpa), drains on the tie
+    for x, source_up in ((WELL_PMOS_X[0], False), (WELL_PMOS_X[1], True)):
+        y = WELL_PMOS_Y
+        cell.add(gdstk.Reference(well_pmos, (x, y)))
+        for strip in (0.15, 0.66):
+            rect(cell, "Metal1", x + strip - 0.105, y, x + strip + 0.105, y + WELL_PMOS_W)
+        grid(cell, "Via1", x + 0.055, y + 0.1, x + 0.245, y + WELL_PMOS_W - 0.1)
+        rect(cell, "Metal1", x + 0.555, y + WELL_PMOS_W - 0.1, x + 0.765, TIE[0] + 0.1)
+        # gate head under the finger, carried aside to a Via1
+        rect(cell, "GatPoly", x + 0.255, y - 0.70, x + 0.555, y - 0.18)
+        rect(cell, "Cont", x + 0.325, y - 0.52, x + 0.485, y - 0.36)
+        rect(cell, "Metal1", x + 0.255, y - 0.60, x + 1.35, y - 0.30)
+        grid(cell, "Via1", x + 1.08, y - 0.545, x + 1.27, y - 0.355)
+        if source_up:
+            rect(cell, "Metal2", x, y, x + 0.3, DRAIN_PLATE[1])
+            rect(cell, "Metal2", x + 1.0, -2.7, x + 1.35, y - 0.30)
+        else:
+            rect(cell, "Metal2", x, -2.7, x + 0.3, y + WELL_PMOS_W)
+            rect(cell, "Metal2", x + 1.0, y - 0.60, x + 1.35, DRAIN_PLATE[1])
 
     # gate strap, carried down to the switch's gate strap
-    stack(cell, "Metal3", "Metal5", -4.0, -2.4, 20.8, -0.3)
+    stack(cell, "Metal3", "Metal5", -4.0, -2.4, strips[-1] + 0.4, -0.3)
     return cell
 
 
@@ -270,7 +317,9 @@ def draw(folder):
         "kiebal_stage_sw": ("nmos", {"w": f"{SWITCH_FINGER * SWITCH_FINGERS:.6g}u", "l": "0.13u",
                                      "ng": SWITCH_FINGERS}),
         "kiebal_stage_cascode": ("nmosHV", {"w": "250u", "l": "0.45u", "ng": 50}),
-        "kiebal_stage_clamp_pmos": ("pmos", {"w": "200u", "l": "0.13u", "ng": 40}),
+        "kiebal_stage_clamp_pmos": ("pmosHV", {"w": f"{CLAMP_FINGER * CLAMP_FINGERS:.6g}u", "l": f"{CLAMP_L:g}u",
+                                               "ng": CLAMP_FINGERS}),
+        "kiebal_stage_well_pmos": ("pmos", {"w": f"{WELL_PMOS_W:g}u", "l": "0.13u", "ng": 1}),
         "kiebal_stage_boot": ("cmim", {"w": "63u", "l": "63u"}),
         "kiebal_stage_bias": ("rppd", {"w": "1u", "l": "20u", "b": 0}),
     }, folder)
@@ -309,7 +358,7 @@ def draw(folder):
 
     # ties closing a second ring around the clamp's n-well
     clamp_tie = (CLAMP_ORIGIN[0] + 3.5, CLAMP_ORIGIN[0] + 4.2)
-    clamp_top = CLAMP_ORIGIN[1] + 21.7
+    clamp_top = CLAMP_ORIGIN[1] + CLAMP_WELL_END + 0.7
     tie(top, taken, TIE_RIGHT[1], -4.9, clamp_tie[1], -3.0)
     tie(top, taken, clamp_tie[0], -3.0, clamp_tie[1], clamp_top + 0.7)
     tie(top, taken, TIE_RIGHT[1], clamp_top, clamp_tie[0], clamp_top + 0.7)
@@ -329,24 +378,28 @@ def draw(folder):
         rect(top, metal, clamp_strap - 0.5, GATE_STRAP[0], clamp_strap + 0.5, GATE_STRAP[1])
     rect(top, "Metal5", clamp_strap - 0.5, GATE_STRAP[0], BOOT_ORIGIN[0], GATE_STRAP[1])
 
-    # cgate bus beside the block, up to the capacitor's top plate
+    # cgate bus beside the block, up to the capacitor's top plate on two TopMetal1 plates, each
+    # under 30 um across (Slt.c.TM1)
     stack(top, "Metal3", "Metal5", BUS[0], CLAMP_ORIGIN[1], BUS[1], last - 0.3)
-    rect(top, "TopMetal1", BUS[0], BOOT_ORIGIN[1], BOOT_ORIGIN[0], BOOT_ORIGIN[1] + 63.0)
-    vias(top, "TopVia1", BUS[0], CLAMP_ORIGIN[1], BUS[1], last - 0.3)
+    for y0, y1 in ((BOOT_ORIGIN[1], PLATE_SPLIT[0]), (PLATE_SPLIT[1], BOOT_ORIGIN[1] + 63.0)):
+        rect(top, "TopMetal1", BUS[0], y0, BOOT_ORIGIN[0], y1)
+        vias(top, "TopVia1", BUS[0], max(y0, CLAMP_ORIGIN[1]), BUS[1], min(y1, last - 0.3))
 
     # clamp, turned so that its drains face the bus
-    top.add(gdstk.Reference(clamp_cell(devices["kiebal_stage_clamp_pmos"]), CLAMP_ORIGIN, rotation=math.pi / 2))
+    top.add(gdstk.Reference(clamp_cell(devices["kiebal_stage_clamp_pmos"], devices["kiebal_stage_well_pmos"]),
+                            CLAMP_ORIGIN, rotation=math.pi / 2))
 
-    # bias resistor from the vddpa bar to the bus
+    # bias resistor beside the vddpa bar: its lower end on the bar, its upper end up to the cgate
+    # plate on TopMetal1
     bias_x, bias_y = BIAS_ORIGIN
     top.add(gdstk.Reference(devices["kiebal_stage_bias"], BIAS_ORIGIN))
     vddpa_x = (CLAMP_ORIGIN[0] + 2.7, CLAMP_ORIGIN[0] + 4.7)
-    rect(top, "Metal2", vddpa_x[0], CLAMP_ORIGIN[1], vddpa_x[1], bias_y - 0.1)
-    rect(top, "Metal2", bias_x - 0.1, bias_y - 0.75, vddpa_x[1], bias_y + 0.2)
+    rect(top, "Metal2", vddpa_x[1] - 0.2, bias_y - 0.75, bias_x + 1.1, bias_y + 0.2)
     grid(top, "Via1", bias_x + 0.07, bias_y - 0.375, bias_x + 0.93, bias_y - 0.185)
-    rect(top, "Metal2", BUS[0], bias_y + 19.9, bias_x + 1.1, bias_y + 20.75)
+    rect(top, "Metal2", bias_x - 0.2, bias_y + 19.9, bias_x + 1.2, bias_y + 21.3)
     grid(top, "Via1", bias_x + 0.07, bias_y + 20.185, bias_x + 0.93, bias_y + 20.375)
-    vias(top, "Via2", BUS[0], bias_y + 19.9, BUS[1], bias_y + 20.75)
+    stack(top, "Metal2", "Metal5", bias_x - 0.2, bias_y + 19.9, bias_x + 1.2, bias_y + 21.3)
+    vias(top, "TopVia1", bias_x - 0.2, bias_y + 19.9, bias_x + 1.2, bias_y + 21.3)
 
     # bootstrap capacitor, bottom plate on gate and top plate on cgate
     top.add(gdstk.Reference(devices["kiebal_stage_boot"], BOOT_ORIGIN))

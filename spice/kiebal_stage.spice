@@ -34,11 +34,25 @@ Xc11 drain cgate mid vss sg13_hv_nmos w=250u l=0.45u ng=50
 Xboot cgate gate cap_cmim w=63u l=63u
 
 * clamp
-* Holds the gate at VDDPA through the off phase, where the drain swing couples in. Its n-well
-* rides on the lifted gate so no junction conducts.
-* 200 um: about 10 ohm at tt (Ron x W 2019 ohm um, tables/mos_summary.csv), to absorb the
-* drain's Cgd current of about 20 mA in the off phase within 0.2 V
-Xclamp cgate gate vddpa cgate sg13_lv_pmos w=200u l=0.13u ng=40
+* Holds the gate at VDDPA through the off phase, where the drain swing couples in. Its gate is
+* at 0 V then, while its drain (cgate) rides at VDDPA plus the drain's kick: 1.36 to 1.40 V at
+* fast (pa, restart_one), over the thin oxide's 1.32 V, so it is thick oxide.
+* 800 um at L = 0.4 um, 50 fingers of 16 um: 23 ohm at ss, -40 C and 1.14 V (18.7 kohm um from a
+* single-device run, doc/notes/stage-clamp.md), 17 ohm at tt. The stage bench's lift and current
+* are largest between 800 and 1200 um; 800 um has the smaller gate, 1.5 pF (1.87 fF/um at ss,
+* -40 C), and keeps driver_delay at 143.1 ps at slow (driver bench).
+Xclamp cgate gate vddpa well sg13_hv_pmos w=800u l=0.4u ng=50
+
+* clamp well
+* The well follows the higher of VDDPA and cgate: Xwa pulls it to VDDPA when cgate falls below
+* VDDPA (by up to 0.63 V on wake at fast), Xwb to cgate when the lift takes cgate above it. The
+* largest forward bias of the clamp's junctions is 0.20 V on pa and 0.43 V on wake at fast, where
+* both junctions pass under 0.1 uA, against 0.36 and 0.52 V with the well on cgate.
+* 2 um each: 10 um held the junctions within the same 0.13 V on the stage bench and gained only
+* 0.03 to 0.05 V on wake (doc/notes/stage-clamp.md). Their gates see at most the 0.63 V between
+* VDDPA and cgate.
+Xwa well cgate vddpa well sg13_lv_pmos w=2u l=0.13u ng=1
+Xwb well vddpa cgate well sg13_lv_pmos w=2u l=0.13u ng=1
 
 * bias
 * 5 kohm sets the DC level at start-up and leaks nothing while the section is off

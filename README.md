@@ -103,6 +103,6 @@ The run times below are wall-clock times of single ngspice runs (one thread each
 | stage, driver, header, ctrl | 2.5 to 480 ns | 3 to 22 s |
 | model (block runs, model, two 40 ns transistor runs) | | 250 to 266 s |
 
-Three planted faults are caught. tests/faults/shared_input_leg.patch feeds both drivers of each section from RFIN_P, and function_tt then fails (signoff/kiebal.toml). tests/faults/clamp_gate_vss.patch ties the stage's clamp gate to VSS in the schematic and the layout alike, so LVS still matches, and stage_current then fails at slow, with 96.9 mA against 110 mA (signoff/kiebal.toml). tests/faults/header_replica_via.patch leaves out the Via1 cuts of the header's replica drains in the layout script, and LVS then fails (signoff/kiebal_header.toml). KIEBAL has no synthesised logic, since its sequencing is transistor logic in the control, header drive and driver cells, so it has no logic bench, flow or logic fault.
+Three planted faults are caught. tests/faults/shared_input_leg.patch feeds both drivers of each section from RFIN_P, and function_tt then fails (signoff/kiebal.toml). tests/faults/clamp_gate_vss.patch ties the stage's clamp gate to VSS in the schematic and the layout alike, so LVS still matches, and stage_current then fails at slow, with 101.2 mA against 110 mA (signoff/kiebal.toml). tests/faults/header_replica_via.patch leaves out the Via1 cuts of the header's replica drains in the layout script, and LVS then fails (signoff/kiebal_header.toml). KIEBAL has no synthesised logic, since its sequencing is transistor logic in the control, header drive and driver cells, so it has no logic bench, flow or logic fault.
 
 Listed in signoff/pending, each with its recorded attempts: the power-up lv peaks at fast (1.375 to 1.378 V, the rails overshooting at the end of the bench's 10 ns ramps, doc/notes/powerup-supply-ramp.md), the driver's own row in its analog configuration (171.1 ps on Magic's per-finger netlist, against 142.3 ps on the merged one, a 'tool:' row), and the two cells that stay schematic. The stage current at the hot, low-supply crossings, listed in the previous revision, is met since the switch was widened to 1099 um (doc/notes/stage-current-hot.md, doc/crossings.md).

@@ -18,7 +18,7 @@ Unless a figure names another run, it comes from the sign-off run of this revisi
  VDDD (3 nF, damped): drivers, control and header drive
 ```
 
-Each section is one lattice LC balun (Z0 = 75 ohm) driven by a differential pair of cascoded Class E stages. A stage is a 1099 um sg13_lv_nmos switch under a 3 mm sg13_hv_nmos cascode, whose gate is biased from VDDPA, clamped there in the off phase and lifted about 0.4 V in the on phase by a bootstrap capacitor from the switch gate. The balun's shunt elements are merged into each drain's feed coil from VSEC (3.5 nH at A, 1.44 nH at B), and the two baluns current-combine at RFOUT, where each drain sees Z0^2 / (2 N R_L), 28 ohm with both sections on (Reynaert and Steyaert, "A 2.45-GHz 0.13-um CMOS PA With Parallel Amplification", sections II and III). Each section's VSEC comes through its own thin-oxide PMOS header. A disabled section holds its four switches on, so its balun becomes a tank of 280 to 412 ohm across RFOUT (`make ac`, ac_disabled bench).
+Each section is one lattice LC balun (Z0 = 75 ohm) driven by a differential pair of cascoded Class E stages. A stage is a 1099 um sg13_lv_nmos switch under a 3 mm sg13_hv_nmos cascode, whose gate is biased from VDDPA, clamped there in the off phase by a thick-oxide PMOS, whose n-well two small PMOS hold at the higher of VDDPA and the cascode gate, and lifted about 0.4 V in the on phase by a bootstrap capacitor from the switch gate. The balun's shunt elements are merged into each drain's feed coil from VSEC (3.5 nH at A, 1.44 nH at B), and the two baluns current-combine at RFOUT, where each drain sees Z0^2 / (2 N R_L), 28 ohm with both sections on (Reynaert and Steyaert, "A 2.45-GHz 0.13-um CMOS PA With Parallel Amplification", sections II and III). Each section's VSEC comes through its own thin-oxide PMOS header. A disabled section holds its four switches on, so its balun becomes a tank of 280 to 412 ohm across RFOUT (`make ac`, ac_disabled bench).
 
 ## Pins
 

@@ -116,3 +116,42 @@ Attempt 3 was taken. The switch keeps 140 fingers, each 7.85 um in place of 5 um
 | restart_vds_lv, fast (V) | at most 1.32 | 1.308 | 1.311 | signoff run --only spec |
 
 The drawn cell gives a little more current than the merged estimate (114.9 against 113.7 mA at slow_hot), and every row of the specification still holds at the three corners, the power-up rows aside, which were open before and are unchanged in cause (doc/notes/powerup-supply-ramp.md). The closest new margin is the lv peak with one section off at fast, 1.315 V against 1.32 V. The stage current row is met at every crossing, so it has left signoff/pending.
+
+## The stack current against the switch's peak in pa
+
+The pa bench now prints the peak channel current of each stage's switch over both sections, 20 to 40 ns (istage_a_peak_ma, istage_b_peak_ma), and the stage_current row is to be restated on 1.3 times the largest of them over tt, slow and fast. With the thick-oxide clamp of doc/notes/stage-clamp.md, on the drawn and extracted stage (`signoff sim signoff/kiebal.toml pa --corner C --samples 0`, `signoff sim signoff/kiebal.toml stage --corner tt,slow,fast --samples 0`, `signoff sim crossings/kiebal.toml stage --corner slow_hot,fast_hot_low --samples 0`):
+
+| Figure | tt | slow | fast | slow_hot | fast_hot_low |
+|---|---|---|---|---|---|
+| istage_a_peak_ma (mA) | 102.4 | 82.3 | 135.5 | 73.0 | 105.2 |
+| istage_b_peak_ma (mA) | 97.5 | 91.9 | 125.2 | 81.4 | 96.7 |
+| Drain at the peak, stage A of section 1 (V) | 1.80 | 0.16 | 2.14 | | |
+| Peak while the drain is under 0.5 V, A / B (mA) | 87.6 / 91.7 | 82.3 / 91.9 | 89.8 / 88.4 | | |
+| stage_current, i_stack_03_ma (mA) | 160.4 | 169.9 | 149.9 | 118.2 | 129.0 |
+| stage_lift (V) | 0.371 | 0.463 | 0.288 | 0.429 | 0.279 |
+| pout (dBm) | 19.40 | 18.94 | 19.54 | 18.10 | 18.31 |
+| drain_eff (%) | 44.5 | 45.5 | 42.2 | 40.2 | 41.5 |
+
+The crossings' pa figures come from `signoff sim crossings/kiebal.toml pa --corner slow_hot,fast_hot_low --samples 0`; with the thin clamp they read 18.07 and 18.19 dBm, 40.3 and 40.9%.
+
+1.3 times the largest peak, 135.5 mA at fast, is 176.2 mA, which the stack misses at every corner. The largest peak is not the conduction current that the stage bench forces. At tt and fast it comes at the switch's turn-on, with the drain still at 1.8 to 2.4 V and the switch gate halfway up (0.69 V at fast), when the switch discharges the drain and midpoint capacitance through a stack in saturation: the stages switch without zero voltage across them (the loss budget of the design review). While the drain is under 0.5 V, which is where the stage bench holds the stack (0.1 to 0.3 V), the largest channel current is 82 to 92 mA at the three corners, as the review read at the drain terminals. At slow the drain has nearly settled before turn-on, and the peak is the conduction peak.
+
+## Attempts on 1.3 times the pa peak
+
+Each attempt changed one part of the stage in the scratch copy described above (the merged extraction of the drawn stage with the line changed, a scaled device's ad, as, pd and ps scaled with w, and the schematic with the same change), and ran the stage bench at the five corners, the driver bench at slow and pa at fast, where the peak is largest. A bold figure misses its row; "1.3 x peak" is 1.3 times the larger of the two peaks that pa printed at fast with the same change.
+
+| Figure | Drawn (hv clamp) | 1: switch 1600 um | 2: cascode 4 mm | 3: bootstrap 9.6 pF | 4: switch 1600 um and bootstrap 9.6 pF |
+|---|---|---|---|---|---|
+| stage_current, slow_hot / fast_hot_low (mA) | 118.2 / 129.0 | 132.0 / 143.2 | 131.1 / 141.0 | 131.1 / 147.9 | 148.6 / 166.9 |
+| stage_current, tt / slow / fast (mA) | 160.4 / 169.9 / 149.9 | 179.6 / 195.2 / 167.0 | 175.5 / 184.7 / 165.3 | 181.2 / 187.8 / 170.2 | 206.5 / 220.9 / 192.5 |
+| stage_lift, fast / fast_hot_low (V) | 0.288 / 0.279 | 0.278 / 0.269 | **0.185 / 0.188** | 0.447 / 0.419 | 0.436 / 0.408 |
+| istage_a / istage_b peak, pa at fast (mA) | 135.5 / 125.2 | 149.2 / 137.8 | not run | 137.1 / 126.9 | 150.3 / 138.9 |
+| 1.3 x peak (mA) | 176.2 | 194.0 | | 178.2 | 195.4 |
+| Pout / drain efficiency, pa at fast (dBm / %) | 19.54 / 42.2 | 19.70 / 41.4 | | 19.89 / 41.7 | 20.06 / 40.8 |
+| vds_hv_v, pa at fast (V) | 2.28 | 2.38 | | 2.34 | 2.46 |
+| pdc_dd_mw, pa at fast (mW) | 159.1 | 168.2 | | 181.1 | 190.2 |
+| driver_delay, slow (ps) | 143.1 | 144.8 | | 143.0 | 144.5 |
+
+Every attempt raises the stack current, and every one but the bootstrap capacitor raises the peak it is judged against by about as much. A wider switch discharges the drain faster at turn-on, so attempt 1 gains 13.8 mA at slow_hot and moves 1.3 times the peak up by 17.8 mA. The cascode of attempt 2 misses stage_lift at fast, as in the earlier attempt with the 700 um switch, and was not run in pa. The larger bootstrap capacitor (attempt 3) gains 12.9 mA at slow_hot for 2.0 mA more of 1.3 times the peak, at 22 mW more from VDDD. Attempt 4 comes nearest, at 148.6 mA against 195.4 mA at slow_hot, with 31 mW more from VDDD and a drain efficiency 1.4 points lower at fast.
+
+No attempt brings the stack to 1.3 times the pa peak at any corner, and the stage stays as drawn: a stiffer stack only moves the target. The row as it stands (110 mA) holds at every corner and both crossings. A row on the conduction current, 1.3 times the largest peak while the drain is under 0.5 V (91.9 mA, slow), would ask for 119.5 mA, which the drawn stage meets except at slow_hot (118.2 mA); the bootstrap capacitor of attempt 3 would meet it there too (131.1 mA).

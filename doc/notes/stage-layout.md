@@ -30,3 +30,7 @@ After the change `signoff run signoff/kiebal_stage.toml` ends in SIGNOFF PASS wi
 ## The wider switch
 
 The stage current at ss, 85 C and 1.14 V called for a switch of about 1100 um (doc/notes/stage-current-hot.md). 220 fingers of 5 um at the 0.51 um pitch would span 112 um, wider than the 84.6 um cascode block, so the switch keeps its 140 fingers and each grows from 5 to 7.85 um (1099 um in all). The layout script takes the finger height as SWITCH_FINGER, and the tie strip, the mid collector, the cascode rows and the thick-oxide edge move up by the 2.85 um difference. The switch's straps keep their widths: each strip still serves two of the 140 fingers, so the DC current per strip stays 0.9 mA. The cell's outline is set by the bootstrap capacitor, so its area stays 11430 um2. `signoff run signoff/kiebal_stage.toml` passed DRC and LVS on the first drawing, with stage_ron met.
+
+## The thick-oxide clamp
+
+The clamp became an 800 um sg13_hv_pmos with its own n-well net, held by two 2 um PMOS (doc/notes/stage-clamp.md). It is drawn as one pmosHV PCell of 50 fingers of 16 um at the PCell's 0.78 um pitch, turned by 90 degrees as before, in a column between the cgate bus and the bootstrap capacitor that is 19 um wider than the old one; the two well PMOS sit past the row's end in the same n-well, outside the thick oxide. The n-well tie runs along the drain side on its own net, and the drains cross it on Metal2 into a plate and a Metal3 band into the bus. The bias resistor moved beside the VDDPA bar and reaches the cgate plate on TopMetal1 through a via stack. The first drawing, with 40 fingers of 20 um, failed NW.e1, LU.a and Slt.c.TM1; the causes and fixes are in doc/notes/stage-clamp.md. The cell grows from 11430 to 12439 um2, and `signoff run signoff/kiebal_stage.toml` ends in SIGNOFF PASS.
