@@ -14,6 +14,14 @@ Xls_n2 shift on_b vss vss sg13_hv_nmos w=8u l=0.45u
 Xls_p1 shift_b shift vddpa vddpa sg13_hv_pmos w=1u l=0.4u
 Xls_p2 shift shift_b vddpa vddpa sg13_hv_pmos w=1u l=0.4u
 
+* power-up preset
+* With VDDPA first, on and on_b both sit at 0 V until VDDD arrives, so neither latch NMOS
+* conducts and the latch wakes wherever its PMOS leakage puts it. 40 fF (cap_cmim, 1.5 fF/um2)
+* holds shift low through the ramp, so shift_b follows VDDPA and en stays low. Without it a
+* 50 ns VDDPA ramp at fast let en reach 0.8 V, the header charged VSEC to 0.31 V, and the held
+* switches then rang VSEC to -0.06 V, 1.32 V across the header (powerup_pa_first_50ns).
+Xpreset shift vss cap_cmim w=5.2u l=5.2u
+
 * enable buffer on VDDPA
 * Taken from shift_b, which the NMOS pulls down, because the turn-on then skips the slow
 * rise of the hv PMOS side (2 ns at ss, -40 C).
