@@ -67,6 +67,7 @@ On the drawn, extracted and merged stage (`signoff sim signoff/kiebal.toml BENCH
 | Clamp \|Vgd\|, pa / restart / restart_one / wake, fast (V) | 3.6 (hv) | 1.362 / 1.363 / 1.395 / 1.296 (lv) | 1.388 / 1.388 / 1.420 / 1.260 |
 | Source to well, pa / restart_one / wake, fast (V) | | 0.36 / 0.45 / 0.52 | 0.09 / 0.13 / 0.43 |
 | Drain to well, pa / restart_one / wake, fast (V) | | 0 | 0.16 / 0.18 / 0.41 |
+| Source to well / drain to well, wake at slow (V) | | 0.59 / 0 (design review, not rerun) | 0.49 / 0.49 |
 | pout, tt / slow / fast (dBm) | at least 17 | 19.34 / 18.92 / 19.41 | 19.40 / 18.94 / 19.54 |
 | drain_eff, tt / slow / fast (%) | at least 30 | 44.3 / 45.8 / 41.3 | 44.5 / 45.5 / 42.2 |
 | stage_lift, tt / slow / fast (V) | at least 0.25 | 0.359 / 0.437 / 0.274 | 0.371 / 0.463 / 0.288 |
