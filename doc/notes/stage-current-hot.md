@@ -117,9 +117,9 @@ Attempt 3 was taken. The switch keeps 140 fingers, each 7.85 um in place of 5 um
 
 The drawn cell gives a little more current than the merged estimate (114.9 against 113.7 mA at slow_hot), and every row of the specification still holds at the three corners, the power-up rows aside, which were open before and are unchanged in cause (doc/notes/powerup-supply-ramp.md). The closest new margin is the lv peak with one section off at fast, 1.315 V against 1.32 V. The stage current row is met at every crossing, so it has left signoff/pending.
 
-## The stack current against the switch's peak in pa
+## The stack current against the switch's peak in pa (first probe)
 
-The pa bench now prints the peak channel current of each stage's switch over both sections, 20 to 40 ns (istage_a_peak_ma, istage_b_peak_ma), and the stage_current row is to be restated on 1.3 times the largest of them over tt, slow and fast. With the thick-oxide clamp of doc/notes/stage-clamp.md, on the drawn and extracted stage (`signoff sim signoff/kiebal.toml pa --corner C --samples 0`, `signoff sim signoff/kiebal.toml stage --corner tt,slow,fast --samples 0`, `signoff sim crossings/kiebal.toml stage --corner slow_hot,fast_hot_low --samples 0`):
+A first probe of the pa bench printed the peak channel current of each stage's switch over both sections, 20 to 40 ns (istage_a_peak_ma, istage_b_peak_ma), and the stage_current row was to be restated on 1.3 times the largest of them over tt, slow and fast. The figures in this section and the next come from that probe, on the lv switch. With the thick-oxide clamp of doc/notes/stage-clamp.md, on the drawn and extracted stage (`signoff sim signoff/kiebal.toml pa --corner C --samples 0`, `signoff sim signoff/kiebal.toml stage --corner tt,slow,fast --samples 0`, `signoff sim crossings/kiebal.toml stage --corner slow_hot,fast_hot_low --samples 0`):
 
 | Figure | tt | slow | fast | slow_hot | fast_hot_low |
 |---|---|---|---|---|---|
@@ -136,7 +136,7 @@ The crossings' pa figures come from `signoff sim crossings/kiebal.toml pa --corn
 
 1.3 times the largest peak, 135.5 mA at fast, is 176.2 mA, which the stack misses at every corner. The largest peak is not the conduction current that the stage bench forces. At tt and fast it comes at the switch's turn-on, with the drain still at 1.8 to 2.4 V and the switch gate halfway up (0.69 V at fast), when the switch discharges the drain and midpoint capacitance through a stack in saturation: the stages switch without zero voltage across them (the loss budget of the design review). While the drain is under 0.5 V, which is where the stage bench holds the stack (0.1 to 0.3 V), the largest channel current is 82 to 92 mA at the three corners, as the review read at the drain terminals. At slow the drain has nearly settled before turn-on, and the peak is the conduction peak.
 
-## Attempts on 1.3 times the pa peak
+## Attempts on 1.3 times the switch's peak
 
 Each attempt changed one part of the stage in the scratch copy described above (the merged extraction of the drawn stage with the line changed, a scaled device's ad, as, pd and ps scaled with w, and the schematic with the same change), and ran the stage bench at the five corners, the driver bench at slow and pa at fast, where the peak is largest. A bold figure misses its row; "1.3 x peak" is 1.3 times the larger of the two peaks that pa printed at fast with the same change.
 
@@ -155,3 +155,17 @@ Each attempt changed one part of the stage in the scratch copy described above (
 Every attempt raises the stack current, and every one but the bootstrap capacitor raises the peak it is judged against by about as much. A wider switch discharges the drain faster at turn-on, so attempt 1 gains 13.8 mA at slow_hot and moves 1.3 times the peak up by 17.8 mA. The cascode of attempt 2 misses stage_lift at fast, as in the earlier attempt with the 700 um switch, and was not run in pa. The larger bootstrap capacitor (attempt 3) gains 12.9 mA at slow_hot for 2.0 mA more of 1.3 times the peak, at 22 mW more from VDDD. Attempt 4 comes nearest, at 148.6 mA against 195.4 mA at slow_hot, with 31 mW more from VDDD and a drain efficiency 1.4 points lower at fast.
 
 No attempt brings the stack to 1.3 times the pa peak at any corner, and the stage stays as drawn: a stiffer stack only moves the target. The row as it stands (110 mA) holds at every corner and both crossings. A row on the conduction current, 1.3 times the largest peak while the drain is under 0.5 V (91.9 mA, slow), would ask for 119.5 mA, which the drawn stage meets except at slow_hot (118.2 mA); the bootstrap capacitor of attempt 3 would meet it there too (131.1 mA).
+
+## The row as restated
+
+The switch's channel current also carries the discharge of the midpoint at each turn-on, which never flows through the stack. pa now prints the stack current itself, the sum of the twelve cascodes' channel currents of each stage (istage_a_peak_ma, istage_b_peak_ma), and the largest of it while the stack has 0.3 V or less across it, which is what the stage bench's row holds the stack to (istage_on_peak_ma). On the sign-off run of this revision (`signoff run signoff/kiebal.toml`):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| istage_a_peak_ma, drain at the peak | 103.7 mA, 0.78 V | 84.0 mA, 0.58 V | 121.2 mA, 0.91 V |
+| istage_b_peak_ma, drain at the peak | 96.8 mA, 0.62 V | 93.0 mA, 0.18 V | 109.0 mA, 0.77 V |
+| istage_on_peak_ma | 93.1 | 93.0 | 89.9 |
+
+The whole-window peaks come while the drain is still falling through 0.6 to 0.9 V after the switch closes, where the stack is not at its 0.3 V point and carries more. The row is therefore 1.3 times the largest current through a conducting stack, 1.3 x 93.1 = 121 mA. The drawn stage carries 160.4, 169.9 and 149.9 mA at tt, slow and fast, and 129.0 mA at fast_hot_low.
+
+At slow_hot it carries 118.2 mA, 2.3% under 121 mA, and that crossing stays a listed miss (doc/crossings.md, signoff/pending). The stage's own conducting peak there is lower, since the current follows VSEC: pa at slow_hot gives 18.10 dBm and 40.2% drain efficiency, with a whole-window peak of 81.4 mA on the first probe, so the stack still carries about 1.45 times the current that flows through it at that crossing. Read against 121 mA, the attempts above stand as follows. The wider cascode (attempt 2) misses stage_lift at fast. The 1600 um switch (attempt 1, 132.0 mA) and the 9.6 pF bootstrap capacitor (attempt 3, 131.1 mA) meet it, for 9 and 22 mW more from VDDD at fast and 0.8 and 0.5 points less drain efficiency there, and attempt 4 meets it for 31 mW and 1.4 points. The pre-drivers are already the largest loss of the macro (the design review's loss budget puts 130 mW of VDDD in them at tt), so none was taken for a crossing outside the lock's corners, where the stage runs with the margin above.
