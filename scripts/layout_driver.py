@@ -8,14 +8,20 @@ from layout import cut_array, label, pcells, rect, snap, tap_box, via_stack
 # odd strips. The first net leaves across the gate side on Metal3 to an outer bar, the second goes
 # to the band between the rows on Metal2.
 DEVICES = {
-    "out_n": ("nmos", 450, 0.13, 125, 3.6, False, ("vss", "gate")),
-    "out_p": ("pmos", 900, 0.13, 180, 5.0, True, ("vddd", "gate")),
-    "nor_n": ("nmos", 90, 0.13, 25, 3.6, False, ("vss", "nor_out")),
-    "hold_n": ("nmos", 2, 0.13, 1, 2.0, False, ("vss", "nor_out")),
-    "nor_p": ("pmos", 220, 0.13, 55, 4.0, True, ("mid", "nor_out")),
+    "out_n": ("nmos", 540, 0.13, 150, 3.6, False, ("vss", "gate")),
+    "out_p": ("pmos", 800, 0.13, 160, 5.0, True, ("vddd", "gate")),
+    "nor_n": ("nmos", 112, 0.13, 28, 4.0, False, ("vss", "nor_out")),
+    "hold_n": ("nmos", 320, 0.13, 80, 4.0, False, ("vss", "nor_out")),
+    "nor_p": ("pmos", 240, 0.13, 60, 4.0, True, ("mid", "nor_out")),
     "run_p": ("pmos", 900, 0.2, 90, 10.0, True, ("mid", "vddd")),
 }
 PITCH = {0.13: 0.51, 0.2: 0.58}
+
+# The hold pull-down switches only with hold, so its strips need no stacked metal along the
+# fingers. Stacked like the others, 400 um of it put 0.16 pF between nor_out and vss, which cost
+# 4 ps at slow (driver bench). Light, the same device added 0.07 pF.
+LIGHT = {"hold_n"}
+LIGHT_END = 0.8
 
 
 def width(name):
@@ -36,7 +42,8 @@ NWELL_Y = (7.65, 24.1)
 
 # In x, the output inverter is centred under its PMOS, on a strip pitch of the same parity, so
 # both rows land their gate strips on the band at the same places. The columns follow, then the
-# NOR, whose two rows share one origin for the same reason.
+# NOR, whose two rows share one origin for the same reason. The hold pull-down lands on the
+# nor_out band too, so the run PMOS, whose band is vddd, starts past it.
 OUTPUT_SPAN = (-0.5, width("out_p") + 0.3)
 NOR_OUT_COLUMN = (OUTPUT_SPAN[1] + 1.2, OUTPUT_SPAN[1] + 2.2)
 RFIN_COLUMN = (OUTPUT_SPAN[1] + 3.4, OUTPUT_SPAN[1] + 4.4)
@@ -47,21 +54,23 @@ ORIGIN = {
     "nor_n": NOR_X,
     "hold_n": snap(NOR_X + 1.02 * (int(width("nor_n") / 1.02) + 2)),
     "nor_p": NOR_X,
-    "run_p": snap(NOR_X + width("nor_p") + 2.0),
 }
-NOR_SPAN = (NOR_X - 0.2, NOR_X + width("nor_p") + 0.2)
+NOR_END = max(NOR_X + width("nor_p"), ORIGIN["hold_n"] + width("hold_n"))
+ORIGIN["run_p"] = snap(NOR_END + 2.0)
+NOR_SPAN = (NOR_X - 0.2, NOR_END + 0.2)
 RUN_SPAN = (ORIGIN["run_p"] - 0.2, ORIGIN["run_p"] + width("run_p") + 0.2)
-VSS_END = ORIGIN["hold_n"] + 2.5
+VSS_END = ORIGIN["hold_n"] + width("hold_n") + 0.5
 HOLD_COLUMN = (RUN_SPAN[1] + 1.4, RUN_SPAN[1] + 2.4)
 TIE_END = RUN_SPAN[1] + 0.4
 NWELL_X = (-0.9, TIE_END + 0.4)
 
-# Supply current. VDDD draws 23 to 29 mA a driver (driver bench, slow to fast, extracted), nearly
+# Supply current. VDDD draws 25 to 32 mA a driver (driver bench, slow to fast, extracted), nearly
 # all of it through the output inverter, and the same charge returns through vss. Against the DC
 # limits of the kit's technology LEF (Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, Via1 to Via4
 # 0.4 mA a cut, TopVia1 1.4 mA a cut):
-#   Strips to the band, 0.30 um of Metal2 (0.6 mA): out_n's 63 at 0.5 mA, out_p's 90 at 0.35 mA
-#   and nor_n's 13 at 0.55 mA of the NOR's 7 mA, each landing through 7 or more Via2 cuts.
+#   Strips to the band, 0.30 um of Metal2 (0.6 mA): out_n's 75 at 0.45 mA, out_p's 80 at 0.4 mA
+#   and nor_n's 14 at 0.55 mA of the NOR's 7.5 mA, each landing through 7 or more Via2 cuts.
+#   The hold pull-down's strips carry only the discharge of nor_out when hold rises.
 #   Strips to the bars carry Metal2 and Metal3 over the active area and 0.6 um of Metal3 beyond
 #   it (1.2 mA).
 #   vss bar, 2.3 um, and vddd bar, 2.6 um, each Metal3 to TopMetal1 stacked: 48 and 55 mA.
@@ -74,7 +83,7 @@ def tie(cell, x0, y0, x1, y1, p_type):
     via_stack(cell, "Metal1", "Metal3", x0, y0, x1, y1)
 
 
-def frame(name, device, fingers, pitch, length, height, band, bar):
+def frame(name, device, fingers, pitch, length, height, band, bar, light=False):
     """One PCell instance with its gate and strips in its own frame (active area from y = 0).
 
     The PCell leaves every gate strip apart and its Metal1 strips 0.16 um wide, so a poly bar
@@ -82,7 +91,8 @@ def frame(name, device, fingers, pitch, length, height, band, bar):
     Metal2 strap along it. Each strip is widened to 0.21 um for a Via1 column. Odd strips go up
     on Metal2 to the band (y0, y1). Even strips also get Metal3 over the active area and carry it
     down across the gate strap to y = bar, so the two nets of a device run side by side only over
-    its active area.
+    its active area. A light device's strips leave Metal1 only in the last LIGHT_END um towards
+    their own way out, so there the two nets face each other on Metal1 alone.
     """
     cell = gdstk.Cell(f"kiebal_driver_{name}")
     cell.add(gdstk.Reference(device))
@@ -101,14 +111,17 @@ def frame(name, device, fingers, pitch, length, height, band, bar):
     # source/drain strips
     for index, x in enumerate(strips):
         rect(cell, "Metal1", x - 0.105, 0, x + 0.105, height)
-        cut_array(cell, "Via1", x - 0.105, 0, x + 0.105, height, enclosure=(0.01, 0.06))
+        low, high = 0, height
+        if light:
+            low, high = (height - LIGHT_END, height) if index % 2 else (0, LIGHT_END)
+        cut_array(cell, "Via1", x - 0.105, low, x + 0.105, high, enclosure=(0.01, 0.06))
         if index % 2:
-            rect(cell, "Metal2", x - 0.15, 0, x + 0.15, band[1])
+            rect(cell, "Metal2", x - 0.15, low, x + 0.15, band[1])
             cut_array(cell, "Via2", x - 0.15, band[0], x + 0.15, band[1], enclosure=(0.055, 0.06))
         else:
-            rect(cell, "Metal2", x - 0.15, 0, x + 0.15, height)
-            cut_array(cell, "Via2", x - 0.15, 0, x + 0.15, height, enclosure=(0.055, 0.06))
-            rect(cell, "Metal3", x - 0.15, 0, x + 0.15, height)
+            rect(cell, "Metal2", x - 0.15, low, x + 0.15, high)
+            cut_array(cell, "Via2", x - 0.15, low, x + 0.15, high, enclosure=(0.055, 0.06))
+            rect(cell, "Metal3", x - 0.15, low, x + 0.15, high)
             rect(cell, "Metal3", x - 0.3, bar, x + 0.3, 0)
     return cell, (left, right)
 
@@ -136,7 +149,7 @@ def draw(folder):
             base = 0.0
             band, bar, strap = BAND, outer[nets[0]], (-1.30, -0.30)
         cell, (left, right) = frame(name, devices[f"kiebal_driver_{name}_pcell"], ng, PITCH[l], l, height,
-                                    band, bar - 0.6)
+                                    band, bar - 0.6, light=name in LIGHT)
         top.add(gdstk.Reference(cell, (x, base), x_reflection=mirrored))
         gates[name] = (x + left, x + right, *strap)
 

@@ -3,14 +3,21 @@
 .subckt kiebal_driver rfin hold gate vddd vss
 
 * nor of rfin and hold
-* 90 um pull-down and 220 um RF PMOS put about 0.47 pF on rfin (Cgg 1.65 and 1.47 fF/um at slow,
-* tables/mos_summary.csv), and each 50 ohm pin carries two drivers. On the extracted cell a
-* larger NOR slows the pin more than it speeds nor_out (driver bench, slow).
-* 3.6 um fingers keep each drawn Metal2 strip of the pull-down near 0.5 mA.
-Xnor_n nor_out rfin vss vss sg13_lv_nmos w=90u l=0.13u ng=25
-Xnor_p nor_out rfin mid vddd sg13_lv_pmos w=220u l=0.13u ng=55
-* hold pull-down only keeps nor_out low while held
-Xhold_n nor_out hold vss vss sg13_lv_nmos w=2u l=0.13u
+* 112 um pull-down and 240 um RF PMOS put about 0.54 pF on rfin (Cgg 1.65 and 1.47 fF/um at slow,
+* tables/mos_summary.csv), and each 50 ohm pin carries two drivers. The RF PMOS grew with the
+* hold pull-down's load on nor_out, which otherwise delays the falling gate edge. With 90/220 um
+* the duty cycle went to 62 % at slow and the pa bench lost 5.7 points of drain efficiency
+* (doc/notes/driver-held-dip.md).
+* 4 um fingers keep each drawn Metal2 strip of the pull-down near 0.5 mA.
+Xnor_n nor_out rfin vss vss sg13_lv_nmos w=112u l=0.13u ng=28
+Xnor_p nor_out rfin mid vddd sg13_lv_pmos w=240u l=0.13u ng=60
+
+* hold pull-down
+* While held, every falling rfin edge couples about 0.1 pF of NOR overlap into nor_out. With 2 um
+* here nor_out went 52 mV below ground (driver bench, fast), which put VDDD plus the dip across
+* the output PMOS gate, 1.365 V in shutdown. 320 um (2.2 ohm at fast, 699 ohm um in
+* tables/mos_summary.csv) holds the dip near 6 mV, and its drain costs about 2 ps at slow.
+Xhold_n nor_out hold vss vss sg13_lv_nmos w=320u l=0.13u ng=80
 
 * run PMOS
 * Its gate never switches, so it is wide and sits at the supply end, where it keeps mid charged.
@@ -24,10 +31,11 @@ Xrun_p mid hold vddd vddd sg13_lv_pmos w=900u l=0.2u ng=90
 * output inverter
 * The load is about 7 pF while the clamp conducts (1.2 pF switch gate, 6 pF bootstrap cap), so
 * by tables/inverter_delay.csv (64 um gives 128 ps edges on 1.8 pF at slow) 60 ps edges would
-* need near 500 um. 450/900 um gives 99/77 ps edges at slow on the extracted cell. A wider PMOS
-* loads nor_out more than it speeds the rising gate (driver bench, slow).
-* The NMOS is held off and leaks 2.2 nA/um at fast (tables/mos_summary.csv), about 1 uA.
+* need near 500 um. 540/800 um gives 111/71 ps edges at slow on the extracted cell. Against
+* 450/900 um its lower threshold brings the falling gate edge forward, which keeps the duty cycle
+* at 56 % at slow with the hold pull-down on nor_out (driver bench, slow).
+* The NMOS is held off and leaks 2.2 nA/um at fast (tables/mos_summary.csv), about 1.2 uA.
 * 3.6 um NMOS fingers keep each drawn Metal2 strip under 0.6 mA.
-Xout_n gate nor_out vss vss sg13_lv_nmos w=450u l=0.13u ng=125
-Xout_p gate nor_out vddd vddd sg13_lv_pmos w=900u l=0.13u ng=180
+Xout_n gate nor_out vss vss sg13_lv_nmos w=540u l=0.13u ng=150
+Xout_p gate nor_out vddd vddd sg13_lv_pmos w=800u l=0.13u ng=160
 .ends kiebal_driver

@@ -16,7 +16,7 @@ A split output stage (one NOR for the PMOS, one for the NMOS) was also simulated
 
 ## Sizes
 
-On the schematic, a sweep at slow over the NOR, the run PMOS and the output inverter gave its best edges near 80/280 um for the NOR and 400/1100 um for the inverter, with 118/101 ps at 181 ps of delay. Those sizes were drawn first. The drawn cell's extraction (note Driver delay at the slow corner) carries its own wiring and the kit's post-layout device models, and on it a smaller output PMOS and RF PMOS gave both a shorter delay and better edges. The sizes now are 90/220 um for the NOR, 900 um at L = 0.2 um for the run PMOS and 450/900 um for the inverter.
+On the schematic, a sweep at slow over the NOR, the run PMOS and the output inverter gave its best edges near 80/280 um for the NOR and 400/1100 um for the inverter, with 118/101 ps at 181 ps of delay. Those sizes were drawn first. The drawn cell's extraction (note Driver delay at the slow corner) carries its own wiring and the kit's post-layout device models, and on it a smaller output PMOS and RF PMOS gave both a shorter delay and better edges. Those sizes were 90/220 um for the NOR, 900 um at L = 0.2 um for the run PMOS and 450/900 um for the inverter. The wide hold pull-down that keeps a held nor_out at ground later moved them to 112/240 um and 540/800 um (doc/notes/driver-held-dip.md).
 
 | Figure, driver bench at slow | 80/280, 400/1100, schematic with wire loads | 90/220, 450/900, extracted |
 |---|---|---|

@@ -1,8 +1,8 @@
 # Driver layout
 
-scripts/layout_driver.py draws kiebal_driver as two rows of kit PCells, one drawn instance for each schematic device. The NMOS row (output NMOS, NOR pull-down, hold pull-down) sits at the bottom with its gates facing down, and the PMOS row (output PMOS, RF PMOS, run PMOS) is mirrored above it with its gates facing up. Between the rows runs one Metal3 band. Under the output inverter it is the gate net, which both output devices reach with their drain strips. Under the NOR it is nor_out, and under the run PMOS it is that device's vddd side. The other net of each device crosses its own gate strap on Metal3 to an outer bar: vss at the bottom, vddd over the output PMOS and mid over the NOR's PMOS. The cell is 185 x 28 um (5216 um2).
+scripts/layout_driver.py draws kiebal_driver as two rows of kit PCells, one drawn instance for each schematic device. The NMOS row (output NMOS, NOR pull-down, hold pull-down) sits at the bottom with its gates facing down, and the PMOS row (output PMOS, RF PMOS, run PMOS) is mirrored above it with its gates facing up. Between the rows runs one Metal3 band. Under the output inverter it is the gate net, which both output devices reach with their drain strips. Under the NOR it is nor_out, and under the run PMOS it is that device's vddd side. The other net of each device crosses its own gate strap on Metal3 to an outer bar: vss at the bottom, vddd over the output PMOS and mid over the NOR's PMOS. The hold pull-down lands on the nor_out band beside the NOR pull-down, so the run PMOS starts past its end. The cell is 204 x 28 um (5748 um2).
 
-Each PCell leaves its gate strips apart and its Metal1 strips 0.16 um wide. As in the other drawn cells, a poly bar with a contact on every finger joins the gates beside the active area, with a Metal1 bus and a Metal2 strap along it, and every strip is widened to 0.21 um for a Via1 column. The gate straps run out on Metal2 to three Metal4 columns: nor_out between the output inverter and the NOR, rfin beside it and hold at the far end.
+Each PCell leaves its gate strips apart and its Metal1 strips 0.16 um wide. As in the other drawn cells, a poly bar with a contact on every finger joins the gates beside the active area, with a Metal1 bus and a Metal2 strap along it, and every strip is widened to 0.21 um for a Via1 column. The 320 um hold pull-down is drawn light: its strips leave Metal1 only in the last 0.8 um towards their own way out, which keeps 0.1 pF of wiring off nor_out (doc/notes/driver-hold-strips.md). The gate straps run out on Metal2 to three Metal4 columns: nor_out between the output inverter and the NOR, rfin beside it and hold at the far end.
 
 | Port | Layer | Where |
 |---|---|---|
