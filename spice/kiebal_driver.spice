@@ -5,9 +5,9 @@
 * nor of rfin and hold
 * 112 um pull-down and 240 um RF PMOS put about 0.54 pF on rfin (Cgg 1.65 and 1.47 fF/um at slow,
 * tables/mos_summary.csv), and each 50 ohm pin carries two drivers. The RF PMOS grew with the
-* hold pull-down's load on nor_out, which otherwise delays the falling gate edge. With 90/220 um
-* the duty cycle went to 62 % at slow and the pa bench lost 5.7 points of drain efficiency
-* (doc/notes/driver-held-dip.md).
+* hold pull-down's load on nor_out, which otherwise delays the falling gate edge. With 120/200 um
+* and the old inverter the duty cycle went to 65 % at slow and the pa bench lost 5.7 points of
+* drain efficiency (doc/notes/driver-duty-hold.md).
 * 4 um fingers keep each drawn Metal2 strip of the pull-down near 0.5 mA.
 Xnor_n nor_out rfin vss vss sg13_lv_nmos w=112u l=0.13u ng=28
 Xnor_p nor_out rfin mid vddd sg13_lv_pmos w=240u l=0.13u ng=60
@@ -16,7 +16,8 @@ Xnor_p nor_out rfin mid vddd sg13_lv_pmos w=240u l=0.13u ng=60
 * While held, every falling rfin edge couples about 0.1 pF of NOR overlap into nor_out. With 2 um
 * here nor_out went 52 mV below ground (driver bench, fast), which put VDDD plus the dip across
 * the output PMOS gate, 1.365 V in shutdown. 320 um (2.2 ohm at fast, 699 ohm um in
-* tables/mos_summary.csv) holds the dip near 6 mV, and its drain costs about 2 ps at slow.
+* tables/mos_summary.csv) holds the dip near 6 mV. Its drain adds about 1.5 ps of delay at
+* slow for every 100 um (driver bench).
 Xhold_n nor_out hold vss vss sg13_lv_nmos w=320u l=0.13u ng=80
 
 * run PMOS
