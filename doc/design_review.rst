@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times before design work, by reading and hand calculation, and a second reading of the specification added three cases (findings 12 to 14 below). Each finding is kept here with the run that now covers it. Figures are from the sign-off run of this revision (``make test``, with ``signoff run signoff/kiebal.toml`` for the rows) unless another run is named, with kiebal_stage, kiebal_driver and kiebal_header extracted and kiebal_ctrl and kiebal_header_drive from their schematics. Figures quoted from earlier revisions, before the core was drawn, say schematic. Findings 19 to 29 come from a review of the whole built circuit and of a probe of the extraction, and from a second reading of the changes that they made to the plan. Severity is the reviewers'.
+The plan was reviewed three times before design work, by reading and hand calculation, and a second reading of the specification added three cases (findings 12 to 14 below). Each finding is kept here with the run that now covers it. Figures are from the sign-off run of this revision (``make test``, with ``signoff run signoff/kiebal.toml`` for the rows) unless another run is named, with kiebal_stage, kiebal_driver and kiebal_header extracted and kiebal_ctrl and kiebal_header_drive from their schematics. Figures quoted from earlier revisions, before the core was drawn, say schematic. Findings 19 to 29 come from a review of the whole built circuit and of a probe of the extraction, and from a second reading of the changes that they made to the plan. Findings 31 to 34 and the stack current's basis come from a review of the drawn core and of the raw files of a whole sign-off run. Severity is the reviewers'.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,28 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - major
      - Three attempts (cascode 4 mm, bootstrap 9.6 pF, switch 1100 um). The switch took it: 1099 um as 140 fingers of 7.85 um, redrawn and extracted.
      - make crossings: 114.9 mA at slow_hot and 127.0 mA at fast_hot_low, lift at least 0.27 V, driver_delay 143.5 ps at slow; pa at slow_hot 18.07 dBm (doc/notes/stage-current-hot.md, doc/crossings.md).
+   * - 31
+     - Shutdown at fast. When EN falls, the level shifter releases shift_b, and the hv NMOS's gate-drain charge pulls it to -0.43 V. The thin-oxide enable inverter Xen0 then has 1.67 V from gate to source (1.53 V on its NMOS on wake), and no Vds row sees it.
+     - serious
+     - The peak measurement takes |Vgs| and |Vgd| of every kit MOS device, and the project's rows hold them to 1.32 V (sg13_lv) and 3.6 V (sg13_hv) beside every Vds row. Xen0 is thick oxide (1/0.3 um) and Xen1 8/4 um, after eleven recorded attempts (doc/notes/header-enable-oxide.md). A 40 fF preset on the shifter's shift node keeps the latch off through a slow VDDPA-first ramp (doc/notes/powerup-latch-preset.md).
+     - gate rows on pa, step, wake, shutdown, restart, restart_one, the power-up benches with 10 and 50 ns ramps and the header, control and driver block benches, at every corner: RESULT_31
+   * - 32
+     - pa at every corner draws 75 to 84 mA a section, but the header was sized and its benches loaded at 60 mA. At 84 mA the 9 mm header drops 45.8, 44.8 and 43.5 mV at tt, slow and fast against 40 mV.
+     - serious
+     - The drop row and the header block bench are loaded at 84 mA (14.5 ohm), and the header is 11.25 mm, its replicas 20 and 2.5 um in the same ratio and place. The drive's slow path was re-tuned for the larger gate (doc/notes/header-current.md).
+     - RESULT_32
+   * - 33
+     - The driver's pending row said that a configuration of kind analog must simulate Magic's per-finger netlist, which signoff does not require.
+     - serious
+     - Every analog configuration takes its extracted key from [vars] (merged = build/merged/{cell}.spice), and the build writes Magic's netlist with ``signoff extract -D merged=`` before the merge. The per-finger difference stays recorded in doc/notes/driver-extracted.md.
+     - RESULT_33
+   * - 34
+     - Restart with one section at fast. The first drain ring after the restart kicks the cascode gate to 1.40 V while the clamp PMOS's gate is near 0 V. On wake the cascode gate falls 0.52 V below VDDPA and forward-biases the clamp's source into its n-well.
+     - minor
+     - The clamp is an 800 um sg13_hv_pmos, and its n-well follows the higher of VDDPA and the cascode gate through two 2 um PMOS (doc/notes/stage-clamp.md).
+     - RESULT_34
+
+Stack current basis
+-------------------
+
+The stage_current row first asked for 110 mA at 0.3 V as 1.3 times an 85 mA peak switch current that no waveform gave. pa now prints the stack current of every stage, the sum of its cascodes' channel currents, and its largest value while the stack has 0.3 V or less across it. RESULT_BASIS

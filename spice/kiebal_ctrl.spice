@@ -55,10 +55,11 @@ Xdly2_p on_late on_rc_b vddd vddd sg13_lv_pmos w=8u l=0.13u
 Xhold_n1 hold_i on_late vss vss sg13_lv_nmos w=16u l=0.13u ng=2
 * 2 um: vsec_high pulls hold low only if vsec comes back with en still low, which is not timed
 Xhold_n2 hold_i vsec_high vss vss sg13_lv_nmos w=2u l=0.13u
-* 40 um each: hold must rise within about 1 ns of the trip into the drivers' 3.1 pF. With 4 um
+* 40 um each: hold must rise within about 1 ns of the trip into the two drivers' 5.5 pF (run PMOS
+* and hold pull-down, 2.44 and 1.7 fF/um, tables/mos_summary.csv). With 4 um
 * it took 8 ns, and all that time the running section pulled this section's drains and VSEC
 * below ground through the balun (step bench, fast, doc/notes/ctrl-hold-rise.md).
-* 2 x 2327/40 ohm at slow (tables/mos_summary.csv) on 3.1 pF is about 0.4 ns.
+* 2 x 2327/40 ohm at slow (tables/mos_summary.csv) on 5.5 pF is about 0.6 ns.
 Xhold_p1 hold_mid on_late vddd vddd sg13_lv_pmos w=40u l=0.13u ng=4
 Xhold_p2 hold_i vsec_high hold_mid vddd sg13_lv_pmos w=40u l=0.13u ng=4
 * Holds the stack node low while on_late is high. Left floating with both PMOS off, it was

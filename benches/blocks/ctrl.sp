@@ -10,7 +10,11 @@ kiebal_ctrl bench: hold release, VSEC threshold, bleed time, idle current and de
 Xlp on_bar on vddd vddd sg13_lv_pmos w=1u l=0.13u
 Xln on_bar on 0 0 sg13_lv_nmos w=0.5u l=0.13u
 Xls 0 on 0 0 sg13_hv_nmos w=4u l=0.45u
-Chold hold 0 0.5p
+* each driver's run PMOS and hold pull-down, as kiebal_driver has them
+Xrun_a vddd hold vddd vddd sg13_lv_pmos w=900u l=0.2u ng=90
+Xrun_b vddd hold vddd vddd sg13_lv_pmos w=900u l=0.2u ng=90
+Xpull_a 0 hold 0 0 sg13_lv_nmos w=320u l=0.13u ng=80
+Xpull_b 0 hold 0 0 sg13_lv_nmos w=320u l=0.13u ng=80
 .ends bench_load
 
 * full enable cycle behind a PMOS header
