@@ -15,28 +15,39 @@ The cells are as the sign-off simulates them: kiebal_stage, kiebal_driver and ki
 
 ## Results
 
-The table is the output of `python3 scripts/crossings_table.py` after `make crossings` on this revision. A missed row would be in bold; none is.
+The table is the output of `python3 scripts/crossings_table.py` after `make crossings` on this revision. A missed row is in bold.
 
 | Bench | Row | Limit | Unit | slow_hot | fast_hot_low | slow_fast_passives | fast_slow_passives | split_pa_high | split_pa_low |
 |---|---|---|---|---|---|---|---|---|---|
-| stage | stage_current | at least 110 | mA | 114.9 | 127 | 154.8 | 156.7 | 155 | 159.7 |
-| stage | stage_lift | at least 0.25 | V | 0.4058 | 0.2682 | 0.3794 | 0.3396 | 0.304 | 0.4098 |
-| driver | driver_delay | at most 150 | ps | 141.5 | 111.5 | 143.3 | 100.9 | 126.9 | 110.8 |
-| driver | driver_sideband | at most -30 | dBc | -43.22 | -46.13 | -40.94 | -49.22 | -43.26 | -46.2 |
-| driver | driver_vds | at most 1.32 | V | 1.178 | 1.169 | 1.183 | 1.288 | 1.175 | 1.294 |
-| header | header_ioff | at most 5 | uA | 0.2691 | 3.377 | 0.001249 | 3.449 | 0.057 | 0.05275 |
-| header | header_ramp_on | 5 to 10 | ns | 9.39 | 6.561 | 7.358 | 6.494 | 6.2 | 7.484 |
-| header | header_ramp_off | 5 to 10 | ns | 9.191 | 6.065 | 6.772 | 6.637 | 6.424 | 7.268 |
-| header | header_vds | at most 1.32 | V | 1.175 | 1.167 | 1.218 | 1.287 | 1.293 | 1.28 |
-| ctrl | ctrl_threshold | at most 0.45 | V | 0.334 | 0.2601 | 0.4134 | 0.2748 | 0.3368 | 0.3555 |
-| ctrl | ctrl_release | 3 to 10 | ns | 6.017 | 4.019 | 5.347 | 5.855 | 5.523 | 5.322 |
-| ctrl | ctrl_vds | at most 1.32 | V | 1.298 | 1.299 | 1.31 | 1.3 | 1.301 | 1.302 |
+| stage | stage_current | at least 121.4 | mA | **117.3** (missed) | 128.8 | 158.7 | 159 | 157.6 | 160.9 |
+| stage | stage_lift | at least 0.25 | V | 0.4334 | 0.2823 | 0.4069 | 0.3604 | 0.3274 | 0.4187 |
+| driver | driver_delay | at most 150 | ps | 145.5 | 115.2 | 147.8 | 104.5 | 130.9 | 115.1 |
+| driver | driver_sideband | at most -30 | dBc | -43.24 | -46.26 | -41.13 | -49.21 | -43.35 | -46.09 |
+| driver | driver_vds | at most 1.32 | V | 1.185 | 1.176 | 1.19 | 1.296 | 1.182 | 1.302 |
+| driver | driver_vgs_lv | at most 1.32 | V | 1.185 | 1.176 | 1.19 | 1.296 | 1.182 | 1.302 |
+| driver | driver_vgd_lv | at most 1.32 | V | 1.185 | 1.176 | 1.19 | 1.296 | 1.182 | 1.302 |
+| header | header_ioff | at most 5 | uA | 0.333 | 4.182 | 0.001355 | 4.267 | 0.06979 | 0.06464 |
+| header | header_ramp_on | 5 to 10 | ns | 9.499 | 6.75 | 7.585 | 6.417 | 6.182 | 7.535 |
+| header | header_ramp_off | 5 to 10 | ns | 9.319 | 6.656 | 6.895 | 6.991 | 6.63 | 7.431 |
+| header | header_vds | at most 1.32 | V | 1.174 | 1.157 | 1.222 | 1.275 | 1.285 | 1.279 |
+| header | header_vds_hv | at most 3.6 | V | 1.523 | 1.491 | 1.54 | 1.623 | 1.649 | 1.542 |
+| header | header_vgs_hv | at most 3.6 | V | 1.523 | 1.491 | 1.54 | 1.623 | 1.649 | 1.542 |
+| header | header_vgd_hv | at most 3.6 | V | 1.519 | 1.49 | 1.537 | 1.616 | 1.645 | 1.535 |
+| header | header_vgs_lv | at most 1.32 | V | 1.174 | 1.166 | 1.222 | 1.289 | 1.287 | 1.261 |
+| header | header_vgd_lv | at most 1.32 | V | 1.174 | 1.165 | 1.223 | 1.288 | 1.287 | 1.26 |
+| ctrl | ctrl_vgs_lv | at most 1.32 | V | 1.283 | 1.284 | 1.31 | 1.283 | 1.282 | 1.294 |
+| ctrl | ctrl_vgd_lv | at most 1.32 | V | 1.283 | 1.282 | 1.31 | 1.282 | 1.282 | 1.294 |
+| ctrl | ctrl_threshold | at most 0.45 | V | 0.3301 | 0.2575 | 0.4097 | 0.2725 | 0.3336 | 0.3528 |
+| ctrl | ctrl_release | 3 to 10 | ns | 6.395 | 4.329 | 5.671 | 6.274 | 5.84 | 5.608 |
+| ctrl | ctrl_vds | at most 1.32 | V | 1.283 | 1.284 | 1.31 | 1.29 | 1.283 | 1.303 |
 
 ## What failed
 
-**Header turn-off ramp, mended.** The first run of the crossings read 10.88 ns for ramp_off at slow_hot, against 10 ns. At ss and 85 C the header's current falls over a wider range of gate voltage than at -40 C, and the slow pull-up crosses it at nearly the same rate. Its 8 um PMOS set most of the slow path's resistance, so it went to 9.5 um (doc/notes/header-ramp.md, run 11), and the ramp now lies between 5.5 ns (fast) and 9.2 ns (slow_hot).
+**Stack current at slow_hot, listed.** The stage_current row now asks for 121.4 mA, 1.3 times the 93.4 mA that pa reads through a conducting stack (doc/notes/stage-current-hot.md). The drawn stage carries 117.3 mA at ss, 85 C and 1.14 V, 3% short. At that crossing pa's own stack current is at most 83.3 mA while the stack conducts (istage_on_peak_ma), so the stack still carries 1.41 times the current that flows through it there, and pa holds its rows with 1.2 dB of Pout to spare (below). A 1600 um switch or a 9.6 pF bootstrap capacitor would meet 121.4 mA for 9 or 22 mW more from VDDD. Four attempts are recorded in doc/notes/stage-current-hot.md, and the case stands in signoff/pending.
 
-**Stage current at 85 C with 1.14 V, mended.** The first run of the crossings read 95.3 mA at slow_hot and 106.9 mA at fast_hot_low, at 0.3 V across the stack with the bootstrapped gate, against the project's 110 mA row. The row asks for 1.3 times the plan's 85 mA peak switch current, and the stack had been sized at ss and -40 C. At 85 C the hv cascode loses most: with its gate lifted 0.3 V its on-resistance is 2597 ohm um at ss, -40 C and 4557 ohm um at ss, 85 C, against 707 and 850 ohm um for the lv switch (tables/mos_summary.csv). Three attempts are recorded in doc/notes/stage-current-hot.md. A cascode a third wider reached only 103.5 mA and its larger gate divided the bootstrap swing, so the lift fell under 0.25 V at fast. A 9.6 pF bootstrap capacitor reached 102.9 mA, since the switch's own 1.29 ohm did not move. A switch of 1100 um in place of 700 um met both crossings on a merged estimate, and the stage was redrawn with 1099 um (140 fingers of 7.85 um, doc/notes/stage-layout.md). The drawn and extracted stage now carries 114.9 mA at slow_hot and 127.0 mA at fast_hot_low, with 0.27 V of lift at fast_hot_low.
+**Header turn-off ramp, mended in an earlier revision.** The first run of the crossings read 10.88 ns for ramp_off at slow_hot, against 10 ns. At ss and 85 C the header's current falls over a wider range of gate voltage than at -40 C, and the slow pull-up crosses it at nearly the same rate. The header is now 11.25 mm for the section's real 84 mA, and its slow path was re-tuned against this crossing, where the ramps read 9.50 and 9.32 ns (doc/notes/header-current.md).
+
+**Stage current at 85 C with 1.14 V, mended in an earlier revision.** The first run of the crossings read 95.3 mA at slow_hot and 106.9 mA at fast_hot_low against the 110 mA row of that revision, because the stack had been sized at ss and -40 C. The switch went from 700 to 1099 um (doc/notes/stage-current-hot.md, doc/notes/stage-layout.md).
 
 ## The whole circuit at the hot, low-supply crossings
 
@@ -44,10 +55,12 @@ The table is the output of `python3 scripts/crossings_table.py` after `make cros
 
 | Figure | Limit | slow_hot | fast_hot_low |
 |---|---|---|---|
-| Pout (dBm) | at least 17 | 18.07 | 18.19 |
-| Drain efficiency (%) | at least 30 | 40.3 | 40.9 |
-| Peak hv / lv Vds (V) | 3.6 / 1.32 | 1.93 / 1.178 | 2.04 / 1.169 |
-| Overall efficiency (%), stretch row at tt | at least 25 | 23.7 | 23.2 |
-| Second / third harmonic (dBc) | | -25.9 / -24.1 | -23.2 / -21.8 |
+| Pout (dBm) | at least 17 | 18.18 | 18.38 |
+| Drain efficiency (%) | at least 30 | 41.2 | 42.3 |
+| Peak hv / lv Vds (V) | 3.6 / 1.32 | 1.89 / 1.175 | 2.03 / 1.167 |
+| Peak lv Vgs / Vgd (V) | 1.32 | 1.175 / 1.181 | 1.167 / 1.170 |
+| Stack current, A / B stage peak, and through a conducting stack (mA) | | 74.0 / 83.3, 83.3 | 92.8 / 82.9, 76.2 |
+| Overall efficiency (%), stretch row at tt | at least 25 | 23.9 | 23.6 |
+| Second / third harmonic (dBc) | | -25.9 / -24.3 | -23.0 / -22.0 |
 
-Both hold the specification's rows with 1.0 dB or more of Pout to spare. With the 700 um switch they read 17.63 and 17.88 dBm, so the wider switch gains 0.3 to 0.4 dB at these corners. The overall efficiency is a stretch row at tt only, and is given here for the record.
+Both hold the specification's rows with 1.2 dB or more of Pout to spare. The overall efficiency is a stretch row at tt only, and is given here for the record.

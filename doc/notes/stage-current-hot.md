@@ -158,14 +158,14 @@ No attempt brings the stack to 1.3 times the pa peak at any corner, and the stag
 
 ## The row as restated
 
-The switch's channel current also carries the discharge of the midpoint at each turn-on, which never flows through the stack. pa now prints the stack current itself, the sum of the twelve cascodes' channel currents of each stage (istage_a_peak_ma, istage_b_peak_ma), and the largest of it while the stack has 0.3 V or less across it, which is what the stage bench's row holds the stack to (istage_on_peak_ma). On the sign-off run of this revision (`signoff run signoff/kiebal.toml`):
+The switch's channel current also carries the discharge of the midpoint at each turn-on, which never flows through the stack. pa now prints the stack current itself, the sum of the twelve cascodes' channel currents of each stage (istage_a_peak_ma, istage_b_peak_ma), and the largest of it while the stack has 0.3 V or less across it, which is what the stage bench's row holds the stack to (istage_on_peak_ma). On the sign-off run of this revision (`signoff run signoff/kiebal.toml`, the pa bench):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| istage_a_peak_ma, drain at the peak | 103.7 mA, 0.78 V | 84.0 mA, 0.58 V | 121.2 mA, 0.91 V |
-| istage_b_peak_ma, drain at the peak | 96.8 mA, 0.62 V | 93.0 mA, 0.18 V | 109.0 mA, 0.77 V |
-| istage_on_peak_ma | 93.1 | 93.0 | 89.9 |
+| istage_a_peak_ma, drain at the peak | 99.3 mA, 0.74 V | 82.7 mA, 0.16 V | 117.5 mA, 0.97 V |
+| istage_b_peak_ma, drain at the peak | 93.2 mA, 0.20 V | 93.4 mA, 0.19 V | 105.5 mA, 0.72 V |
+| istage_on_peak_ma | 93.2 | 93.4 | 89.9 |
 
-The whole-window peaks come while the drain is still falling through 0.6 to 0.9 V after the switch closes, where the stack is not at its 0.3 V point and carries more. The row is therefore 1.3 times the largest current through a conducting stack, 1.3 x 93.1 = 121 mA. The drawn stage carries 160.4, 169.9 and 149.9 mA at tt, slow and fast, and 129.0 mA at fast_hot_low.
+At tt and fast the whole-window peaks of stage A come while its drain is still falling through 0.7 to 1.0 V after the switch closes, where the stack is not at its 0.3 V point and carries more. The row is therefore 1.3 times the largest current through a conducting stack, 1.3 x 93.4 = 121.4 mA. The drawn stage carries 159.9, 168.8 and 150.0 mA at tt, slow and fast, and 128.8 mA at fast_hot_low.
 
-At slow_hot it carries 118.2 mA, 2.3% under 121 mA, and that crossing stays a listed miss (doc/crossings.md, signoff/pending). The stage's own conducting peak there is lower, since the current follows VSEC: pa at slow_hot gives 18.10 dBm and 40.2% drain efficiency, with a whole-window peak of 81.4 mA on the first probe, so the stack still carries about 1.45 times the current that flows through it at that crossing. Read against 121 mA, the attempts above stand as follows. The wider cascode (attempt 2) misses stage_lift at fast. The 1600 um switch (attempt 1, 132.0 mA) and the 9.6 pF bootstrap capacitor (attempt 3, 131.1 mA) meet it, for 9 and 22 mW more from VDDD at fast and 0.8 and 0.5 points less drain efficiency there, and attempt 4 meets it for 31 mW and 1.4 points. The pre-drivers are already the largest loss of the macro (the design review's loss budget puts 130 mW of VDDD in them at tt), so none was taken for a crossing outside the lock's corners, where the stage runs with the margin above.
+At slow_hot it carries 117.3 mA on this revision (`make crossings`, with the driver of doc/notes/driver-held-dip.md), 3% under 121.4 mA, and that crossing stays a listed miss (doc/crossings.md, signoff/pending). The stage's own current there is lower, since it follows VSEC: pa at slow_hot gives 18.18 dBm and 41.2% drain efficiency with at most 83.3 mA through a conducting stack, so the stack still carries 1.41 times the current that flows through it at that crossing. Read against 121.4 mA, the attempts above stand as follows. The wider cascode (attempt 2) misses stage_lift at fast. The 1600 um switch (attempt 1, 132.0 mA) and the 9.6 pF bootstrap capacitor (attempt 3, 131.1 mA) meet it, for 9 and 22 mW more from VDDD at fast and 0.8 and 0.5 points less drain efficiency there, and attempt 4 meets it for 31 mW and 1.4 points. The pre-drivers are already the largest loss of the macro (the design review's loss budget puts 130 mW of VDDD in them at tt), so none was taken for a crossing outside the lock's corners, where the stage runs with the margin above.
