@@ -23,3 +23,9 @@ The overshoot follows the ramp rate, roughly V sqrt(L C) / T, so more capacitanc
 The powerup lv rows therefore stand in signoff/pending at fast with their figures, and the datasheet asks for supply ramps of 50 ns or longer (10 to 90 %).
 
 With the stage, driver and header drawn and extracted, and the header drive and control cell as they now stand, the sign-off run of this revision reads 1.380, 1.374 and 1.375 V at fast (VDDPA first, VDDD first, both together), with VSEC at most 4.9 uV and the VDDPA current at most 6.95 uA after the ramps. With the stage's switch widened to 1099 um, `signoff run signoff/kiebal.toml --only spec` reads 1.378, 1.375 and 1.375 V, with VSEC at most 4.4 uV and the VDDPA current at most 6.95 uA.
+
+## The rows as they stand
+
+The three lv rows, and the lv gate rows beside them, are recorded as out of reach, with the three damper attempts above as their records (doc/notes/attempts/). On this revision (11.25 mm header, thick-oxide clamp and enable inverter, the level shifter's preset, the driver of doc/notes/driver-held-dip.md) the sign-off run reads 1.364 to 1.365 V at fast for the lv Vds and gate rows, with VDDPA at 1.356 V and VDDD at 1.364 V, VSEC at most 5.5 uV and the VDDPA current at most 8.6 uA after the ramps.
+
+The condition that the datasheet sets is now backed by a run: benches/powerup_pa_first_50ns.sp, powerup_dd_first_50ns.sp and powerup_both_50ns.sp ramp each supply over 50 ns (the second one 60 ns after the first, or both together), with the same rows, gate rows included, at every corner. They read at most 1.283 V lv and 1.41 V hv at fast, VSEC at most 5.5 uV and the VDDPA current at most 8.8 uA. The first run of them found the level shifter waking on during a slow VDDPA-first ramp, which is mended (doc/notes/powerup-latch-preset.md).
