@@ -166,24 +166,24 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - Shutdown at fast. When EN falls, the level shifter releases shift_b, and the hv NMOS's gate-drain charge pulls it to -0.43 V. The thin-oxide enable inverter Xen0 then has 1.67 V from gate to source (1.53 V on its NMOS on wake), and no Vds row sees it.
      - serious
      - The peak measurement takes |Vgs| and |Vgd| of every kit MOS device, and the project's rows hold them to 1.32 V (sg13_lv) and 3.6 V (sg13_hv) beside every Vds row. Xen0 is thick oxide (1/0.3 um) and Xen1 8/4 um, after eleven recorded attempts (doc/notes/header-enable-oxide.md). A 40 fF preset on the shifter's shift node keeps the latch off through a slow VDDPA-first ramp (doc/notes/powerup-latch-preset.md).
-     - gate rows on pa, step, wake, shutdown, restart, restart_one, the power-up benches with 10 and 50 ns ramps and the header, control and driver block benches, at every corner: RESULT_31
+     - gate rows on pa, step, wake, shutdown, restart, restart_one, the power-up benches with 10 and 50 ns ramps and the header, control and driver block benches, at every corner: every gate row is met at tt, slow and fast but the power-up rows with 10 ns ramps (1.364 to 1.365 V at fast, the rails' own overshoot, out of reach with three recorded attempts). The worst lv gate voltages at fast are 1.317 V in shutdown, 1.301 V on the step and 1.298 V on wake, and the header bench reads 1.289 V. The rows also found a held driver's nor_out pulled 52 mV below ground by each falling RFIN edge (1.365 V across its output devices in shutdown), mended with a 320 um hold pull-down and a resized NOR and output inverter, driver_delay 147.9 ps at slow (doc/notes/driver-held-dip.md).
    * - 32
      - pa at every corner draws 75 to 84 mA a section, but the header was sized and its benches loaded at 60 mA. At 84 mA the 9 mm header drops 45.8, 44.8 and 43.5 mV at tt, slow and fast against 40 mV.
      - serious
      - The drop row and the header block bench are loaded at 84 mA (14.5 ohm), and the header is 11.25 mm, its replicas 20 and 2.5 um in the same ratio and place. The drive's slow path was re-tuned for the larger gate (doc/notes/header-current.md).
-     - RESULT_32
+     - header_drop at 84 mA: 36.4, 35.5 and 34.7 mV at tt, slow and fast (signoff run signoff/kiebal_header.toml, SIGNOFF PASS). Header bench at 84 mA: ramps 5.7 to 8.4 ns on and 5.8 to 7.0 ns off, 6.6 to 7.0 ns over five mismatch samples, header_ioff 4.27 uA at fast. powerdown 17.5 uA at fast. make crossings: ramps 6.2 to 9.5 ns at all six crossings.
    * - 33
      - The driver's pending row said that a configuration of kind analog must simulate Magic's per-finger netlist, which signoff does not require.
      - serious
      - Every analog configuration takes its extracted key from [vars] (merged = build/merged/{cell}.spice), and the build writes Magic's netlist with ``signoff extract -D merged=`` before the merge. The per-finger difference stays recorded in doc/notes/driver-extracted.md.
-     - RESULT_33
+     - signoff run on each analog configuration, all three SIGNOFF PASS on their merged netlists: stage_ron 2.12 to 2.35 ohm, driver_cell_delay 147.1 ps at slow, header_drop 34.7 to 36.4 mV. signoff/pending holds no 'tool:' row.
    * - 34
      - Restart with one section at fast. The first drain ring after the restart kicks the cascode gate to 1.40 V while the clamp PMOS's gate is near 0 V. On wake the cascode gate falls 0.52 V below VDDPA and forward-biases the clamp's source into its n-well.
      - minor
      - The clamp is an 800 um sg13_hv_pmos, and its n-well follows the higher of VDDPA and the cascode gate through two 2 um PMOS (doc/notes/stage-clamp.md).
-     - RESULT_34
+     - gate rows of restart_one and wake: 1.294 and 1.298 V lv at fast, now set by other devices. The clamp itself sees at most 1.42 V across its thick gate. Its junctions to the well forward-bias by at most 0.43 V on wake at fast (0.52 V before), a few tenths of a microampere for under 100 ps. stage_lift 0.29 to 0.47 V, stage_current 150.0 to 168.8 mA.
 
 Stack current basis
 -------------------
 
-The stage_current row first asked for 110 mA at 0.3 V as 1.3 times an 85 mA peak switch current that no waveform gave. pa now prints the stack current of every stage, the sum of its cascodes' channel currents, and its largest value while the stack has 0.3 V or less across it. RESULT_BASIS
+The stage_current row first asked for 110 mA at 0.3 V as 1.3 times an 85 mA peak switch current that no waveform gave. pa now prints the stack current of every stage, the sum of its cascodes' channel currents, and its largest value while the stack has 0.3 V or less across it. On the sign-off run of this revision the whole-window peaks are 99.3 and 93.2 mA at tt, 82.7 and 93.4 mA at slow and 117.5 and 105.5 mA at fast (stage A and B). At tt and fast stage A peaks while its drain is still falling through 0.7 to 1.0 V after the switch closes, where the stack is not at its 0.3 V point, so the row is restated on the largest current through a conducting stack (0.3 V or less across it), 93.4 mA at slow: 1.3 times that is 121.4 mA. The stack carries 159.9, 168.8 and 150.0 mA at tt, slow and fast, and 128.8 mA at fast_hot_low. At slow_hot it carries 117.3 mA, which stays listed with four recorded attempts. pa there gives 18.18 dBm and 41.2% drain efficiency, and 18.38 dBm and 42.3% at fast_hot_low (doc/notes/stage-current-hot.md, doc/crossings.md).

@@ -1,6 +1,6 @@
 # KIEBAL datasheet
 
-KIEBAL is a 2.45 GHz switching power amplifier hard macro for a Bluetooth-class radio on IHP SG13G2. From a 1.2 V drain supply it delivers 19.3 dBm into 50 ohm with 44% drain efficiency at tt, 18.9 to 19.4 dBm at the slow and fast corners, and 18.1 dBm at the worst crossing simulated (ss, 1.14 V, 85 C, doc/crossings.md). The output power has two steps: turning one of its two sections off lowers Pout by about 5 dB, and turning both off leaves at most 14 uA of leakage at 85 C. The drive is a differential square wave at the logic supply's levels.
+KIEBAL is a 2.45 GHz switching power amplifier hard macro for a Bluetooth-class radio on IHP SG13G2. From a 1.2 V drain supply it delivers 19.5 dBm into 50 ohm with 45% drain efficiency at tt, 19.0 to 19.6 dBm at the slow and fast corners, and 18.2 dBm at the worst crossing simulated (ss, 1.14 V, 85 C, doc/crossings.md). The output power has two steps: turning one of its two sections off lowers Pout by about 5 dB, and turning both off leaves at most 18 uA of leakage at 85 C. The drive is a differential square wave at the logic supply's levels.
 
 Unless a figure names another run, it comes from the sign-off run of this revision (`make test`, rows from `signoff run signoff/kiebal.toml`) at the corners tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs), with VDDD equal to VDDPA. The stage, driver and header are simulated from their drawn and extracted netlists. The control cell and the header drive are simulated from their schematics with estimated wire loads, so signoff labels every whole-circuit row "met on the schematic". The "Source" column says which, and "model" marks a figure from the Verilog-A model.
 
@@ -39,8 +39,10 @@ These follow from the device limits of the kit that the design is held to. The m
 |---|---|
 | VDDPA, VDDD | 1.32 V |
 | RFIN_P, RFIN_N, EN1, EN2 | 0 V to VDDD, at most 1.32 V |
-| Drain-source voltage inside, sg13_hv | 3.6 V (highest seen on the extracted stages: 2.54 V, restart with one section at fast) |
+| Drain-source voltage inside, sg13_hv | 3.6 V (highest seen on the extracted stages: 2.56 V, restart with one section at fast) |
 | Drain-source voltage inside, sg13_lv | 1.32 V |
+| Gate-source and gate-drain voltage inside, sg13_hv | 3.6 V (highest seen: 2.32 V, a cascode's gate to drain, restart with one section at fast) |
+| Gate-source and gate-drain voltage inside, sg13_lv | 1.32 V (highest seen: 1.317 V, a held driver's output devices in shutdown at fast, with VDDD ringing to 1.311 V) |
 
 ## Operating conditions
 
@@ -60,24 +62,24 @@ Both sections on unless stated. Every row below is a limit of the specification 
 
 | Figure | Conditions | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| Pout | both on | at least 17 dBm | 19.34 | 18.92 | 19.41 | extracted core (pa) |
-| Pout, five fixed-seed mismatch samples | tt | at least 17 dBm | 19.33 to 19.36 | | | extracted core (pa) |
-| Drain efficiency | VDDPA power, header loss included | at least 30% | 44.3 | 45.8 | 41.3 | extracted core (pa) |
-| Total DC power | VDDPA 193.8 mW and VDDD 133.7 mW at tt | at most 400 mW | 327.5 | | | extracted core (pa) |
-| Overall efficiency | Pout over both supplies | at least 25% (stretch) | 26.24 | | | extracted core (pa) |
-| Drop with one section off | EN2 low, then high again | 4.5 to 7.5 dB | 5.13 | 5.09 | 5.16 | extracted core (step) |
-| Pout, one section on | EN2 low from the start | | 14.17 | 13.74 | 14.23 | extracted core (model bench) |
-| Wake-up | enable edge to within 1 dB of final Pout | at most 100 ns | 16.5 | 18.1 | 14.5 | extracted core (wake) |
-| Power-down current | both off, drive running, both supplies | at most 20 uA | | | 13.4 | extracted core (powerdown) |
-| Ripple sideband | 10 mV at 10 MHz on VDDD | at most -30 dBc | -41.5 | -38.6 | | extracted core (ripple) |
-| Largest spur, drive running | 100 ns after settling | at most -50 dBc | -90.0 | -87.3 | -95.2 | extracted core (stability_driven) |
-| Largest tone, drive stopped | 100 ns after the drive stops | at most -50 dBc | -105.1 | -101.4 | -108.5 | extracted core (stability_stopped) |
-| Peak Vds, sg13_hv / sg13_lv | both on | 3.6 / 1.32 V | 2.21 / 1.235 | 2.03 / 1.201 | 2.30 / 1.288 | extracted core (pa) |
-| Peak Vds, sg13_hv / sg13_lv | one section off | 3.6 / 1.32 V | 2.04 / 1.270 | 1.96 / 1.229 | 2.09 / 1.315 | extracted core (step) |
-| Model Pout less transistor Pout | both on | within 0.5 dB | -0.03 | +0.03 | +0.03 | model and extracted core (model) |
-| Model Pout less transistor Pout | one section off | within 0.5 dB | -0.04 | +0.08 | -0.02 | model and extracted core (model) |
+| Pout | both on | at least 17 dBm | 19.47 | 19.04 | 19.61 | extracted core (pa) |
+| Pout, five fixed-seed mismatch samples | tt | at least 17 dBm | 19.46 to 19.48 | | | extracted core (pa) |
+| Drain efficiency | VDDPA power, header loss included | at least 30% | 45.3 | 46.5 | 42.9 | extracted core (pa) |
+| Total DC power | VDDPA 195.4 mW and VDDD 139.9 mW at tt | at most 400 mW | 335.3 | | | extracted core (pa) |
+| Overall efficiency | Pout over both supplies | at least 25% (stretch) | 26.41 | | | extracted core (pa) |
+| Drop with one section off | EN2 low, then high again | 4.5 to 7.5 dB | 5.13 | 5.10 | 5.15 | extracted core (step) |
+| Pout, one section on | EN2 low from the start | | 14.30 | 13.85 | 14.42 | extracted core (model bench) |
+| Wake-up | enable edge to within 1 dB of final Pout | at most 100 ns | 15.2 | 18.2 | 13.3 | extracted core (wake) |
+| Power-down current | both off, drive running, both supplies | at most 20 uA | | | 17.5 | extracted core (powerdown) |
+| Ripple sideband | 10 mV at 10 MHz on VDDD | at most -30 dBc | -41.0 | -38.2 | | extracted core (ripple) |
+| Largest spur, drive running | 100 ns after settling | at most -50 dBc | -82.0 | -87.7 | -83.1 | extracted core (stability_driven) |
+| Largest tone, drive stopped | 100 ns after the drive stops | at most -50 dBc | -105.3 | -101.5 | -108.6 | extracted core (stability_stopped) |
+| Peak Vds, sg13_hv / sg13_lv | both on | 3.6 / 1.32 V | 2.19 / 1.233 | 1.99 / 1.207 | 2.29 / 1.287 | extracted core (pa) |
+| Peak Vds, sg13_hv / sg13_lv | one section off | 3.6 / 1.32 V | 2.11 / 1.271 | 1.98 / 1.232 | 2.17 / 1.310 | extracted core (step) |
+| Model Pout less transistor Pout | both on | within 0.5 dB | -0.07 | -0.02 | +0.01 | model and extracted core (model) |
+| Model Pout less transistor Pout | one section off | within 0.5 dB | -0.04 | +0.04 | -0.03 | model and extracted core (model) |
 
-The VDDD power is mostly the drivers charging the switch gate, the 6 pF bootstrap capacitor and the clamp, about 8 pF for each of the four drivers. At tt the supply currents are 161 mA from VDDPA and 111 mA from VDDD with both sections on.
+The VDDD power is mostly the drivers charging the switch gate, the 6 pF bootstrap capacitor and the thick-oxide clamp, about 9 pF for each of the four drivers. At tt the supply powers of 195.4 mW (VDDPA) and 139.9 mW (VDDD) are 163 and 117 mA with both sections on. The stack current of each stage peaks at 99.3 mA at tt and 117.5 mA at fast while the drain is still falling after the switch closes, and at 93.4 mA with the stack conducting (pa, istage_on_peak_ma at slow), against 150 to 169 mA that the stack carries at 0.3 V (stage bench).
 
 ### Against supply and temperature
 
@@ -108,23 +110,23 @@ The five mismatch samples at tt give -22.9 to -23.4 dBc for the second harmonic,
 
 ## Operation
 
-With an enable high, its section's header conducts, VSEC rises and the section's drivers follow the drive. When EN falls, the header current ramps down over 5.5 to 6.8 ns, the section's own switching and a bleeder discharge VSEC, and once VSEC is below 0.27 to 0.41 V the control cell raises hold, which closes all four switches of the section. When EN rises, the header current ramps up over 5.6 to 8.4 ns and the drivers are released 3.9 to 7.7 ns after the edge. Both enables may change at any time and in any order. With both sections off and the drive running, the drivers' first gates are held, so only leakage flows.
+With an enable high, its section's header conducts, VSEC rises and the section's drivers follow the drive. When EN falls, the header current ramps down over 5.8 to 7.0 ns, the section's own switching and a bleeder discharge VSEC, and once VSEC is below 0.27 to 0.41 V the control cell raises hold, which closes both switches of the section. When EN rises, the header current ramps up over 5.7 to 8.4 ns and the drivers are released 4.2 to 8.1 ns after the edge. Both enables may change at any time and in any order. With both sections off and the drive running, the drivers' first gates are held, so only leakage flows.
 
 ## Integration rules
 
 **Drive.** The drive must run, or be parked low on both pins, whenever a section is enabled. A pin parked high closes a switch across its feed coil, and at the restart the drain rings far above its limit: with the P pin held high for 10 ns and restarted, the hv Vds reaches 5.06 V at tt, 4.55 V at slow and 5.27 V at fast, and the lv Vds 1.58 V at fast (`make drive-stop` on this revision). The macro does not detect a stopped drive. Parking low and restarting is safe at every corner (restart benches, peaks in the table below).
 
-**Power-up.** The supplies may come up in either order or together, with both enables low and the drive parked low. Both latches of the header drive wake the right way, VSEC stays under 5 uV and the VDDPA current settles under 7 uA (powerup benches). Each supply must ramp over 50 ns or more. With the benches' 10 ns ramps the rails overshoot in their bond wires to about 1.35 V (VDDPA) and 1.38 V (VDDD) at fast, and the lv devices then see 1.375 to 1.378 V, above their 1.32 V limit (doc/notes/powerup-supply-ramp.md).
+**Power-up.** The supplies may come up in either order or together, with both enables low and the drive parked low. Each supply must ramp over 50 ns or more. The power-up benches with 50 ns ramps (VDDPA first, VDDD first, both together) hold every device within its limit at the three corners, at most 1.283 V lv and 1.41 V hv at fast, and both latches of the header drive wake the right way, so VSEC stays under 6 uV and the VDDPA current settles under 9 uA. With 10 ns ramps the rails overshoot in their bond wires to 1.356 V (VDDPA) and 1.364 V (VDDD) at fast, and the lv devices then see 1.364 to 1.365 V, above their 1.32 V limit (doc/notes/powerup-supply-ramp.md).
 
-**Decoupling.** The macro holds 4 nF on VDDPA and 3 nF on VDDD, each half of it behind a series damper near sqrt(L/C), and 200 pF on each VSEC. These are sized for the package inductances in the operating conditions. With them, VDDPA and VDDD stay at or under 1.311 V through every mode change at fast:
+**Decoupling.** The macro holds 4 nF on VDDPA and 3 nF on VDDD, each half of it behind a series damper near sqrt(L/C), and 200 pF on each VSEC. These are sized for the package inductances in the operating conditions. With them, VDDPA and VDDD stay at or under 1.314 V through every mode change at fast:
 
-| Bench | Event | hv Vds (V) | lv Vds (V) | VDDPA peak (V) | VDDD peak (V) |
-|---|---|---|---|---|---|
-| shutdown | both enables fall | 2.30 | 1.310 | 1.279 | 1.308 |
-| restart | drive parked low for 20 ns, both on | 2.31 | 1.311 | 1.302 | 1.311 |
-| restart_one | the same, one section on | 2.54 | 1.290 | 1.276 | 1.286 |
-| wake | both enables rise | 1.87 | 1.299 | 1.260 | not measured |
-| step | one section leaving and joining | 2.09 | 1.315 | 1.265 | not measured |
+| Bench | Event | hv Vds (V) | lv Vds (V) | lv Vgs or Vgd (V) | VDDPA peak (V) | VDDD peak (V) |
+|---|---|---|---|---|---|---|
+| shutdown | both enables fall | 2.29 | 1.311 | 1.317 | 1.276 | 1.311 |
+| restart | drive parked low for 20 ns, both on | 2.30 | 1.314 | 1.314 | 1.302 | 1.314 |
+| restart_one | the same, one section on | 2.56 | 1.288 | 1.294 | 1.276 | 1.288 |
+| wake | both enables rise | 1.93 | 1.285 | 1.298 | 1.260 | not measured |
+| step | one section leaving and joining | 2.17 | 1.310 | 1.301 | 1.263 | not measured |
 
 **Ground.** Every figure on this page assumes an ideal VSS. In the package VSS returns the switch current, pulses of about 0.17 A at 2f0, through down-bonds. With 6 bonds of 0.9 nH (0.15 nH in all) Pout falls by 0.26 dB at tt and 0.20 dB at fast, drain efficiency by 1.3 to 2.0 points, and every peak stays under its limit (the lv peak after a park and restart at fast reads 1.319 V). With 2 bonds (0.45 nH) Pout falls by 0.6 to 0.7 dB and the lv, VDDPA and VDDD peaks after a park and restart at fast reach 1.327 to 1.331 V, over the 1.32 V limit. The ground return must therefore be at most 0.15 nH, and the VSS pads should sit next to the stages (doc/ground.md, `make ground`).
 
@@ -140,21 +142,21 @@ The model bench (`signoff sim signoff/kiebal.toml model`, kiebal/model.py) takes
 
 | Corner | Model, both on | Transistors, both on | Model, one on | Transistors, one on |
 |---|---|---|---|---|
-| tt | 19.31 dBm, 45.5% | 19.34 dBm, 44.3% | 14.13 dBm, 38.2% | 14.17 dBm, 37.3% |
-| slow | 18.95 dBm, 48.2% | 18.92 dBm, 45.8% | 13.81 dBm, 42.2% | 13.74 dBm, 40.6% |
-| fast | 19.44 dBm, 43.0% | 19.41 dBm, 41.3% | 14.21 dBm, 34.7% | 14.23 dBm, 33.5% |
+| tt | 19.41 dBm, 46.5% | 19.47 dBm, 45.3% | 14.26 dBm, 39.3% | 14.30 dBm, 38.5% |
+| slow | 19.02 dBm, 48.9% | 19.04 dBm, 46.5% | 13.89 dBm, 43.2% | 13.85 dBm, 41.3% |
+| fast | 19.62 dBm, 44.5% | 19.61 dBm, 42.9% | 14.39 dBm, 36.4% | 14.42 dBm, 35.3% |
 
-The model reads drain efficiency 0.8 to 2.3 points higher than the transistors. Only its Pout is held to the 0.5 dB rows.
+The model reads drain efficiency 0.8 to 2.5 points higher than the transistors. Only its Pout is held to the 0.5 dB rows.
 
 ## Area
 
-The macro takes about 6.0 mm2 before pads and top-level routing, most of it decoupling (doc/area.md, `make area`).
+The macro takes about 5.97 mm2 before pads and top-level routing, most of it decoupling (doc/area.md, `make area`).
 
 | Part | Area (mm2) | Share |
 |---|---|---|
-| Drawn core: 4 stages, 4 drivers, 2 headers | 0.088 | 1.5% |
-| Control and header drive, 2 each (estimated, not drawn) | 0.011 | 0.2% |
-| MIM capacitors: supply decoupling and dampers, VSEC, balun, trims | 4.950 | 83.1% |
+| Drawn core: 4 stages, 4 drivers, 2 headers | 0.098 | 1.6% |
+| Control and header drive, 2 each (estimated, not drawn) | 0.010 | 0.2% |
+| MIM capacitors: supply decoupling and dampers, VSEC, balun, trims | 4.950 | 83.0% |
 | Coils, 6 spirals (estimated) | 0.908 | 15.2% |
 
 The coils are estimated as TopMetal2 spirals with TopMetal1 strapped under them, sized to hold the 0.25 ohm per nH of DC resistance that the benches' coil model has. A denser decoupling device would shrink the macro most, if its leakage fits the power-down row.
@@ -165,9 +167,13 @@ Each drawn cell passes the kit's DRC with no error and matches its schematic in 
 
 | Cell | Area | Row of its configuration | Result |
 |---|---|---|---|
-| kiebal_stage | 11430 um2 | stack on-resistance, at most 2.8 ohm | 2.16, 2.35 and 2.12 ohm at tt, slow and fast, met |
-| kiebal_driver | 5216 um2 | delay at slow, at most 150 ps | 171.1 ps on Magic's per-finger netlist, pending (143.5 ps on the merged netlist that every bench uses) |
-| kiebal_header | 10476 um2 | drop at 60 mA, at most 40 mV | 32.4, 31.6 and 30.9 mV at tt, slow and fast, met |
+| kiebal_stage | 12439 um2 | stack on-resistance, at most 2.8 ohm | 2.12 to 2.35 ohm over tt, slow and fast, met |
+| kiebal_driver | 5748 um2 | delay at slow, at most 150 ps | 147.1 ps, met |
+| kiebal_header | 12719 um2 | drop at 84 mA, at most 40 mV | 36.4, 35.5 and 34.7 mV at tt, slow and fast, met |
+
+Each configuration judges its cell on the merged netlist that every bench simulates (one device for each drawn PCell instance, scripts/extracted.py). Magic's own netlist, with one line for each finger, makes the driver slower, because the kit's lv cards count the outer fringe once per finger there (doc/notes/driver-extracted.md).
+
+The header is 11.25 mm of sg13_lv_pmos at L = 0.3 um in 750 fingers of 15 um, sized for the 84 mA that a section draws at fast. Its replicas (20 and 2.5 um) sit in the middle of the array in the same ratio to it. The stage's clamp is an 800 um sg13_hv_pmos whose n-well follows the higher of VDDPA and the cascode gate, because a thin-oxide clamp has VDDPA plus the drain's kick across its gate while the switch is off (doc/notes/stage-clamp.md).
 
 ![kiebal_stage](img/layout_kiebal_stage.png)
 

@@ -68,3 +68,7 @@ We ran three whole-circuit benches on a copy of signoff/kiebal.toml with the mer
 Each pa run took about 1.5 minutes, each ripple run 3.5 minutes and the powerdown run 2 minutes. Pout holds at slow. The ripple sideband is 8.7 dB inside its -30 dBc limit at slow but 10.8 dB worse than with the previous driver. On the driver bench the previous driver moved its rising and falling edges by +4.4 and -6.2 ps per 10 mV, which nearly cancel in the mean, while the merged driver moves them by +0.7 and -3.0 ps, so its mean delay moves more (1.18 against 0.91 ps per 10 mV). That slope accounts for only 2.2 dB of the 10.8 dB, and we have not found where the rest comes from.
 
 The stage bench on the merged driver gives stage_lift = 0.2506 V at fast against its 0.25 V floor, while the schematic driver gives 0.317 V. The bench samples the lift at a fixed 0.70 of the period, and the faster driver has its gate already falling there (1.20 V against a 1.27 V peak). At 0.60 of the period the same run reads 0.299 V.
+
+## The driver's own configuration
+
+signoff/kiebal_driver.toml now takes its extracted key from [vars] (merged = build/merged/{cell}.spice), so its driver_cell_delay row is judged on the merged netlist that every bench simulates, as the other two analog configurations are. The build has Magic write its own netlist first with `signoff extract -D merged= signoff/kiebal_driver.toml kiebal_driver`, which takes the key away, and then merges it. On the driver of this section's figures the row read 142.3 ps at slow, and the 'tool:' row that stood in signoff/pending for the per-finger figure was taken off. The per-finger difference above and its cause stand as measured.
