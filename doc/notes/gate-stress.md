@@ -22,3 +22,7 @@ The project's rows hold |Vgs| and |Vgd| to the specification's device limits, 1.
 Every hv gate voltage stayed under 2.31 V. The power-up misses are the rail overshoot that the Vds rows already show for 10 ns ramps (doc/notes/powerup-supply-ramp.md). With 50 ns ramps every gate row holds, the closest at 1.3165 V (a driver's output devices, with nor_out kicked 34 mV below ground).
 
 The two circuit faults and their mends are in doc/notes/header-enable-oxide.md (the enable inverter) and doc/notes/stage-clamp.md (the clamp).
+
+## Now
+
+On the sign-off run of this revision every gate row holds at tt, slow and fast, except the power-up rows with 10 ns ramps, which stay out of reach with the Vds rows beside them. The closest lv figures at fast are 1.317 V in shutdown (a held driver's output devices, with VDDD itself at 1.311 V), 1.314 V on restart, 1.301 V on the step and 1.298 V on wake. The hv figures reach 2.32 V, a cascode's gate to drain on restart_one. Three mends came out of these rows: the thick-oxide enable inverter (doc/notes/header-enable-oxide.md), the thick-oxide clamp with its well follower (doc/notes/stage-clamp.md) and the held driver's wide pull-down (doc/notes/driver-held-dip.md). The 50 ns power-up benches also found the level shifter waking on during a slow VDDPA-first ramp (doc/notes/powerup-latch-preset.md).
