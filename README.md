@@ -86,7 +86,7 @@ Other targets record what CI does not run: `make sweep` (the model over supply, 
 
 The sign-off runs every whole-circuit bench from kiebal_top with the supplies through their bond wires (VDDPA 0.5 nH and 0.1 ohm, VDDD 1 nH and 0.2 ohm), the drive through 50 ohm with 20 ps edges, and the enables through 1 kohm with 100 ps edges. The post scripts in kiebal/post.py read each run's raw file and print the figures. The device peaks cover every kit MOS device of the netlist: the largest |Vds|, |Vgs| and |Vgd| of each oxide, both polarities, from benches/probes.sp, which scripts/probes.py writes from spice/ (`make test` checks that it is current). The project's rows hold each of them to 1.32 V (sg13_lv) or 3.6 V (sg13_hv) on every bench that has a Vds row, the header, control and driver block benches included (doc/notes/gate-stress.md).
 
-The run times below are wall-clock times of single ngspice runs (one thread each) with the drawn cells extracted, taken from the folders of a `signoff run signoff/kiebal.toml` of this revision (14.9 minutes with its faults) that shared the 8 cores with about eight runs of its own and, for its first ten minutes, with `make crossings`. The whole of `.ci/run`, which calls `make test` with the layout, extraction and merge included, took CI_MINUTES minutes on a fresh clone with ../shared beside it, an empty HOME and the 8 cores to itself.
+The run times below are wall-clock times of single ngspice runs (one thread each) with the drawn cells extracted, taken from the folders of a `signoff run signoff/kiebal.toml` of this revision (14.9 minutes with its faults) that shared the 8 cores with about eight runs of its own and, for its first ten minutes, with `make crossings`. The whole of `.ci/run`, which calls `make test` with the layout, extraction and merge included, took 16.1 minutes on a fresh clone of this revision, ending in SIGNOFF OPEN for kiebal (the out-of-reach power-up rows only) and SIGNOFF PASS for kiebal_stage, kiebal_driver and kiebal_header, with ../shared beside it, an empty HOME and the 8 cores to itself.
 
 | Bench | Simulated time | Run time |
 |---|---|---|

@@ -15,7 +15,7 @@ The cells are as the sign-off simulates them: kiebal_stage, kiebal_driver and ki
 
 ## Results
 
-The table is the output of `python3 scripts/crossings_table.py` after `make crossings` on this revision. A missed row is in bold.
+The table is the output of `python3 scripts/crossings_table.py` after the runs of `make crossings` on this revision. A missed row is in bold.
 
 | Bench | Row | Limit | Unit | slow_hot | fast_hot_low | slow_fast_passives | fast_slow_passives | split_pa_high | split_pa_low |
 |---|---|---|---|---|---|---|---|---|---|
