@@ -328,4 +328,3 @@ def peak_stress(vectors, devices, t_start, t_stop, kinds=("lv", "hv")):
     if missing:
         raise MeasureError(f"no {' or '.join(missing)} device in the netlist")
     return peaks
-

@@ -65,10 +65,10 @@ def _stress(plot, deck, t_start, t_stop, scope=None, kinds=("lv", "hv")):
     """
     devices = netlist.devices(deck)
     if scope is not None:
-        absent = [name for name in scope if not any(d.name.startswith(name + ".") for d in devices)]
+        devices = [d for d in devices if d.name.partition(".")[0] in scope]
+        absent = sorted(set(scope) - {d.name.partition(".")[0] for d in devices})
         if absent:
             raise MeasureError(f"no kit MOS device under {', '.join(absent)} in {deck}")
-        devices = [d for d in devices if d.name.partition(".")[0] in scope]
     peaks = measure.peak_stress(plot, devices, t_start, t_stop, kinds)
     figures = {}
     for kind, worst in sorted(peaks.items()):

@@ -73,7 +73,7 @@ Other targets record what CI does not run: `make sweep` (the model over supply, 
 | Path | Contents |
 |---|---|
 | spice/ | kiebal_stage, kiebal_driver, kiebal_header, kiebal_header_drive, kiebal_ctrl (leaf cells), kiebal_coil, kiebal_section and kiebal_top |
-| benches/ | whole-circuit decks, the shared harness (supplies through bond wires, or ramped from zero, drive and enables in drive.sp, load, and harness_ground.sp with VSS through down-bonds), the probe list, benches/blocks/ for the leaf cells and benches/cells/ for the drawn cells' own rows |
+| benches/ | whole-circuit decks, the shared harness (supplies through bond wires, or ramped from zero, drive and enables in drive.sp, load, and harness_ground.sp with VSS through down-bonds), the probe list, the cascode currents that pa saves (stack_currents.sp), benches/blocks/ for the leaf cells and benches/cells/ for the drawn cells' own rows |
 | model/ | the Verilog-A model (kiebal_pa.va, compiled by `make model` with OpenVAF) and its generated parameter cards |
 | kiebal/ | measurement package: raw-file reader, netlist reader, waveform measurements, the post scripts of the benches, the model bench (model.py) and the sweep (sweep.py) |
 | signoff/ | the models configuration with every row (kiebal.toml), the locked limits (an unchanged copy), one configuration of kind analog for each drawn cell, and the pending list |
