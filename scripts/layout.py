@@ -167,6 +167,8 @@ def write(cell, path):
 
 def main():
     drawers = {"kiebal_stage": "layout_stage", "kiebal_driver": "layout_driver", "kiebal_header": "layout_header"}
+    # the driver's module draws any size set of the driver from the named cell's own netlist
+    by_name = {"layout_driver"}
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("cells", nargs="*", default=list(drawers), help="cells to draw (default: all)")
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
@@ -174,7 +176,8 @@ def main():
     out = pathlib.Path(args.out)
     for name in args.cells:
         with tempfile.TemporaryDirectory() as folder:
-            cell = importlib.import_module(drawers[name]).draw(folder)
+            module = importlib.import_module(drawers[name])
+            cell = module.draw(folder, name) if drawers[name] in by_name else module.draw(folder)
             write(cell, out / f"{name}.gds")
         print(f"{name}: {out / (name + '.gds')}")
     return 0
