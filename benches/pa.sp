@@ -10,6 +10,7 @@ kiebal pa bench: both sections on, Pout, efficiency and device peaks
 .include $ROOT/benches/harness.sp
 .include $ROOT/benches/probes.sp
 .include $ROOT/benches/stack_currents.sp
+.include $ROOT/benches/losses.sp
 
 .control
 set num_threads=1

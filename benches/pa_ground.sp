@@ -10,6 +10,7 @@ kiebal pa bench, VSS through its down-bonds: both sections on, Pout, efficiency 
 .include $ROOT/benches/harness_ground.sp
 .include $ROOT/benches/probes.sp
 .include $ROOT/benches/stack_currents.sp
+.include $ROOT/benches/losses.sp
 
 .control
 set num_threads=1

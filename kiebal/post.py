@@ -83,9 +83,16 @@ def _stress(plot, deck, t_start, t_stop, scope=None, kinds=("lv", "hv")):
 STACK_ON_V = 0.3
 
 
-def _stage_peaks(plot, deck, t_start, t_stop, ground="0"):
-    """Largest stack current of the A and B stages over every section, in mA, and the largest
-    while the stack has at most STACK_ON_V across it.
+def _saved(plot, name):
+    """A device vector saved as name, which ngspice 45 writes as i(name) when it is a current."""
+    key = next((key for key in (f"i({name})", name) if key in plot.vectors), None)
+    if key is None:
+        raise MeasureError(f"{name} is not saved in {plot.source or 'the raw file'}")
+    return plot.vectors[key]
+
+
+def _stacks(plot, deck):
+    """Drain node and stack current of every stage, as (stage path, drain, current), sorted.
 
     The stack current is the sum of the channel currents of a stage's cascodes, the hv NMOS
     directly under an xst_a or xst_b instance. Each must have its ids saved, as
@@ -97,31 +104,112 @@ def _stage_peaks(plot, deck, t_start, t_stop, ground="0"):
         leaf = parent.rpartition(".")[2]
         if device.model == "sg13_hv_nmos" and leaf in ("xst_a", "xst_b"):
             stages.setdefault(parent, []).append(device)
-    peaks = {"a": [], "b": []}
-    conducting = []
-    time = plot.time
-    inside = (time >= t_start) & (time <= t_stop)
+    stacks = []
     for parent, cascodes in sorted(stages.items()):
         drains = {device.drain for device in cascodes}
         if len(drains) != 1:
             raise MeasureError(f"the cascodes of {parent} do not share one drain ({', '.join(sorted(drains))})")
         total = 0
         for device in cascodes:
-            name = f"@n.{device.name}.n{device.model}[ids]"
-            key = next((key for key in (f"i({name})", name) if key in plot.vectors), None)
-            if key is None:
-                raise MeasureError(f"{name} is not saved in {plot.source or 'the raw file'}")
-            total = total + plot.vectors[key]
+            total = total + _saved(plot, f"@n.{device.name}.n{device.model}[ids]")
+        stacks.append((parent, drains.pop(), total))
+    missing = [leaf.upper() for leaf in "ab" if not any(parent[-1] == leaf for parent, _, _ in stacks)]
+    if missing:
+        raise MeasureError(f"no cascode of a stage {' or '.join(missing)} in {deck}")
+    return stacks
+
+
+def _stage_peaks(plot, stacks, t_start, t_stop, ground="0"):
+    """Largest stack current of the A and B stages over every section, in mA, and the largest
+    while the stack has at most STACK_ON_V across it."""
+    peaks = {"a": [], "b": []}
+    conducting = []
+    time = plot.time
+    inside = (time >= t_start) & (time <= t_stop)
+    for parent, drain, total in stacks:
         peaks[parent[-1]].append(measure.maximum(time, total, t_start, t_stop))
-        low = inside & (np.asarray(_die(plot, drains.pop(), ground)) <= STACK_ON_V)
+        low = inside & (np.asarray(_die(plot, drain, ground)) <= STACK_ON_V)
         if not np.any(low):
             raise MeasureError(f"the drain of {parent} never falls to {STACK_ON_V} V in the window")
         conducting.append(float(np.max(np.asarray(total)[low])))
-    missing = [leaf.upper() for leaf, found in peaks.items() if not found]
-    if missing:
-        raise MeasureError(f"no cascode of a stage {' or '.join(missing)} in {deck}")
     figures = {f"istage_{leaf}_peak_ma": max(found) * 1e3 for leaf, found in peaks.items()}
     figures["istage_on_peak_ma"] = max(conducting) * 1e3
+    return figures
+
+
+# Loss groups of the pa budget, as resistors under each section instance. The route group
+# takes every resistor of the VDDPA path and the output: the bench's bond resistor Rpa, the
+# straps Rpa1 and Rpa2, the VDDPA decoupling with its damper, the VSEC decoupling and the output
+# straps Rout1 and Rout2. The header group is each strap's current times the drop from the
+# section's VDDPA to its VSEC, so the strap's own loss stays in the route group.
+SECTION_LOSSES = {
+    "feed": ("xfeed_a.rs", "xfeed_a.rp", "xfeed_b.rs", "xfeed_b.rp"),
+    "balun": ("xser_l.rs", "xser_l.rp", "xblock.r1", "xser_c.r1", "xtrim_a.r1", "xtrim_b.r1"),
+    "route": ("xdec.r1",),
+}
+
+
+def _resistor(path, quantity):
+    """ngspice's name for a resistor's power (p) or current (i): @rpa[p] on the top level,
+    @r.xtop.rout1[p] inside a subcircuit."""
+    if "." not in path:
+        return f"@{path}[{quantity}]"
+    return f"@{path.rpartition('.')[2][0]}.{path}[{quantity}]"
+
+
+def _loss_budget(plot, stacks, pdc_pa, pout, t_start, t_stop, load, ground="0"):
+    """Where the power of VDDPA goes over the window, in mW, from the saves of benches/losses.sp."""
+    time = plot.time
+
+    def mean(values):
+        return measure.mean(time, values, t_start, t_stop)
+
+    def power(path):
+        return mean(_saved(plot, _resistor(path, "p")))
+
+    def inside(parent, name):
+        return f"{parent}.{name}" if parent else name
+
+    groups = dict.fromkeys(("header", "feed", "balun", "route"), 0.0)
+    tops = set()
+    for tag, node in _section_nodes(plot, "vsec"):
+        section = node.rpartition(".")[0]
+        top = section.rpartition(".")[0]
+        strap = inside(top, f"rpa{tag}")
+        drop = plot.voltage(inside(top, f"vddpa_{tag}")) - plot.voltage(node)
+        groups["header"] += mean(_saved(plot, _resistor(strap, "i")) * drop)
+        for group, leaves in SECTION_LOSSES.items():
+            groups[group] += sum(power(f"{section}.{leaf}") for leaf in leaves)
+        groups["route"] += power(strap) + power(inside(top, f"rout{tag}"))
+        tops.add(top)
+
+    # The damper is an rsil, and its r3_cmc model gives no power, so we take v(dpa_r) times the
+    # current of the capacitor above it.
+    for top in sorted(tops):
+        damper = _saved(plot, _resistor(inside(top, "xdpa_d.r1"), "i"))
+        groups["route"] += mean(_die(plot, inside(top, "dpa_r"), ground) * damper)
+        groups["route"] += power(inside(top, "xdpa.r1")) + power(inside(top, "xdpa_d.r1"))
+    groups["route"] += power("rpa")
+
+    # The load's power above the carrier is not in Pout but is no loss either.
+    harmonics = mean(plot.voltage("rfout") ** 2) / load - pout
+
+    # The stages have no resistor to read, so they take what is left: switch, cascode, clamp
+    # and bias, with the header drive's small share. On a die ground they also take the
+    # down-bonds' share. The channel figure (drain voltage times the cascodes' channel current)
+    # checks it and leaves out only the gate network.
+    remainder = pdc_pa - pout - harmonics - sum(groups.values())
+    if remainder < 0:
+        raise MeasureError(f"the stacks come out at {remainder * 1e3:.4g} mW, so the groups read more than "
+                           f"the {pdc_pa * 1e3:.4g} mW of VDDPA")
+    channel = sum(mean(_die(plot, drain, ground) * current) for _, drain, current in stacks)
+
+    figures = {"pout_mw": pout * 1e3, "pout_harmonics_mw": harmonics * 1e3}
+    figures.update({f"loss_{group}_mw": value * 1e3 for group, value in groups.items()})
+    figures["loss_stacks_mw"] = remainder * 1e3
+    figures["loss_stacks_pct"] = 100 * remainder / pdc_pa
+    figures["loss_stacks_channel_mw"] = channel * 1e3
+    figures["budget_mw"] = (pout + harmonics + sum(groups.values()) + remainder) * 1e3
     return figures
 
 
@@ -224,13 +312,15 @@ def pa(plot, deck, start=20e-9, stop=40e-9, drive_start=1e-9, f0=F0, load=50.0, 
     }
     figures.update(_harmonics(plot, carrier, start, stop, f0))
     figures.update(_stress(plot, deck, drive_start, time[-1]))
-    figures.update(_stage_peaks(plot, deck, start, stop, ground))
+    stacks = _stacks(plot, deck)
+    figures.update(_stage_peaks(plot, stacks, start, stop, ground))
 
     for tag, node in _section_nodes(plot, "vsec"):
         figures[f"vsec{tag}_mean_v"] = measure.mean(time, _die(plot, node, ground), start, stop)
     for leaf in ("drain_a", "drain_b"):
         for tag, node in _section_nodes(plot, leaf):
             figures[f"vdrain_{leaf[-1]}{tag}_mean_v"] = measure.mean(time, _die(plot, node, ground), start, stop)
+    figures.update(_loss_budget(plot, stacks, pdc_pa, pout, start, stop, load, ground))
     figures.update(_ground_peak(plot, ground, start, stop))
     return figures
 

@@ -7,6 +7,13 @@ import pytest
 CASES = Path(__file__).parent / "cases"
 F0 = 2.45e9
 
+# Resistors of the pa loss budget, as benches/losses.sp saves their power
+LOSS_RESISTORS = [f"@r.xtop.x{section}.{leaf}[p]" for section in (1, 2) for leaf in (
+    "xfeed_a.rs", "xfeed_a.rp", "xfeed_b.rs", "xfeed_b.rp",
+    "xser_l.rs", "xser_l.rp", "xblock.r1", "xser_c.r1", "xtrim_a.r1", "xtrim_b.r1", "xdec.r1")]
+LOSS_RESISTORS += [f"@r.xtop.{name}[p]" for name in ("rout1", "rout2", "rpa1", "rpa2", "xdpa.r1", "xdpa_d.r1")]
+LOSS_RESISTORS += ["@rpa[p]"]
+
 
 def _make_time(t_stop, points_per_period=200, seed=1):
     """Uneven time points from 0 to t_stop, like a transient's, from a fixed seed."""
@@ -30,6 +37,8 @@ def _write_raw(path, vectors, binary=True, plotname="Transient Analysis"):
             kinds.append(name)
         elif name.startswith("i(") or name.endswith("#branch"):
             kinds.append("current")
+        elif name.endswith("[p]"):
+            kinds.append("power")
         else:
             kinds.append("voltage")
     header = [
@@ -59,9 +68,12 @@ def _write_raw(path, vectors, binary=True, plotname="Transient Analysis"):
 
 
 def _quiet_vectors(time):
-    """Every vector that the bench case's netlist and the post benches read, held at rest."""
+    """Every vector that the bench case's netlist and the post benches read, held at rest.
+
+    The pa loss budget reads 1 mW in each resistor and 10 mW in each header.
+    """
     ones = np.ones_like(time)
-    return {
+    vectors = {
         "time": time,
         "v(rfout)": np.cos(2 * np.pi * F0 * time),
         "v(vpa_src)": 1.2 * ones,
@@ -90,7 +102,15 @@ def _quiet_vectors(time):
         "i(@n.xtop.x2.xst_a.xmc1.nsg13_hv_nmos[ids])": 0.025 * ones,
         "i(@n.xtop.x2.xst_b.xmc0.nsg13_hv_nmos[ids])": 0.025 * ones,
         "i(@n.xtop.x2.xst_b.xmc1.nsg13_hv_nmos[ids])": 0.025 * ones,
+        "v(xtop.vddpa_1)": 1.2 * ones,
+        "v(xtop.vddpa_2)": 1.2 * ones,
+        "i(@r.xtop.rpa1[i])": 0.05 * ones,
+        "i(@r.xtop.rpa2[i])": 0.05 * ones,
+        "v(xtop.dpa_r)": 0 * ones,
+        "i(@r.xtop.xdpa_d.r1[i])": 0 * ones,
     }
+    vectors.update({name: 1e-3 * ones for name in LOSS_RESISTORS})
+    return vectors
 
 
 @pytest.fixture

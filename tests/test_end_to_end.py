@@ -81,6 +81,18 @@ def test_pa_figures_from_ngspice(ngspice_run):
     assert figures["istage_b_peak_ma"] == pytest.approx(sense["x2.xst_b"], rel=1e-3)
     assert figures["istage_on_peak_ma"] == pytest.approx(max(sense.values()), rel=1e-3)
 
+    # loss budget: each section's 0.2 mA through the 0.2 V above VSEC and through its feed coils,
+    # each series coil (5 kohm) across the two drain sources, and Rout1, Rout2 and Rpa
+    assert figures["loss_header_mw"] == pytest.approx(2 * 0.2 * 0.2, rel=1e-3)
+    assert figures["loss_feed_mw"] == pytest.approx(2 * 0.2, rel=1e-3)
+    series = 0.75 ** 2 / 2 + (0.75 ** 2 / 2 + 0.05 ** 2)
+    assert figures["loss_balun_mw"] == pytest.approx(series / 5e3 * 1e3, rel=1e-3)
+    assert figures["loss_route_mw"] == pytest.approx(5 + 5 + 1, rel=1e-3)
+    drains = {"x1.xst_a": 0.1, "x2.xst_a": 0.05, "x1.xst_b": 0.2, "x2.xst_b": 0.25}
+    channel = sum(drains[name] * current for name, current in sense.items())
+    assert figures["loss_stacks_channel_mw"] == pytest.approx(channel, rel=1e-3)
+    assert figures["budget_mw"] == pytest.approx(figures["pdc_pa_mw"])
+
 
 def test_pa_command_line(ngspice_run):
     environment = dict(os.environ, SIGNOFF_DIR=str(ngspice_run))

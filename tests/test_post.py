@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -113,6 +114,70 @@ def test_pa_fails_when_no_stack_conducts(run_folder, write_raw, make_time, quiet
     # quiet drains sit at 0.5 V, above the conducting stack's 0.3 V
     write_raw(run_folder / "pa.raw", quiet_vectors(make_time(40e-9)))
     with pytest.raises(MeasureError, match="never falls to 0.3 V"):
+        post.run("pa", run_folder)
+
+
+def _sine(time, mean, swing, order=1):
+    return mean + swing * np.sin(2 * np.pi * order * F0 * time)
+
+
+def test_pa_loss_budget(run_folder, write_raw, make_time, quiet_vectors):
+    time = make_time(40e-9)
+    vectors = quiet_vectors(time)
+    vectors["v(rfout)"] = _carrier(time, 2.0) + 0.2 * np.sin(2 * np.pi * 2 * F0 * time)
+
+    # Section 1's header carries 80 mA with 40 mV across it, each swinging in phase. Section 2
+    # keeps its quiet 10 mW.
+    vectors["i(@r.xtop.rpa1[i])"] = _sine(time, 0.08, 0.02)
+    vectors["v(xtop.x1.vsec)"] = 1.2 - _sine(time, 0.04, 0.01)
+
+    # one feed coil and one series coil above the quiet 1 mW, and the damper's 0.5 mW
+    vectors["@r.xtop.x1.xfeed_b.rp[p]"] = _sine(time, 4e-3, 4e-3, order=2)
+    vectors["@r.xtop.x2.xser_l.rp[p]"] = 7e-3 * np.ones_like(time)
+    vectors["v(xtop.dpa_r)"] = _sine(time, 0, 0.05)
+    vectors["i(@r.xtop.xdpa_d.r1[i])"] = _sine(time, 0, 0.02)
+
+    # Both cascodes of every stage hang on drain_b: 40 mA and 0.2 V, with swings in phase
+    for section in (1, 2):
+        vectors[f"v(xtop.x{section}.drain_b)"] = _sine(time, 0.2, 0.1)
+        for stage in ("xst_a", "xst_b"):
+            for cascode in ("xmc0", "xmc1"):
+                vectors[f"i(@n.xtop.x{section}.{stage}.{cascode}.nsg13_hv_nmos[ids])"] = _sine(time, 0.02, 0.01)
+    write_raw(run_folder / "pa.raw", vectors)
+    figures = post.run("pa", run_folder)
+
+    assert figures["pout_mw"] == pytest.approx(40.0, rel=1e-3)
+    assert figures["pout_harmonics_mw"] == pytest.approx(0.4, abs=0.01)
+    assert figures["loss_header_mw"] == pytest.approx(3.3 + 10.0, rel=1e-3)
+    assert figures["loss_feed_mw"] == pytest.approx(7 + 4.0, rel=1e-3)
+    assert figures["loss_balun_mw"] == pytest.approx(11 + 7.0, rel=1e-3)
+    # the output, strap, bond and decoupling resistors at 1 mW each, and the damper
+    assert figures["loss_route_mw"] == pytest.approx(9 + 0.5, rel=1e-3)
+    assert figures["loss_stacks_mw"] == pytest.approx(120 - 40.4 - 13.3 - 11 - 18 - 9.5, abs=0.05)
+    assert figures["loss_stacks_pct"] == pytest.approx(100 * figures["loss_stacks_mw"] / 120)
+    assert figures["loss_stacks_channel_mw"] == pytest.approx(4 * 9.0, rel=1e-3)
+    assert figures["budget_mw"] == pytest.approx(figures["pdc_pa_mw"])
+
+
+@pytest.mark.parametrize("name", ["@r.xtop.x2.xser_l.rp[p]", "@rpa[p]", "i(@r.xtop.rpa2[i])"])
+def test_pa_fails_without_a_loss_vector(run_folder, write_raw, make_time, quiet_vectors, name):
+    vectors = quiet_vectors(make_time(40e-9))
+    vectors["v(xtop.x1.drain_b)"] = 0.2 * np.ones_like(vectors["time"])
+    vectors["v(xtop.x2.drain_b)"] = 0.2 * np.ones_like(vectors["time"])
+    del vectors[name]
+    write_raw(run_folder / "pa.raw", vectors)
+    saved = name[2:-1] if name.startswith("i(") else name
+    with pytest.raises(MeasureError, match=re.escape(saved) + " is not saved"):
+        post.run("pa", run_folder)
+
+
+def test_pa_fails_when_the_stacks_come_out_negative(run_folder, write_raw, make_time, quiet_vectors):
+    vectors = quiet_vectors(make_time(40e-9))
+    vectors["v(xtop.x1.drain_b)"] = 0.2 * np.ones_like(vectors["time"])
+    vectors["v(xtop.x2.drain_b)"] = 0.2 * np.ones_like(vectors["time"])
+    vectors["@r.xtop.rout1[p]"] = 0.1 * np.ones_like(vectors["time"])
+    write_raw(run_folder / "pa.raw", vectors)
+    with pytest.raises(MeasureError, match="the stacks come out at -38 mW"):
         post.run("pa", run_folder)
 
 
