@@ -19,13 +19,13 @@ The table is the output of `python3 scripts/crossings_table.py` after the runs o
 
 | Bench | Row | Limit | Unit | slow_hot | fast_hot_low | slow_fast_passives | fast_slow_passives | split_pa_high | split_pa_low |
 |---|---|---|---|---|---|---|---|---|---|
-| stage | stage_current | at least 121.4 | mA | **117.3** (missed) | 128.8 | 158.7 | 159 | 157.6 | 160.9 |
-| stage | stage_lift | at least 0.25 | V | 0.4334 | 0.2823 | 0.4069 | 0.3604 | 0.3274 | 0.4187 |
-| driver | driver_delay | at most 150 | ps | 145.5 | 115.2 | 147.8 | 104.5 | 130.9 | 115.1 |
-| driver | driver_sideband | at most -30 | dBc | -43.24 | -46.26 | -41.13 | -49.21 | -43.35 | -46.09 |
-| driver | driver_vds | at most 1.32 | V | 1.185 | 1.176 | 1.19 | 1.296 | 1.182 | 1.302 |
-| driver | driver_vgs_lv | at most 1.32 | V | 1.185 | 1.176 | 1.19 | 1.296 | 1.182 | 1.302 |
-| driver | driver_vgd_lv | at most 1.32 | V | 1.185 | 1.176 | 1.19 | 1.296 | 1.182 | 1.302 |
+| stage | stage_current | at least 121.4 | mA | **116** (missed) | 128.1 | 157.3 | 158.4 | 156.8 | 160.3 |
+| stage | stage_lift | at least 0.25 | V | 0.4238 | 0.2819 | 0.4031 | 0.3575 | 0.3225 | 0.418 |
+| driver | driver_delay | at most 150 | ps | 138.8 | 109.3 | 140.4 | 99.19 | 124.3 | 109.1 |
+| driver | driver_sideband | at most -30 | dBc | -42.91 | -46.02 | -40.6 | -49.17 | -43.25 | -45.93 |
+| driver | driver_vds | at most 1.32 | V | 1.186 | 1.177 | 1.191 | 1.297 | 1.184 | 1.303 |
+| driver | driver_vgs_lv | at most 1.32 | V | 1.186 | 1.177 | 1.191 | 1.297 | 1.184 | 1.303 |
+| driver | driver_vgd_lv | at most 1.32 | V | 1.186 | 1.177 | 1.191 | 1.297 | 1.184 | 1.303 |
 | header | header_ioff | at most 5 | uA | 0.333 | 4.182 | 0.001355 | 4.267 | 0.06979 | 0.06464 |
 | header | header_ramp_on | 5 to 10 | ns | 9.499 | 6.75 | 7.585 | 6.417 | 6.182 | 7.535 |
 | header | header_ramp_off | 5 to 10 | ns | 9.319 | 6.656 | 6.895 | 6.991 | 6.63 | 7.431 |
@@ -43,7 +43,7 @@ The table is the output of `python3 scripts/crossings_table.py` after the runs o
 
 ## What failed
 
-**Stack current at slow_hot, listed.** The stage_current row now asks for 121.4 mA, 1.3 times the 93.4 mA that pa reads through a conducting stack (doc/notes/stage-current-hot.md). The drawn stage carries 117.3 mA at ss, 85 C and 1.14 V, 3% short. At that crossing pa's own stack current is at most 83.3 mA while the stack conducts (istage_on_peak_ma), so the stack still carries 1.41 times the current that flows through it there, and pa holds its rows with 1.2 dB of Pout to spare (below). A 1600 um switch or a 9.6 pF bootstrap capacitor would meet 121.4 mA for 9 or 22 mW more from VDDD. Four attempts are recorded in doc/notes/stage-current-hot.md, and the case stands in signoff/pending.
+**Stack current at slow_hot, listed.** The stage_current row now asks for 121.4 mA, 1.3 times the 93.4 mA that pa reads through a conducting stack (doc/notes/stage-current-hot.md). The drawn stage carries 116.0 mA at ss, 85 C and 1.14 V, 4% short (117.3 mA before the driver was resized, whose slower edges cost the bench 1.3 mA). At that crossing pa's own stack current is at most 80.1 mA while the stack conducts (istage_on_peak_ma), so the stack still carries 1.45 times the current that flows through it there, and pa holds its rows with 0.9 dB of Pout to spare (below). A 1600 um switch or a 9.6 pF bootstrap capacitor would meet 121.4 mA for 9 or 22 mW more from VDDD. Four attempts are recorded in doc/notes/stage-current-hot.md, and the case stands in signoff/pending.
 
 **Header turn-off ramp, mended in an earlier revision.** The first run of the crossings read 10.88 ns for ramp_off at slow_hot, against 10 ns. At ss and 85 C the header's current falls over a wider range of gate voltage than at -40 C, and the slow pull-up crosses it at nearly the same rate. The header is now 11.25 mm for the section's real 84 mA, and its slow path was re-tuned against this crossing, where the ramps read 9.50 and 9.32 ns (doc/notes/header-current.md).
 
@@ -55,12 +55,12 @@ The table is the output of `python3 scripts/crossings_table.py` after the runs o
 
 | Figure | Limit | slow_hot | fast_hot_low |
 |---|---|---|---|
-| Pout (dBm) | at least 17 | 18.18 | 18.38 |
-| Drain efficiency (%) | at least 30 | 41.2 | 42.3 |
-| Peak hv / lv Vds (V) | 3.6 / 1.32 | 1.89 / 1.175 | 2.03 / 1.167 |
-| Peak lv Vgs / Vgd (V) | 1.32 | 1.175 / 1.181 | 1.167 / 1.170 |
-| Stack current, A / B stage peak, and through a conducting stack (mA) | | 74.0 / 83.3, 83.3 | 92.8 / 82.9, 76.2 |
-| Overall efficiency (%), stretch row at tt | at least 25 | 23.9 | 23.6 |
-| Second / third harmonic (dBc) | | -25.9 / -24.3 | -23.0 / -22.0 |
+| Pout (dBm) | at least 17 | 17.89 | 18.30 |
+| Drain efficiency (%) | at least 30 | 40.9 | 42.0 |
+| Peak hv / lv Vds (V) | 3.6 / 1.32 | 1.86 / 1.176 | 2.02 / 1.167 |
+| Peak lv Vgs / Vgd (V) | 1.32 | 1.176 / 1.183 | 1.167 / 1.171 |
+| Stack current, A / B stage peak, and through a conducting stack (mA) | | 70.9 / 80.1, 80.1 | 84.7 / 75.7, 75.7 |
+| Overall efficiency (%), stretch row at tt | at least 25 | 24.0 | 24.1 |
+| Second / third harmonic (dBc) | | -27.1 / -24.9 | -23.1 / -22.4 |
 
-Both hold the specification's rows with 1.2 dB or more of Pout to spare. The overall efficiency is a stretch row at tt only, and is given here for the record.
+Both hold the specification's rows with 0.9 dB or more of Pout to spare. The overall efficiency is a stretch row at tt only, and is given here for the record.
