@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times before design work, by reading and hand calculation, and a second reading of the specification added three cases (findings 12 to 14 below). Each finding is kept here with the run that now covers it. Figures are from the sign-off run of this revision (``make test``, with ``signoff run signoff/kiebal.toml`` for the rows) unless another run is named, with kiebal_stage, kiebal_driver and kiebal_header extracted and kiebal_ctrl and kiebal_header_drive from their schematics. Figures quoted from earlier revisions, before the core was drawn, say schematic. Findings 19 to 29 come from a review of the whole built circuit and of a probe of the extraction, and from a second reading of the changes that they made to the plan. Findings 31 to 34 and the stack current's basis come from a review of the drawn core and of the raw files of a whole sign-off run. Severity is the reviewers'.
+The plan was reviewed three times before design work, by reading and hand calculation, and a second reading of the specification added three cases (findings 12 to 14 below). Each finding is kept here with the run that now covers it. Figures are from the sign-off run of this revision (``make test``, with ``signoff run signoff/kiebal.toml`` for the rows) unless another run is named, with kiebal_stage, kiebal_driver and kiebal_header extracted and kiebal_ctrl and kiebal_header_drive from their schematics. Figures quoted from earlier revisions, before the core was drawn, say schematic. Findings 19 to 29 come from a review of the whole built circuit and of a probe of the extraction, and from a second reading of the changes that they made to the plan. Findings 31 to 34 and the stack current's basis come from a review of the drawn core and of the raw files of a whole sign-off run. Finding 41 comes from a loss budget of pa; findings 35 to 40 concern the power-code variant, which is not built. Severity is the reviewers'.
 
 .. list-table::
    :header-rows: 1
@@ -182,6 +182,11 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - minor
      - The clamp is an 800 um sg13_hv_pmos, and its n-well follows the higher of VDDPA and the cascode gate through two 2 um PMOS (doc/notes/stage-clamp.md).
      - gate rows of restart_one and wake: 1.294 and 1.298 V lv at fast, now set by other devices. The clamp itself sees at most 1.42 V across its thick gate. Its junctions to the well forward-bias by at most 0.43 V on wake at fast (0.52 V before), a few tenths of a microampere for under 100 ps. stage_lift 0.29 to 0.47 V, stage_current 150.0 to 168.8 mA.
+   * - 41
+     - pa at tt. The four drivers draw 139.9 mW of VDDD, 42% of the macro's DC power. A loss budget took only the stage gate pins' net power (5.2 mW each) as their load, and put the rest inside the drivers.
+     - serious
+     - The loss was measured before it was cut. Each stage gate pin draws 7.7 pC a cycle (6.4 pF at 1.2 V), mostly for the bootstrap capacitor, so the pins alone take about 90 mW at tt. Shoot-through is 0.3% of the output inverter's charge, so an output stage driven apart saves nothing. The output inverter is 450/600 um and the RF PMOS 200 um, which saves 2.5 mW a driver (doc/notes/driver-power.md). The project row pa_vddd_power (at most 80 mW at tt) stays unmet and out of reach, with three recorded attempts: the resize, a coil between a section's two gates, and a smaller bootstrap capacitor.
+     - pa at tt (sign-off run): 130.5 mW of VDDD, 19.36 dBm, 26.88% overall efficiency, and the loss budget in the datasheet. driver_delay 140.4 ps at slow, driver_sideband -40.8 dBc, ripple -37.9 dBc at slow. The coil with the resized driver gave 81.4 mW at tt on a scratch copy, but 1.328 V on the switch gate at fast (doc/notes/attempts/driver-power-2-gate-coil.md).
 
 Stack current basis
 -------------------

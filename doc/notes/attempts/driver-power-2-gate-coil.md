@@ -47,3 +47,15 @@ The gate also droops through the on phase, because the coil keeps drawing curren
 | fast, 1.6 nH | 1.124 | 137.6 | 0.210 |
 
 The stack current still meets stage_current at every corner, but the lift at fast falls under stage_lift's 0.25 V.
+
+The runs above used the driver before attempt 1 (540/800 um inverter). With the resized driver of attempt 1 (450/600 um) the coil was tried again on scratch copies of the pa runs at tt and fast:
+
+| pa, resized driver | pdc_dd_mw | pout_dbm | drain_eff_pct | overall_eff_pct | vgs_lv_v |
+|---|---|---|---|---|---|
+| tt, no coil | 130.5 | 19.36 | 45.30 | 26.88 | 1.234 |
+| tt, 1.3 nH | 81.4 | 19.28 | 45.22 | 31.54 | 1.263 |
+| tt, 1.6 nH | 82.0 | 19.40 | 45.15 | 31.68 | 1.263 |
+| fast, no coil | 151.8 | 19.56 | 42.61 | 24.83 | 1.287 |
+| fast, 1.6 nH | 108.3 | 19.62 | 43.25 | 28.63 | 1.328 |
+
+The coil with the resized driver comes within 1.4 mW of the row at tt, but the switch gate's overshoot at the drive's start then reaches 1.328 V at fast, over the 1.32 V limit, and the lift at fast falls under stage_lift as above. So the coil is not built. It is the largest gain in overall efficiency found (about 5 points), and it would need a gate clamp for the start and a driver strong enough to hold the gate against the coil's current.
