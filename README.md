@@ -34,24 +34,25 @@ The core is drawn. kiebal_stage, kiebal_driver and kiebal_header are simulated f
 
 | Specification row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Pout, both sections on | at least 17 dBm | 19.47 | 19.04 | 19.61 | pa |
-| Pout, five fixed-seed mismatch samples | at least 17 dBm | 19.46 to 19.48 | | | pa |
-| Drain efficiency, header loss included | at least 30% | 45.3 | 46.5 | 42.9 | pa |
-| Total DC power | at most 400 mW | 335.3 | | | pa |
-| Overall efficiency (stretch) | at least 25% | 26.41 | | | pa |
-| Peak hv Vds, both on | at most 3.6 V | 2.19 | 1.99 | 2.29 | pa |
-| Peak lv Vds, both on | at most 1.32 V | 1.233 | 1.207 | 1.287 | pa |
-| Drop with one section off | 4.5 to 7.5 dB | 5.13 | 5.10 | 5.15 | step |
-| Peak hv / lv Vds, one section off | 3.6 / 1.32 V | 2.11 / 1.271 | 1.98 / 1.232 | 2.17 / 1.310 | step |
-| Wake-up to within 1 dB | at most 100 ns | 15.2 | 18.2 | 13.3 | wake |
-| Power-down current, both supplies | at most 20 uA | | | 17.5 | powerdown |
-| Ripple sideband, 10 mV at 10 MHz on VDDD | at most -30 dBc | -41.0 | -38.2 | | ripple |
-| Largest spur with drive | at most -50 dBc | -82.0 | -87.7 | -83.1 | stability_driven |
-| Largest tone with the drive stopped | at most -50 dBc | -105.3 | -101.5 | -108.6 | stability_stopped |
-| Model Pout less transistor Pout, both on | within 0.5 dB | -0.07 | -0.02 | +0.01 | model |
-| Model Pout less transistor Pout, one section off | within 0.5 dB | -0.04 | +0.04 | -0.03 | model |
+| Pout, both sections on | at least 17 dBm | 19.36 | 18.77 | 19.56 | pa |
+| Pout, five fixed-seed mismatch samples | at least 17 dBm | 19.34 to 19.37 | | | pa |
+| Drain efficiency, header loss included | at least 30% | 45.3 | 46.5 | 42.6 | pa |
+| Total DC power | at most 400 mW | 320.9 | | | pa |
+| VDDD power, four drivers and control (project row) | at most 80 mW | **130.5** (out of reach) | | | pa |
+| Overall efficiency (stretch) | at least 25% | 26.88 | | | pa |
+| Peak hv Vds, both on | at most 3.6 V | 2.18 | 1.97 | 2.30 | pa |
+| Peak lv Vds, both on | at most 1.32 V | 1.245 | 1.210 | 1.287 | pa |
+| Drop with one section off | 4.5 to 7.5 dB | 5.11 | 5.03 | 5.16 | step |
+| Peak hv / lv Vds, one section off | 3.6 / 1.32 V | 2.08 / 1.279 | 1.94 / 1.235 | 2.15 / 1.308 | step |
+| Wake-up to within 1 dB | at most 100 ns | 15.2 | 18.1 | 13.3 | wake |
+| Power-down current, both supplies | at most 20 uA | | | 16.6 | powerdown |
+| Ripple sideband, 10 mV at 10 MHz on VDDD | at most -30 dBc | -40.6 | -37.9 | | ripple |
+| Largest spur with drive | at most -50 dBc | -80.7 | -88.0 | -80.8 | stability_driven |
+| Largest tone with the drive stopped | at most -50 dBc | -105.4 | -101.8 | -108.6 | stability_stopped |
+| Model Pout less transistor Pout, both on | within 0.5 dB | -0.08 | -0.04 | -0.00 | model |
+| Model Pout less transistor Pout, one section off | within 0.5 dB | -0.05 | +0.01 | -0.03 | model |
 
-The model rows compare the Verilog-A model (model/kiebal_pa.va), with its parameters from block runs of the extracted stage, driver and header at the same corner, against the transistor circuit on the drawn core. At three points of supply and temperature that no corner uses, it agreed within 0.11 dB on the revision that doc/sweep.md names (`make sweep`), before the changes to the header, clamp and driver described below. The second to fifth harmonics at RFOUT are -23.1, -22.5, -31.5 and -35.7 dBc at tt (pa, both on), -21.8 and -22.2 dBc for the second and third at fast. The datasheet (doc/datasheet.md) has the project's own rows on device and supply peaks through power-up, shutdown, park and restart, and the block benches, with the largest gate-source and gate-drain voltage of every device beside each drain-source peak (at most 1.317 V on sg13_lv and 2.32 V on sg13_hv at the three corners, the 10 ns power-up ramps aside). The power-up rows with 10 ns supply ramps miss at fast and are recorded as out of reach (below, and doc/notes/powerup-supply-ramp.md).
+The model rows compare the Verilog-A model (model/kiebal_pa.va), with its parameters from block runs of the extracted stage, driver and header at the same corner, against the transistor circuit on the drawn core. At three points of supply and temperature that no corner uses, it agreed within 0.11 dB on the revision that doc/sweep.md names (`make sweep`), before the changes to the header, clamp and driver described below. The model's driver charge follows the driver from the stage benches of each run, 9.5 pF a driver at tt on this revision. The second to fifth harmonics at RFOUT are -23.6, -22.7, -32.9 and -37.7 dBc at tt (pa, both on), -21.8 and -22.5 dBc for the second and third at fast. The datasheet (doc/datasheet.md) has the project's own rows on device and supply peaks through power-up, shutdown, park and restart, and the block benches, with the largest gate-source and gate-drain voltage of every device beside each drain-source peak (at most 1.313 V on sg13_lv and 2.32 V on sg13_hv at the three corners, the 10 ns power-up ramps aside). The power-up rows with 10 ns supply ramps miss at fast and are recorded as out of reach (below, and doc/notes/powerup-supply-ramp.md). The project's VDDD power row (at most 80 mW at tt) reads 130.5 mW and is recorded as out of reach too, because the four stage gate pins alone draw about 90 mW; the datasheet gives the loss budget at tt (doc/notes/driver-power.md).
 
 ## Set-up and use
 
@@ -86,23 +87,23 @@ Other targets record what CI does not run: `make sweep` (the model over supply, 
 
 The sign-off runs every whole-circuit bench from kiebal_top with the supplies through their bond wires (VDDPA 0.5 nH and 0.1 ohm, VDDD 1 nH and 0.2 ohm), the drive through 50 ohm with 20 ps edges, and the enables through 1 kohm with 100 ps edges. The post scripts in kiebal/post.py read each run's raw file and print the figures. The device peaks cover every kit MOS device of the netlist: the largest |Vds|, |Vgs| and |Vgd| of each oxide, both polarities, from benches/probes.sp, which scripts/probes.py writes from spice/ (`make test` checks that it is current). The project's rows hold each of them to 1.32 V (sg13_lv) or 3.6 V (sg13_hv) on every bench that has a Vds row, the header, control and driver block benches included (doc/notes/gate-stress.md).
 
-The run times below are wall-clock times of single ngspice runs (one thread each) with the drawn cells extracted, taken from the folders of a `signoff run signoff/kiebal.toml` of this revision (14.9 minutes with its faults) that shared the 8 cores with about eight runs of its own and, for its first ten minutes, with `make crossings`. The whole of `.ci/run`, which calls `make test` with the layout, extraction and merge included, took 16.1 minutes on a fresh clone of this revision, ending in SIGNOFF OPEN for kiebal (the out-of-reach power-up rows only) and SIGNOFF PASS for kiebal_stage, kiebal_driver and kiebal_header, with ../shared beside it, an empty HOME and the 8 cores to itself.
+The run times below are wall-clock times of single ngspice runs (one thread each) with the drawn cells extracted, taken from the folders of a `signoff run signoff/kiebal.toml` of this revision (13.4 minutes for its rows, with its faults after them) that shared the 8 cores with about eight runs of its own and, for its first minutes, with three scratch pa runs. The whole of `.ci/run`, which calls `make test` with the layout, extraction and merge included, took 16.1 minutes on a fresh clone of this revision, ending in SIGNOFF OPEN for kiebal (the out-of-reach power-up and VDDD power rows only) and SIGNOFF PASS for kiebal_stage, kiebal_driver and kiebal_header, with ../shared beside it, an empty HOME and the 8 cores to itself.
 
 | Bench | Simulated time | Run time |
 |---|---|---|
-| pa | 40 ns | 87 to 115 s |
-| step | 160 ns | 281 to 306 s |
-| wake | 120 ns | 206 to 215 s |
-| shutdown | 60 ns | 96 to 100 s |
-| powerdown | 65 ns | 101 s |
-| restart, restart_one | 90 ns | 143 to 156 s |
-| ripple | 120 ns | 207 to 213 s |
-| stability_driven | 120 ns | 205 to 221 s |
-| stability_stopped | 160 ns | 205 to 209 s |
+| pa | 40 ns | 76 to 87 s |
+| step | 160 ns | 299 to 311 s |
+| wake | 120 ns | 215 to 218 s |
+| shutdown | 60 ns | 104 to 105 s |
+| powerdown | 65 ns | 107 s |
+| restart, restart_one | 90 ns | 146 to 154 s |
+| ripple | 120 ns | 216 to 225 s |
+| stability_driven | 120 ns | 224 to 234 s |
+| stability_stopped | 160 ns | 223 to 227 s |
 | powerup_pa_first, powerup_dd_first, powerup_both, and the same with 50 ns ramps | 600 ns | 4 to 6 s |
-| stage, driver, header, ctrl | 2.5 to 480 ns | 3 to 11 s |
-| model (block runs, model, two 40 ns transistor runs) | | 196 to 211 s |
+| stage, driver, header, ctrl | 2.5 to 480 ns | 3 to 12 s |
+| model (block runs, model, two 40 ns transistor runs) | | 213 to 218 s |
 
 Three planted faults are caught. tests/faults/shared_input_leg.patch feeds both drivers of each section from RFIN_P, and function_tt then fails with -15.2 dBm (signoff/kiebal.toml). tests/faults/clamp_gate_vss.patch ties the stage's clamp gate to VSS in the schematic and the layout alike, so LVS still matches, and stage_current then fails at slow, with 100.1 mA against the row (signoff/kiebal.toml). tests/faults/header_replica_via.patch leaves out the Via1 cuts of the header's replica drains in the layout script, and LVS then fails (signoff/kiebal_header.toml). KIEBAL has no synthesised logic, since its sequencing is transistor logic in the control, header drive and driver cells, so it has no logic bench, flow or logic fault.
 
-signoff/pending lists what is not met, each with its best figure and its recorded attempts. It holds nine rows of the power-up benches with 10 ns supply ramps at fast (lv Vds, Vgs and Vgd of 1.364 to 1.365 V, the rails overshooting at the end of the ramps through their bond wires), which carry three recorded attempts as out-of-reach records (doc/notes/powerup-supply-ramp.md, doc/notes/attempts/). The datasheet asks for ramps of 50 ns or more, and the power-up benches with 50 ns ramps meet every row. The list also holds one case of `make crossings`, which CI does not run: the stack current at ss, 85 C and 1.14 V, 117.3 mA against the 121.4 mA of the stage_current row (doc/notes/stage-current-hot.md, doc/crossings.md). Every row, cell and fault of the specification is built, so no key without a colon stands there.
+signoff/pending lists what is not met, each with its best figure and its recorded attempts. It holds nine rows of the power-up benches with 10 ns supply ramps at fast (lv Vds, Vgs and Vgd of 1.364 to 1.365 V, the rails overshooting at the end of the ramps through their bond wires), which carry three recorded attempts as out-of-reach records (doc/notes/powerup-supply-ramp.md, doc/notes/attempts/). The datasheet asks for ramps of 50 ns or more, and the power-up benches with 50 ns ramps meet every row. It holds the VDDD power row, 130.5 mW at tt against 80 mW, out of reach with three recorded attempts (doc/notes/driver-power.md). The list also holds one case of `make crossings`, which CI does not run: the stack current at ss, 85 C and 1.14 V, 116.0 mA against the 121.4 mA of the stage_current row (doc/notes/stage-current-hot.md, doc/crossings.md). Every row, cell and fault of the specification is built, so no key without a colon stands there.

@@ -42,7 +42,7 @@ These follow from the device limits of the kit that the design is held to. The m
 | Drain-source voltage inside, sg13_hv | 3.6 V (highest seen on the extracted stages: 2.56 V, restart with one section at fast) |
 | Drain-source voltage inside, sg13_lv | 1.32 V |
 | Gate-source and gate-drain voltage inside, sg13_hv | 3.6 V (highest seen: 2.32 V, a cascode's gate to drain, restart with one section at fast) |
-| Gate-source and gate-drain voltage inside, sg13_lv | 1.32 V (highest seen: 1.317 V, a held driver's output devices in shutdown at fast, with VDDD ringing to 1.311 V) |
+| Gate-source and gate-drain voltage inside, sg13_lv | 1.32 V (highest seen: 1.313 V, a held driver's output devices in shutdown at fast, with VDDD ringing to 1.307 V) |
 
 ## Operating conditions
 
@@ -62,24 +62,39 @@ Both sections on unless stated. Every row below is a limit of the specification 
 
 | Figure | Conditions | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| Pout | both on | at least 17 dBm | 19.47 | 19.04 | 19.61 | extracted core (pa) |
-| Pout, five fixed-seed mismatch samples | tt | at least 17 dBm | 19.46 to 19.48 | | | extracted core (pa) |
-| Drain efficiency | VDDPA power, header loss included | at least 30% | 45.3 | 46.5 | 42.9 | extracted core (pa) |
-| Total DC power | VDDPA 195.4 mW and VDDD 139.9 mW at tt | at most 400 mW | 335.3 | | | extracted core (pa) |
-| Overall efficiency | Pout over both supplies | at least 25% (stretch) | 26.41 | | | extracted core (pa) |
-| Drop with one section off | EN2 low, then high again | 4.5 to 7.5 dB | 5.13 | 5.10 | 5.15 | extracted core (step) |
-| Pout, one section on | EN2 low from the start | | 14.30 | 13.85 | 14.42 | extracted core (model bench) |
-| Wake-up | enable edge to within 1 dB of final Pout | at most 100 ns | 15.2 | 18.2 | 13.3 | extracted core (wake) |
-| Power-down current | both off, drive running, both supplies | at most 20 uA | | | 17.5 | extracted core (powerdown) |
-| Ripple sideband | 10 mV at 10 MHz on VDDD | at most -30 dBc | -41.0 | -38.2 | | extracted core (ripple) |
-| Largest spur, drive running | 100 ns after settling | at most -50 dBc | -82.0 | -87.7 | -83.1 | extracted core (stability_driven) |
-| Largest tone, drive stopped | 100 ns after the drive stops | at most -50 dBc | -105.3 | -101.5 | -108.6 | extracted core (stability_stopped) |
-| Peak Vds, sg13_hv / sg13_lv | both on | 3.6 / 1.32 V | 2.19 / 1.233 | 1.99 / 1.207 | 2.29 / 1.287 | extracted core (pa) |
-| Peak Vds, sg13_hv / sg13_lv | one section off | 3.6 / 1.32 V | 2.11 / 1.271 | 1.98 / 1.232 | 2.17 / 1.310 | extracted core (step) |
-| Model Pout less transistor Pout | both on | within 0.5 dB | -0.07 | -0.02 | +0.01 | model and extracted core (model) |
-| Model Pout less transistor Pout | one section off | within 0.5 dB | -0.04 | +0.04 | -0.03 | model and extracted core (model) |
+| Pout | both on | at least 17 dBm | 19.36 | 18.77 | 19.56 | extracted core (pa) |
+| Pout, five fixed-seed mismatch samples | tt | at least 17 dBm | 19.34 to 19.37 | | | extracted core (pa) |
+| Drain efficiency | VDDPA power, header loss included | at least 30% | 45.3 | 46.5 | 42.6 | extracted core (pa) |
+| Total DC power | VDDPA 190.4 mW and VDDD 130.5 mW at tt | at most 400 mW | 320.9 | | | extracted core (pa) |
+| Overall efficiency | Pout over both supplies | at least 25% (stretch) | 26.88 | | | extracted core (pa) |
+| Drop with one section off | EN2 low, then high again | 4.5 to 7.5 dB | 5.11 | 5.03 | 5.16 | extracted core (step) |
+| Pout, one section on | EN2 low from the start | | 14.20 | 13.66 | 14.37 | extracted core (model bench) |
+| Wake-up | enable edge to within 1 dB of final Pout | at most 100 ns | 15.2 | 18.1 | 13.3 | extracted core (wake) |
+| Power-down current | both off, drive running, both supplies | at most 20 uA | | | 16.6 | extracted core (powerdown) |
+| Ripple sideband | 10 mV at 10 MHz on VDDD | at most -30 dBc | -40.6 | -37.9 | | extracted core (ripple) |
+| Largest spur, drive running | 100 ns after settling | at most -50 dBc | -80.7 | -88.0 | -80.8 | extracted core (stability_driven) |
+| Largest tone, drive stopped | 100 ns after the drive stops | at most -50 dBc | -105.4 | -101.8 | -108.6 | extracted core (stability_stopped) |
+| Peak Vds, sg13_hv / sg13_lv | both on | 3.6 / 1.32 V | 2.18 / 1.245 | 1.97 / 1.210 | 2.30 / 1.287 | extracted core (pa) |
+| Peak Vds, sg13_hv / sg13_lv | one section off | 3.6 / 1.32 V | 2.08 / 1.279 | 1.94 / 1.235 | 2.15 / 1.308 | extracted core (step) |
+| Model Pout less transistor Pout | both on | within 0.5 dB | -0.08 | -0.04 | -0.00 | model and extracted core (model) |
+| Model Pout less transistor Pout | one section off | within 0.5 dB | -0.05 | +0.01 | -0.03 | model and extracted core (model) |
 
-The VDDD power is mostly the drivers charging the switch gate, the 6 pF bootstrap capacitor and the thick-oxide clamp, about 9 pF for each of the four drivers. At tt the supply powers of 195.4 mW (VDDPA) and 139.9 mW (VDDD) are 163 and 117 mA with both sections on. The stack current of each stage peaks at 99.3 mA at tt and 117.5 mA at fast while the drain is still falling after the switch closes, and at 93.4 mA with the stack conducting (pa, istage_on_peak_ma at slow), against 150 to 169 mA that the stack carries at 0.3 V (stage bench).
+The project also holds the VDDD power to at most 80 mW at tt (pa_vddd_power). It reads 130.5 mW, and the row is listed in signoff/pending as out of reach. Each stage gate pin draws 7.7 pC a cycle, mostly for the 6 pF bootstrap capacitor, so the four pins alone take about 90 mW, and the drivers' own capacitance takes the rest (doc/notes/driver-power.md). At tt the supply powers of 190.4 mW (VDDPA) and 130.5 mW (VDDD) are 159 and 109 mA with both sections on. The stack current of each stage peaks at 91.7 mA at tt and 107.6 mA at fast while the drain is still falling after the switch closes, and at 89.8 mA with the stack conducting (pa, istage_on_peak_ma), against 149 to 167 mA that the stack carries at 0.3 V (stage bench).
+
+### Loss budget
+
+The pa bench of the sign-off run at tt, both sections on, 20 to 40 ns, splits the total DC power as follows. The stacks' share is what VDDPA delivers less every other group (pa, loss_stacks_mw). Their channel power, drain voltage times cascode current, reads 59.9 mW, which leaves 0.8 mW for the clamp, bias and header drive.
+
+| Where the power goes | mW | Share of 320.9 mW |
+|---|---|---|
+| Drivers and control (all of VDDD) | 130.5 | 40.7% |
+| Stacks: switch, cascode, clamp and bias | 60.7 | 18.9% |
+| Balun: series coil, DC block, series and trim capacitors | 16.9 | 5.3% |
+| Feed coils | 16.9 | 5.3% |
+| Headers | 5.6 | 1.8% |
+| Bond, straps, output straps and decoupling ESR | 3.1 | 1.0% |
+| Harmonics in the load | 0.9 | 0.3% |
+| Output at the carrier | 86.3 | 26.9% |
 
 ### Against supply and temperature
 
@@ -101,12 +116,12 @@ The curves come from the model (`make sweep`, doc/sweep.csv), with its parameter
 
 | Harmonic (pa, both on) | tt | slow | fast |
 |---|---|---|---|
-| Second (dBc) | -23.2 | -25.7 | -22.1 |
-| Third (dBc) | -22.3 | -22.8 | -22.0 |
-| Fourth (dBc) | -31.7 | -35.1 | -31.5 |
-| Fifth (dBc) | -34.8 | -37.2 | -32.8 |
+| Second (dBc) | -23.6 | -26.9 | -21.8 |
+| Third (dBc) | -22.7 | -23.3 | -22.5 |
+| Fourth (dBc) | -32.9 | -39.4 | -31.3 |
+| Fifth (dBc) | -37.7 | -42.4 | -34.7 |
 
-The five mismatch samples at tt give -22.9 to -23.4 dBc for the second harmonic, and a nominal package ground (6 down-bonds) raises it to -19.8 dBc at tt (doc/ground.md). With a 19 dBm carrier the second and third harmonics are near -2 to -5 dBm, and the usual short-range-device limit for spurious emission above 1 GHz is -30 dBm. The module therefore needs a low-pass or harmonic filter between RFOUT and the antenna with at least 30 dB of rejection at 4.9 and 7.35 GHz and a passband loss that the link budget allows (0.5 dB costs 0.5 dB of Pout). The fourth and fifth harmonics need about 20 dB.
+The five mismatch samples at tt give -23.4 to -23.7 dBc for the second harmonic, and a nominal package ground (6 down-bonds) raised it to -19.8 dBc at tt on the revision before the driver was resized (doc/ground.md). With a 19 dBm carrier the second and third harmonics are near -2 to -5 dBm, and the usual short-range-device limit for spurious emission above 1 GHz is -30 dBm. The module therefore needs a low-pass or harmonic filter between RFOUT and the antenna with at least 30 dB of rejection at 4.9 and 7.35 GHz and a passband loss that the link budget allows (0.5 dB costs 0.5 dB of Pout). The fourth and fifth harmonics need about 20 dB.
 
 ## Operation
 
@@ -114,21 +129,21 @@ With an enable high, its section's header conducts, VSEC rises and the section's
 
 ## Integration rules
 
-**Drive.** The drive must run, or be parked low on both pins, whenever a section is enabled. A pin parked high closes a switch across its feed coil, and at the restart the drain rings far above its limit: with the P pin held high for 10 ns and restarted, the hv Vds reaches 5.06 V at tt, 4.55 V at slow and 5.27 V at fast, and the lv Vds 1.58 V at fast (`make drive-stop` on this revision). The macro does not detect a stopped drive. Parking low and restarting is safe at every corner (restart benches, peaks in the table below).
+**Drive.** The drive must run, or be parked low on both pins, whenever a section is enabled. A pin parked high closes a switch across its feed coil, and at the restart the drain rings far above its limit: with the P pin held high for 10 ns and restarted, the hv Vds reaches 5.06 V at tt, 4.55 V at slow and 5.27 V at fast, and the lv Vds 1.58 V at fast (`make drive-stop` on the revision before the driver was resized, which CI does not rerun). The macro does not detect a stopped drive. Parking low and restarting is safe at every corner (restart benches, peaks in the table below).
 
 **Power-up.** The supplies may come up in either order or together, with both enables low and the drive parked low. Each supply must ramp over 50 ns or more. The power-up benches with 50 ns ramps (VDDPA first, VDDD first, both together) hold every device within its limit at the three corners, at most 1.283 V lv and 1.41 V hv at fast, and both latches of the header drive wake the right way, so VSEC stays under 6 uV and the VDDPA current settles under 9 uA. With 10 ns ramps the rails overshoot in their bond wires to 1.356 V (VDDPA) and 1.364 V (VDDD) at fast, and the lv devices then see 1.364 to 1.365 V, above their 1.32 V limit (doc/notes/powerup-supply-ramp.md).
 
-**Decoupling.** The macro holds 4 nF on VDDPA and 3 nF on VDDD, each half of it behind a series damper near sqrt(L/C), and 200 pF on each VSEC. These are sized for the package inductances in the operating conditions. With them, VDDPA and VDDD stay at or under 1.314 V through every mode change at fast:
+**Decoupling.** The macro holds 4 nF on VDDPA and 3 nF on VDDD, each half of it behind a series damper near sqrt(L/C), and 200 pF on each VSEC. These are sized for the package inductances in the operating conditions. With them, VDDPA and VDDD stay at or under 1.310 V through every mode change at fast:
 
 | Bench | Event | hv Vds (V) | lv Vds (V) | lv Vgs or Vgd (V) | VDDPA peak (V) | VDDD peak (V) |
 |---|---|---|---|---|---|---|
-| shutdown | both enables fall | 2.29 | 1.311 | 1.317 | 1.276 | 1.311 |
-| restart | drive parked low for 20 ns, both on | 2.30 | 1.314 | 1.314 | 1.302 | 1.314 |
-| restart_one | the same, one section on | 2.56 | 1.288 | 1.294 | 1.276 | 1.288 |
-| wake | both enables rise | 1.93 | 1.285 | 1.298 | 1.260 | not measured |
-| step | one section leaving and joining | 2.17 | 1.310 | 1.301 | 1.263 | not measured |
+| shutdown | both enables fall | 2.30 | 1.307 | 1.313 | 1.276 | 1.307 |
+| restart | drive parked low for 20 ns, both on | 2.31 | 1.310 | 1.310 | 1.302 | 1.310 |
+| restart_one | the same, one section on | 2.55 | 1.292 | 1.294 | 1.276 | 1.286 |
+| wake | both enables rise | 1.92 | 1.285 | 1.294 | 1.260 | not measured |
+| step | one section leaving and joining | 2.15 | 1.308 | 1.300 | 1.264 | not measured |
 
-**Ground.** Every figure on this page assumes an ideal VSS. In the package VSS returns the switch current, pulses of about 0.17 A at 2f0, through down-bonds. With 6 bonds of 0.9 nH (0.15 nH in all) Pout falls by 0.26 dB at tt and 0.20 dB at fast, drain efficiency by 1.3 to 2.0 points, and every peak stays under its limit (the lv peak after a park and restart at fast reads 1.319 V). With 2 bonds (0.45 nH) Pout falls by 0.6 to 0.7 dB and the lv, VDDPA and VDDD peaks after a park and restart at fast reach 1.327 to 1.331 V, over the 1.32 V limit. The ground return must therefore be at most 0.15 nH, and the VSS pads should sit next to the stages (doc/ground.md, `make ground`).
+**Ground.** Every figure on this page assumes an ideal VSS. In the package VSS returns the switch current, pulses of about 0.17 A at 2f0, through down-bonds. With 6 bonds of 0.9 nH (0.15 nH in all) Pout falls by 0.26 dB at tt and 0.20 dB at fast, drain efficiency by 1.3 to 2.0 points, and every peak stays under its limit (the lv peak after a park and restart at fast reads 1.319 V). With 2 bonds (0.45 nH) Pout falls by 0.6 to 0.7 dB and the lv, VDDPA and VDDD peaks after a park and restart at fast reach 1.327 to 1.331 V, over the 1.32 V limit. The ground return must therefore be at most 0.15 nH, and the VSS pads should sit next to the stages (doc/ground.md, `make ground` on the revision before the driver was resized).
 
 **Load.** RFOUT is DC-blocked inside. It must see 50 ohm at the carrier; Pout and the drain peaks under load mismatch are not characterised.
 
@@ -136,25 +151,25 @@ With an enable high, its section's header conducts, VSEC rises and the section's
 
 model/kiebal_pa.va is a behavioural model of the macro with its pins (RFIN_P, RFIN_N, EN1, EN2, RFOUT, VDDPA, VDDD, VSS) for SoC testbenches. It is compiled with OpenVAF (`make model`, into build/model/kiebal_pa.osdi) and loaded in ngspice with `pre_osdi`. It draws its DC current from VDDPA and VDDD, turns each section on with its enable, and delivers the carrier into the load at RFOUT as a current source with the baluns' output conductance beside it. The carrier follows the drive through a band-pass filter at 2.45 GHz, so it stops when the drive is parked. The model is continuous-time only, and gives the steady state. It does not give the wake-up and step transients, the harmonics or the supply peaks.
 
-Its equations are those of the plan: each drain sees the lattice load of N sections on, R_in = Z0^2 / (2 N R_L) for a lossless balun, and the section delivers V_A / Z_L + V_B / Z_C into RFOUT, which is 2 V_A / Z0 for a lossless one. A disabled section's tank, Z0^2 / (Z0/Q + R_A + R_B) with the held-on stacks' resistance, loads the output. Each drain's fundamental is its stage waveform factor times the drain's DC voltage, which is VDDPA less the header's and the feed coil's drop. Each drain's DC current covers its drain power, the switch's conduction loss (1.4 Ron / R, Huang, Cheng and Tsou, "High Efficiency CMOS Class E Power Amplifier for Bluetooth", section 2.3), the output capacitance discharged at turn-on and the remaining loss. The drivers draw C V f from VDDD.
+Its equations are those of the plan: each drain sees the lattice load of N sections on, R_in = Z0^2 / (2 N R_L) for a lossless balun, and the section delivers V_A / Z_L + V_B / Z_C into RFOUT, which is 2 V_A / Z0 for a lossless one. A disabled section's tank, Z0^2 / (Z0/Q + R_A + R_B) with the held-on stacks' resistance, loads the output. Each drain's fundamental is its stage waveform factor times the drain's DC voltage, which is VDDPA less the header's and the feed coil's drop. Each drain's DC current covers its drain power, the switch's conduction loss (1.4 Ron / R, Huang, Cheng and Tsou, "High Efficiency CMOS Class E Power Amplifier for Bluetooth", section 2.3), the output capacitance discharged at turn-on and the remaining loss. The drivers draw C V f from VDDD, with C from the stage benches' driver current (9.5 pF a driver at tt, 8.9 pF at slow and 10.0 pF at fast).
 
 The model bench (`signoff sim signoff/kiebal.toml model`, kiebal/model.py) takes every parameter from block runs at the same corner: the balun branches and feed coils at 2.45 GHz, the stack's on-resistance and output capacitance, the header's resistance, and the four stage benches (drain A and B, each with its own driver, feed coil and trim, loaded as the lattice loads it with one and with two sections on) at the corner and at both ends of the temperature and supply ranges. model/kiebal_pa_cards.spice holds the parameter cards of tt, slow and fast from the last `make sweep`.
 
 | Corner | Model, both on | Transistors, both on | Model, one on | Transistors, one on |
 |---|---|---|---|---|
-| tt | 19.41 dBm, 46.5% | 19.47 dBm, 45.3% | 14.26 dBm, 39.3% | 14.30 dBm, 38.5% |
-| slow | 19.02 dBm, 48.9% | 19.04 dBm, 46.5% | 13.89 dBm, 43.2% | 13.85 dBm, 41.3% |
-| fast | 19.62 dBm, 44.5% | 19.61 dBm, 42.9% | 14.39 dBm, 36.4% | 14.42 dBm, 35.3% |
+| tt | 19.27 dBm, 46.2% | 19.36 dBm, 45.3% | 14.16 dBm, 39.4% | 14.20 dBm, 38.9% |
+| slow | 18.73 dBm, 48.6% | 18.77 dBm, 46.5% | 13.67 dBm, 43.6% | 13.66 dBm, 42.1% |
+| fast | 19.56 dBm, 44.0% | 19.56 dBm, 42.6% | 14.34 dBm, 36.1% | 14.37 dBm, 35.1% |
 
-The model reads drain efficiency 0.8 to 2.5 points higher than the transistors. Only its Pout is held to the 0.5 dB rows.
+The model reads drain efficiency 0.5 to 2.1 points higher than the transistors. Only its Pout is held to the 0.5 dB rows.
 
 ## Area
 
-The macro takes about 5.97 mm2 before pads and top-level routing, most of it decoupling (doc/area.md, `make area`).
+The macro takes about 5.96 mm2 before pads and top-level routing, most of it decoupling (doc/area.md, `make area`).
 
 | Part | Area (mm2) | Share |
 |---|---|---|
-| Drawn core: 4 stages, 4 drivers, 2 headers | 0.098 | 1.6% |
+| Drawn core: 4 stages, 4 drivers, 2 headers | 0.096 | 1.6% |
 | Control and header drive, 2 each (estimated, not drawn) | 0.010 | 0.2% |
 | MIM capacitors: supply decoupling and dampers, VSEC, balun, trims | 4.950 | 83.0% |
 | Coils, 6 spirals (estimated) | 0.908 | 15.2% |
@@ -168,7 +183,7 @@ Each drawn cell passes the kit's DRC with no error and matches its schematic in 
 | Cell | Area | Row of its configuration | Result |
 |---|---|---|---|
 | kiebal_stage | 12439 um2 | stack on-resistance, at most 2.8 ohm | 2.12 to 2.35 ohm over tt, slow and fast, met |
-| kiebal_driver | 5748 um2 | delay at slow, at most 150 ps | 147.1 ps, met |
+| kiebal_driver | 5244 um2 | delay at slow, at most 150 ps | 139.3 ps, met |
 | kiebal_header | 12719 um2 | drop at 84 mA, at most 40 mV | 36.4, 35.5 and 34.7 mV at tt, slow and fast, met |
 
 Each configuration judges its cell on the merged netlist that every bench simulates (one device for each drawn PCell instance, scripts/extracted.py). Magic's own netlist, with one line for each finger, makes the driver slower, because the kit's lv cards count the outer fringe once per finger there (doc/notes/driver-extracted.md).
