@@ -191,4 +191,4 @@ The plan was reviewed three times before design work, by reading and hand calcul
 Stack current basis
 -------------------
 
-The stage_current row first asked for 110 mA at 0.3 V as 1.3 times an 85 mA peak switch current that no waveform gave. pa now prints the stack current of every stage, the sum of its cascodes' channel currents, and its largest value while the stack has 0.3 V or less across it. On the sign-off run of this revision the whole-window peaks are 99.3 and 93.2 mA at tt, 82.7 and 93.4 mA at slow and 117.5 and 105.5 mA at fast (stage A and B). At tt and fast stage A peaks while its drain is still falling through 0.7 to 1.0 V after the switch closes, where the stack is not at its 0.3 V point, so the row is restated on the largest current through a conducting stack (0.3 V or less across it), 93.4 mA at slow: 1.3 times that is 121.4 mA. The stack carries 159.9, 168.8 and 150.0 mA at tt, slow and fast, and 128.8 mA at fast_hot_low. At slow_hot it carries 117.3 mA, which stays listed with four recorded attempts. pa there gives 18.18 dBm and 41.2% drain efficiency, and 18.38 dBm and 42.3% at fast_hot_low (doc/notes/stage-current-hot.md, doc/crossings.md).
+The stage_current row first asked for 110 mA at 0.3 V as 1.3 times an 85 mA peak switch current that no waveform gave. pa now prints the stack current of every stage, the sum of its cascodes' channel currents, and its largest value while the stack has 0.3 V or less across it. On the sign-off run of the revision that restated the row, before the driver was resized, the whole-window peaks were 99.3 and 93.2 mA at tt, 82.7 and 93.4 mA at slow and 117.5 and 105.5 mA at fast (stage A and B). At tt and fast stage A peaked while its drain was still falling through 0.7 to 1.0 V after the switch closed, where the stack is not at its 0.3 V point, so the row was restated on the largest current through a conducting stack (0.3 V or less across it), 93.4 mA at slow: 1.3 times that is 121.4 mA. On the sign-off run of this revision, with the resized driver, the peaks are 88.5 and 91.7 mA at tt, 79.2 and 89.7 mA at slow and 107.6 and 96.6 mA at fast, and at most 89.8 mA through a conducting stack, so the row keeps its 121.4 mA. The stack carries 159.3, 167.0 and 149.2 mA at tt, slow and fast, and 128.1 mA at fast_hot_low. At slow_hot it carries 116.0 mA, which stays listed with four recorded attempts. pa there gives 17.89 dBm and 40.9% drain efficiency, and 18.30 dBm and 42.0% at fast_hot_low (doc/notes/stage-current-hot.md, doc/crossings.md).

@@ -104,6 +104,6 @@ The run times below are wall-clock times of single ngspice runs (one thread each
 | stage, driver, header, ctrl | 2.5 to 480 ns | 3 to 12 s |
 | model (block runs, model, two 40 ns transistor runs) | | 213 to 218 s |
 
-Three planted faults are caught. tests/faults/shared_input_leg.patch feeds both drivers of each section from RFIN_P, and function_tt then fails with -15.2 dBm (signoff/kiebal.toml). tests/faults/clamp_gate_vss.patch ties the stage's clamp gate to VSS in the schematic and the layout alike, so LVS still matches, and stage_current then fails at slow, with 100.1 mA against the row (signoff/kiebal.toml). tests/faults/header_replica_via.patch leaves out the Via1 cuts of the header's replica drains in the layout script, and LVS then fails (signoff/kiebal_header.toml). KIEBAL has no synthesised logic, since its sequencing is transistor logic in the control, header drive and driver cells, so it has no logic bench, flow or logic fault.
+Three planted faults are caught. tests/faults/shared_input_leg.patch feeds both drivers of each section from RFIN_P, and function_tt then fails with -14.3 dBm (signoff/kiebal.toml). tests/faults/clamp_gate_vss.patch ties the stage's clamp gate to VSS in the schematic and the layout alike, so LVS still matches, and stage_current then fails at slow, with 100.1 mA against the row (signoff/kiebal.toml). tests/faults/header_replica_via.patch leaves out the Via1 cuts of the header's replica drains in the layout script, and LVS then fails (signoff/kiebal_header.toml). KIEBAL has no synthesised logic, since its sequencing is transistor logic in the control, header drive and driver cells, so it has no logic bench, flow or logic fault.
 
 signoff/pending lists what is not met, each with its best figure and its recorded attempts. It holds nine rows of the power-up benches with 10 ns supply ramps at fast (lv Vds, Vgs and Vgd of 1.364 to 1.365 V, the rails overshooting at the end of the ramps through their bond wires), which carry three recorded attempts as out-of-reach records (doc/notes/powerup-supply-ramp.md, doc/notes/attempts/). The datasheet asks for ramps of 50 ns or more, and the power-up benches with 50 ns ramps meet every row. It holds the VDDD power row, 130.5 mW at tt against 80 mW, out of reach with three recorded attempts (doc/notes/driver-power.md). The list also holds one case of `make crossings`, which CI does not run: the stack current at ss, 85 C and 1.14 V, 116.0 mA against the 121.4 mA of the stage_current row (doc/notes/stage-current-hot.md, doc/crossings.md). Every row, cell and fault of the specification is built, so no key without a colon stands there.

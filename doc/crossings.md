@@ -43,7 +43,7 @@ The table is the output of `python3 scripts/crossings_table.py` after the runs o
 
 ## What failed
 
-**Stack current at slow_hot, listed.** The stage_current row now asks for 121.4 mA, 1.3 times the 93.4 mA that pa reads through a conducting stack (doc/notes/stage-current-hot.md). The drawn stage carries 116.0 mA at ss, 85 C and 1.14 V, 4% short (117.3 mA before the driver was resized, whose slower edges cost the bench 1.3 mA). At that crossing pa's own stack current is at most 80.1 mA while the stack conducts (istage_on_peak_ma), so the stack still carries 1.45 times the current that flows through it there, and pa holds its rows with 0.9 dB of Pout to spare (below). A 1600 um switch or a 9.6 pF bootstrap capacitor would meet 121.4 mA for 9 or 22 mW more from VDDD. Four attempts are recorded in doc/notes/stage-current-hot.md, and the case stands in signoff/pending.
+**Stack current at slow_hot, listed.** The stage_current row now asks for 121.4 mA, 1.3 times the 93.4 mA that pa read through a conducting stack when the row was set (89.8 mA on the resized driver, doc/notes/stage-current-hot.md). The drawn stage carries 116.0 mA at ss, 85 C and 1.14 V, 4% short (117.3 mA before the driver was resized, whose slower edges cost the bench 1.3 mA). At that crossing pa's own stack current is at most 80.1 mA while the stack conducts (istage_on_peak_ma), so the stack still carries 1.45 times the current that flows through it there, and pa holds its rows with 0.9 dB of Pout to spare (below). A 1600 um switch or a 9.6 pF bootstrap capacitor would meet 121.4 mA for 9 or 22 mW more from VDDD. Four attempts are recorded in doc/notes/stage-current-hot.md, and the case stands in signoff/pending.
 
 **Header turn-off ramp, mended in an earlier revision.** The first run of the crossings read 10.88 ns for ramp_off at slow_hot, against 10 ns. At ss and 85 C the header's current falls over a wider range of gate voltage than at -40 C, and the slow pull-up crosses it at nearly the same rate. The header is now 11.25 mm for the section's real 84 mA, and its slow path was re-tuned against this crossing, where the ramps read 9.50 and 9.32 ns (doc/notes/header-current.md).
 
