@@ -187,6 +187,11 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - serious
      - The loss was measured before it was cut. Each stage gate pin draws 7.7 pC a cycle (6.4 pF at 1.2 V), mostly for the bootstrap capacitor, so the pins alone take about 90 mW at tt. Shoot-through is 0.3% of the output inverter's charge, so an output stage driven apart saves nothing. The output inverter is 450/600 um and the RF PMOS 200 um, which saves 2.5 mW a driver (doc/notes/driver-power.md). The project row pa_vddd_power (at most 80 mW at tt) stays unmet and out of reach, with three recorded attempts: the resize, a coil between a section's two gates, and a smaller bootstrap capacitor.
      - pa at tt (sign-off run): 130.5 mW of VDDD, 19.36 dBm, 26.88% overall efficiency, and the loss budget in the datasheet. driver_delay 140.4 ps at slow, driver_sideband -40.8 dBc, ripple -37.9 dBc at slow. The coil with the resized driver gave 81.4 mW at tt on a scratch copy, but 1.328 V on the switch gate at fast (doc/notes/attempts/driver-power-2-gate-coil.md).
+   * - 42
+     - Step at 1.26 V and -40 C. Hold rose after VSEC passed 0 V, and the leaving header saw 1.324 to 1.352 V.
+     - minor
+     - An 800 um damper closes on VSEC at the trip (doc/notes/ctrl-turnoff-cold.md).
+     - step_cold rows: header at most 1.291 V.
 
 Stack current basis
 -------------------

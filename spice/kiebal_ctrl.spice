@@ -1,4 +1,4 @@
-* kiebal_ctrl: section enable buffer, VSEC sense, hold gate and VSEC bleeder
+* kiebal_ctrl: section enable buffer, VSEC sense, hold gate, VSEC bleeder and damper
 
 .subckt kiebal_ctrl en vsec on hold vddd vss
 
@@ -73,6 +73,26 @@ Xbleed_r vsec bleed_mid vss rppd w=12u l=8u b=0
 * 24 um: 29 ohm (707 ohm um) and 7.4 mA Idsat at slow, above the 6 mA peak (tables/mos_summary.csv)
 Xbleed_n bleed_mid enb vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 
+* vsec damper, on while en is low and vsec is below the trip
+* Through the turn-off the section's own switching draws 40 to 60 mA from VSEC through the feed
+* coils. At 1.26 V and -40 C hold rose only after VSEC had passed 0 V, the coils drove it on to
+* -0.09 V, and the header held VDDPA plus the dip (step bench, doc/notes/ctrl-turnoff-cold.md).
+* The damper closes on VSEC two gates after vsec_low_b, ahead of hold and its 5.5 pF, and takes
+* the coils' current once they are shorted. 800 um is 0.83 to 0.88 ohm (666 to 707 ohm um,
+* tables/mos_summary.csv), near half of sqrt(L/C) for 1 nH of coils on 200 pF, which damps
+* that tank critically.
+Xdamp vsec damp_g vss vss sg13_lv_nmos w=800u l=0.13u ng=80
+* The gate takes vsec_low_b and not vsec_high, which drives the hold NOR's PMOS and is kicked by
+* its channel when hold moves. enb sits at the bottom of the stack and is high before
+* vsec_low_b rises, so the inner node is already at ground.
+Xdn_n1 dnand_s enb vss vss sg13_lv_nmos w=2u l=0.13u
+Xdn_n2 damp_b vsec_low_b dnand_s vss sg13_lv_nmos w=2u l=0.13u
+Xdn_p1 damp_b enb vddd vddd sg13_lv_pmos w=2u l=0.13u
+Xdn_p2 damp_b vsec_low_b vddd vddd sg13_lv_pmos w=2u l=0.13u
+* 10/20 um into the damper's 1.4 pF gate (1.65 to 1.75 fF/um, tables/mos_summary.csv)
+Xdi_n damp_g damp_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+Xdi_p damp_g damp_b vddd vddd sg13_lv_pmos w=20u l=0.13u ng=4
+
 * estimated wire loads until drawn
 Xw_enb enb vss cparasitic c=8f
 Xw_on on vss cparasitic c=10f
@@ -83,6 +103,8 @@ Xw_low_b vsec_low_b vss cparasitic c=3f
 Xw_high vsec_high vss cparasitic c=5f
 Xw_hold hold_i vss cparasitic c=10f
 Xw_vsec vsec vss cparasitic c=15f
+Xw_damp_b damp_b vss cparasitic c=3f
+Xw_damp_g damp_g vss cparasitic c=10f
 * hold runs to both drivers of the section
 Rw_hold hold_i hold 20
 .ends kiebal_ctrl

@@ -1,7 +1,8 @@
 kiebal_ctrl bench: hold release, VSEC threshold, bleed time, idle current and device peaks
 * Instance xa stands behind an lv PMOS in place of the header and runs a whole enable cycle.
-* Instances xb, xlo and xhi see vsec through 5 ohm from one swept source with en low, at the
-* corner's VDDD and at VDDD of 1.14 and 1.26 V.
+* Instances xb, xlo and xhi see vsec through 10 mohm from one swept source with en low, at the
+* corner's VDDD and at VDDD of 1.14 and 1.26 V. The source is stiff because the cell's damper,
+* about 0.9 ohm, closes on vsec at the trip, where the section's 200 pF holds it.
 
 .option method=gear reltol=1e-4
 
@@ -39,9 +40,9 @@ Ven_low en_src_low 0 0
 Vdd_xb vdd_xb 0 {vddd}
 Vdd_xlo vdd_xlo 0 1.14
 Vdd_xhi vdd_xhi 0 1.26
-Rs_xb sweep vsec_xb 5
-Rs_xlo sweep vsec_xlo 5
-Rs_xhi sweep vsec_xhi 5
+Rs_xb sweep vsec_xb 0.01
+Rs_xlo sweep vsec_xlo 0.01
+Rs_xhi sweep vsec_xhi 0.01
 Ren_xb en_src_low en_xb 1k
 Ren_xlo en_src_low en_xlo 1k
 Ren_xhi en_src_low en_xhi 1k

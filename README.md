@@ -43,9 +43,10 @@ The core is drawn. kiebal_stage, kiebal_driver and kiebal_header are simulated f
 | Peak hv Vds, both on | at most 3.6 V | 2.18 | 1.97 | 2.30 | pa |
 | Peak lv Vds, both on | at most 1.32 V | 1.245 | 1.210 | 1.287 | pa |
 | Drop with one section off | 4.5 to 7.5 dB | 5.11 | 5.03 | 5.16 | step |
-| Peak hv / lv Vds, one section off | 3.6 / 1.32 V | 2.08 / 1.279 | 1.94 / 1.235 | 2.15 / 1.308 | step |
+| Peak hv / lv Vds, one section off | 3.6 / 1.32 V | 2.08 / 1.229 | 1.94 / 1.224 | 2.15 / 1.294 | step |
+| Peak hv / lv Vds, one section off, 1.26 V and -40 C with the corner's devices and passives (project rows) | 3.6 / 1.32 V | 2.21 / 1.302 | 2.20 / 1.317 | 2.24 / 1.302 | step |
 | Wake-up to within 1 dB | at most 100 ns | 15.2 | 18.1 | 13.3 | wake |
-| Power-down current, both supplies | at most 20 uA | | | 16.6 | powerdown |
+| Power-down current, both supplies | at most 20 uA | | | 17.1 | powerdown |
 | Ripple sideband, 10 mV at 10 MHz on VDDD | at most -30 dBc | -40.6 | -37.9 | | ripple |
 | Largest spur with drive | at most -50 dBc | -80.7 | -88.0 | -80.8 | stability_driven |
 | Largest tone with the drive stopped | at most -50 dBc | -105.4 | -101.8 | -108.6 | stability_stopped |
