@@ -88,22 +88,22 @@ Other targets record what CI does not run: `make sweep` (the model over supply, 
 
 The sign-off runs every whole-circuit bench from kiebal_top with the supplies through their bond wires (VDDPA 0.5 nH and 0.1 ohm, VDDD 1 nH and 0.2 ohm), the drive through 50 ohm with 20 ps edges, and the enables through 1 kohm with 100 ps edges. The post scripts in kiebal/post.py read each run's raw file and print the figures. The device peaks cover every kit MOS device of the netlist: the largest |Vds|, |Vgs| and |Vgd| of each oxide, both polarities, from benches/probes.sp, which scripts/probes.py writes from spice/ (`make test` checks that it is current). The project's rows hold each of them to 1.32 V (sg13_lv) or 3.6 V (sg13_hv) on every bench that has a Vds row, the header, control and driver block benches included (doc/notes/gate-stress.md).
 
-The run times below are wall-clock times of single ngspice runs (one thread each) with the drawn cells extracted, taken from the folders of a `signoff run signoff/kiebal.toml` of this revision (13.4 minutes for its rows, with its faults after them) that shared the 8 cores with about eight runs of its own and, for its first minutes, with three scratch pa runs. The whole of `.ci/run`, which calls `make test` with the layout, extraction and merge included, took 16.1 minutes on a fresh clone of this revision, ending in SIGNOFF OPEN for kiebal (the out-of-reach power-up and VDDD power rows only) and SIGNOFF PASS for kiebal_stage, kiebal_driver and kiebal_header, with ../shared beside it, an empty HOME and the 8 cores to itself.
+The run times below are wall-clock times of single ngspice runs (one thread each) with the drawn cells extracted, taken from the folders of the `.ci/run` of commit 9e7e68a on a fresh clone, with ../shared beside it, an empty HOME and the 8 cores to itself. Its `signoff run signoff/kiebal.toml` took 20.6 minutes for its rows, with its faults after them, and the whole of `.ci/run`, which calls `make test` with the layout, extraction and merge included, took 23.7 minutes, ending in SIGNOFF OPEN for kiebal (the out-of-reach power-up and VDDD power rows only) and SIGNOFF PASS for kiebal_stage, kiebal_driver and kiebal_header. The step bench runs six times, at the three corners and at 1.26 V and -40 C with each corner's devices and passives.
 
 | Bench | Simulated time | Run time |
 |---|---|---|
-| pa | 40 ns | 76 to 87 s |
-| step | 160 ns | 299 to 311 s |
-| wake | 120 ns | 215 to 218 s |
-| shutdown | 60 ns | 104 to 105 s |
-| powerdown | 65 ns | 107 s |
-| restart, restart_one | 90 ns | 146 to 154 s |
-| ripple | 120 ns | 216 to 225 s |
-| stability_driven | 120 ns | 224 to 234 s |
-| stability_stopped | 160 ns | 223 to 227 s |
+| pa | 40 ns | 86 to 99 s |
+| step | 160 ns | 333 to 387 s |
+| wake | 120 ns | 237 to 241 s |
+| shutdown | 60 ns | 110 to 114 s |
+| powerdown | 65 ns | 117 s |
+| restart, restart_one | 90 ns | 175 to 185 s |
+| ripple | 120 ns | 241 to 250 s |
+| stability_driven | 120 ns | 236 to 246 s |
+| stability_stopped | 160 ns | 237 to 241 s |
 | powerup_pa_first, powerup_dd_first, powerup_both, and the same with 50 ns ramps | 600 ns | 4 to 6 s |
-| stage, driver, header, ctrl | 2.5 to 480 ns | 3 to 12 s |
-| model (block runs, model, two 40 ns transistor runs) | | 213 to 218 s |
+| stage, driver, header, ctrl | 2.5 to 480 ns | 4 to 14 s |
+| model (block runs, model, two 40 ns transistor runs) | | 216 to 234 s |
 
 Three planted faults are caught. tests/faults/shared_input_leg.patch feeds both drivers of each section from RFIN_P, and function_tt then fails with -14.3 dBm (signoff/kiebal.toml). tests/faults/clamp_gate_vss.patch ties the stage's clamp gate to VSS in the schematic and the layout alike, so LVS still matches, and stage_current then fails at slow, with 100.1 mA against the row (signoff/kiebal.toml). tests/faults/header_replica_via.patch leaves out the Via1 cuts of the header's replica drains in the layout script, and LVS then fails (signoff/kiebal_header.toml). KIEBAL has no synthesised logic, since its sequencing is transistor logic in the control, header drive and driver cells, so it has no logic bench, flow or logic fault.
 

@@ -125,7 +125,7 @@ The five mismatch samples at tt give -23.4 to -23.7 dBc for the second harmonic,
 
 ## Operation
 
-With an enable high, its section's header conducts, VSEC rises and the section's drivers follow the drive. When EN falls, the header current ramps down over 5.8 to 7.0 ns, the section's own switching and a bleeder discharge VSEC, and once VSEC is below 0.27 to 0.41 V the control cell raises hold, which closes both switches of the section, and closes an 800 um damper from VSEC to VSS, which keeps the feed coils' current from ringing VSEC below ground. When EN rises, the header current ramps up over 5.7 to 8.4 ns and the drivers are released 4.2 to 8.1 ns after the edge. Both enables may change at any time and in any order. With both sections off and the drive running, the drivers' first gates are held, so only leakage flows.
+With an enable high, its section's header conducts, VSEC rises and the section's drivers follow the drive. When EN falls, the header current ramps down over 5.8 to 7.0 ns, the section's own switching and a bleeder discharge VSEC, and once VSEC is below 0.27 to 0.41 V the control cell raises hold, which closes both switches of the section. At the same point the cell closes an 800 um damper from VSEC to VSS, which keeps the feed coils' current from ringing VSEC below ground. When EN rises, the header current ramps up over 5.7 to 8.4 ns and the drivers are released 4.2 to 8.1 ns after the edge. Both enables may change at any time and in any order. With both sections off and the drive running, the drivers' first gates are held, so only leakage flows.
 
 ## Integration rules
 
