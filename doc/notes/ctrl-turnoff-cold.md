@@ -29,6 +29,6 @@ A 400 um NMOS in attempt 5 left VSEC at -0.028 V at cold ff against -0.019 V wit
 ## Fix
 Attempt 7 is built. An 800 um lv NMOS (0.83 to 0.88 ohm) takes VSEC to VSS while EN is low and VSEC is below the trip. Its gate comes from enb and vsec_low_b through a NAND and a 10/20 um inverter, two gates after vsec_low_b, so it closes before hold has crossed the drivers' 5.5 pF, and it damps the coils' tank critically once the switches are held. The damper is off as soon as EN rises, before the header conducts, so wake and the rejoin see the same cell as before.
 
-The ctrl bench's swept instances see VSEC through 10 mohm instead of 5 ohm, because the damper, once closed, held a 5 ohm source near ground and the threshold was never read again. The trip is unchanged: 0.342, 0.414 and 0.267 V at tt, slow and fast (ctrl bench, schematic).
+The ctrl bench's swept instances see VSEC through 10 mohm instead of 5 ohm, because the damper, once closed, held a 5 ohm source near ground and the threshold was never read again. The sense devices are unchanged, and the trip reads 0.341, 0.406 and 0.270 V at tt, slow and fast (ctrl bench in the sign-off run, schematic).
 
 In the sign-off run of this revision the leaving section's header sees at most 1.291, 1.285 and 1.283 V at 1.26 V and -40 C with ss, tt and ff devices, and 1.276 V at fast, with VSEC no lower than -0.030 V. The largest lv figure at 1.26 V and -40 C is now 1.317 V with ss devices, in the rejoining section's header drive (the pre-swing gate, 7 ns after EN2 rises), which read the same before the change. The rows at the locked corners hold as before: drop 5.03 to 5.16 dB, wake 13.3 to 18.1 ns, power-down 17.1 uA at fast (16.6 uA before, since the damper and its gate add 0.27 uA a section in power-down, ctrl bench at fast), and the power-up rows with 10 ns ramps at 1.365 V, unchanged.
