@@ -131,7 +131,7 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - Every bench ties VSS to the ideal ground.
      - minor
      - A record with VSS through a down-bond model, and the ground assumed in the datasheet.
-     - make ground: with 6 down-bonds (0.15 nH) Pout falls 0.26 dB at tt and 0.20 dB at fast and every peak holds. With 2 bonds the restart peaks at fast reach 1.327 to 1.331 V (doc/ground.md, doc/notes/ground-restart-peaks.md). The datasheet asks for at most 0.15 nH.
+     - make ground: with 6 down-bonds (0.15 nH) Pout falls 0.26 dB at tt and 0.20 dB at fast and every drain-source and supply peak holds. With 2 bonds the restart peaks at fast reach 1.327 to 1.331 V (doc/ground.md, doc/notes/ground-restart-peaks.md). The datasheet asks for at most 0.15 nH.
    * - 25
      - The decoupling capacitors take about 4.9 mm2, several times the drawn core.
      - minor
@@ -192,6 +192,11 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - minor
      - An 800 um damper closes on VSEC at the trip (doc/notes/ctrl-turnoff-cold.md).
      - step_cold rows: header at most 1.291 V.
+   * - 43
+     - The datasheet put the supply range at the pad, every peak held on 6 down-bonds, and VSEC under 6 uV through power-up.
+     - minor
+     - Range at the supply, ahead of the package; Ground and Power-up state what was read.
+     - Datasheet text.
 
 Stack current basis
 -------------------
