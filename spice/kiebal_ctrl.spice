@@ -79,8 +79,8 @@ Xbleed_n bleed_mid enb vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 * -0.09 V, and the header held VDDPA plus the dip (step bench, doc/notes/ctrl-turnoff-cold.md).
 * The damper closes on VSEC two gates after vsec_low_b, ahead of hold and its 5.5 pF, and takes
 * the coils' current once they are shorted. 800 um is 0.83 to 0.88 ohm (666 to 707 ohm um,
-* tables/mos_summary.csv), near half of sqrt(L/C) for 1 nH of coils on 200 pF, which damps
-* that tank critically.
+* tables/mos_summary.csv), under the 1.1 ohm, half of sqrt(L/C) for 1 nH of coils on 200 pF,
+* that damps that tank critically, so the tank is overdamped.
 Xdamp vsec damp_g vss vss sg13_lv_nmos w=800u l=0.13u ng=80
 * The gate takes vsec_low_b and not vsec_high, which drives the hold NOR's PMOS and is kicked by
 * its channel when hold moves. enb sits at the bottom of the stack and is high before

@@ -131,7 +131,7 @@ With an enable high, its section's header conducts, VSEC rises and the section's
 
 **Drive.** The drive must run, or be parked low on both pins, whenever a section is enabled. A pin parked high closes a switch across its feed coil, and at the restart the drain rings far above its limit: with the P pin held high for 10 ns and restarted, the hv Vds reaches 5.06 V at tt, 4.55 V at slow and 5.27 V at fast, and the lv Vds 1.58 V at fast (`make drive-stop` on the revision before the driver was resized, which CI does not rerun). The macro does not detect a stopped drive. Parking low and restarting is safe at every corner (restart benches, peaks in the table below).
 
-**Power-up.** The supplies may come up in either order or together, with both enables low and the drive parked low. Each supply must ramp over 50 ns or more. The power-up benches with 50 ns ramps (VDDPA first, VDDD first, both together) hold every device within its limit at the three corners, at most 1.283 V lv and 1.41 V hv at fast, and both latches of the header drive wake the right way, so VSEC settles under 6 uV once the supplies are up and the VDDPA current settles under 9 uA. With slow ramps at -40 C the header conducts partly during the ramp with both enables low. With 10 ns ramps the rails overshoot in their bond wires to 1.356 V (VDDPA) and 1.364 V (VDDD) at fast, and the lv devices then see 1.364 to 1.365 V, above their 1.32 V limit (doc/notes/powerup-supply-ramp.md).
+**Power-up.** The supplies may come up in either order or together, with both enables low and the drive parked low. Each supply must ramp over 50 ns or more. The power-up benches with 50 ns ramps (VDDPA first, VDDD first, both together) hold every device within its limit at the three corners, at most 1.283 V lv and 1.41 V hv at fast, and both latches of the header drive wake the right way, so VSEC settles under 6 uV and the VDDPA current under 9 uA once the supplies are up. With slow ramps at -40 C the header conducts partly during the ramp with both enables low. With 10 ns ramps the rails overshoot in their bond wires to 1.356 V (VDDPA) and 1.364 V (VDDD) at fast, and the lv devices then see 1.364 to 1.365 V, above their 1.32 V limit (doc/notes/powerup-supply-ramp.md).
 
 **Decoupling.** The macro holds 4 nF on VDDPA and 3 nF on VDDD, each half of it behind a series damper near sqrt(L/C), and 200 pF on each VSEC. These are sized for the package inductances in the operating conditions. With them, VDDPA and VDDD stay at or under 1.310 V through every mode change at fast:
 
@@ -143,7 +143,7 @@ With an enable high, its section's header conducts, VSEC rises and the section's
 | wake | both enables rise | 1.92 | 1.284 | 1.295 | 1.260 | not measured |
 | step | one section leaving and joining | 2.15 | 1.294 | 1.291 | 1.264 | not measured |
 
-A section's turn-off is tightest at 1.26 V and -40 C, which no corner covers, so the step bench also runs there with the devices and passives of each corner. Its peaks are 2.24 V hv and 1.317 V lv, the latter in the rejoining section's header drive with ss devices, and VDDPA reaches 1.267 V. The leaving section's header sees at most 1.291 V.
+A section's turn-off is tightest at 1.26 V and -40 C, which no corner covers, so the step bench also runs there with the devices and passives of each corner. Its peaks are 2.24 V hv and 1.317 V lv, the latter in the rejoining section's header drive with ss devices, and VDDPA reaches 1.267 V. The leaving section's header sees at most 1.291 V (extracted core, step_cold rows of the sign-off run).
 
 **Ground.** Every figure on this page assumes an ideal VSS. In the package VSS returns the switch current, pulses of about 0.17 A at 2f0, through down-bonds. With 6 bonds of 0.9 nH (0.15 nH in all) Pout falls by 0.26 dB at tt and 0.20 dB at fast, drain efficiency by 1.3 to 2.0 points, and every drain-source peak stays under its limit (the lv peak after a park and restart at fast reads 1.319 V). With the enables driven from the board ground, the control cell's enable input exceeds 1.32 V between gate and the die ground. With 2 bonds (0.45 nH) Pout falls by 0.6 to 0.7 dB and the lv, VDDPA and VDDD peaks after a park and restart at fast reach 1.327 to 1.331 V, over the 1.32 V limit. The ground return must therefore be at most 0.15 nH, and the VSS pads should sit next to the stages (doc/ground.md, `make ground` on the revision before the driver was resized).
 

@@ -27,7 +27,7 @@ Each attempt ran a copy of the sign-off's step deck cut at 62 ns, which covers t
 A 400 um NMOS in attempt 5 left VSEC at -0.028 V at cold ff against -0.019 V with 800 um.
 
 ## Fix
-Attempt 7 is built. An 800 um lv NMOS (0.83 to 0.88 ohm) takes VSEC to VSS while EN is low and VSEC is below the trip. Its gate comes from enb and vsec_low_b through a NAND and a 10/20 um inverter, two gates after vsec_low_b, so it closes before hold has crossed the drivers' 5.5 pF, and it damps the coils' tank critically once the switches are held. The damper is off as soon as EN rises, before the header conducts, so wake and the rejoin see the same cell as before.
+Attempt 7 is built. An 800 um lv NMOS (0.83 to 0.88 ohm) takes VSEC to VSS while EN is low and VSEC is below the trip. Its gate comes from enb and vsec_low_b through a NAND and a 10/20 um inverter, two gates after vsec_low_b, so it closes before hold has crossed the drivers' 5.5 pF, and, below the 1.1 ohm that damps the coils' tank critically, it overdamps that tank once the switches are held. The damper is off as soon as EN rises, before the header conducts, so wake and the rejoin see the same cell as before.
 
 The ctrl bench's swept instances see VSEC through 10 mohm instead of 5 ohm, because the damper, once closed, held a 5 ohm source near ground and the threshold was never read again. The sense devices are unchanged, and the trip reads 0.341, 0.406 and 0.270 V at tt, slow and fast (ctrl bench in the sign-off run, schematic).
 
