@@ -347,6 +347,22 @@ def step(plot, deck, edge=40e-9, on_start=20e-9, on_stop=40e-9, off_start=80e-9,
     return figures
 
 
+def pulse(plot, deck, edge=30e-9, before_start=10e-9, before_stop=30e-9, after_start=60e-9, after_stop=80e-9,
+          f0=F0, load=50.0):
+    """A short low pulse on one enable: Pout before and after it, and the peaks from its first edge."""
+    time = plot.time
+    _, pout_before = _output_power(plot, before_start, before_stop, f0, load)
+    _, pout_after = _output_power(plot, after_start, after_stop, f0, load)
+    figures = {
+        "pout_before_dbm": pout_before,
+        "pout_after_dbm": pout_after,
+        "pout_change_db": pout_after - pout_before,
+    }
+    figures.update(_stress(plot, deck, edge, time[-1]))
+    figures["vddpa_peak_v"] = measure.maximum(time, plot.voltage("vddpa"), edge, time[-1])
+    return figures
+
+
 def wake(plot, deck, supply_stop=5e-9, final_start=100e-9, final_stop=120e-9, tolerance=1.0, f0=F0, load=50.0):
     time = plot.time
     edge = _enable_edge(plot, rising=True, supply_stop=supply_stop)
@@ -480,6 +496,8 @@ BENCHES = {
     "pa": (pa, {"start": "20n", "stop": "40n", "drive_start": "1n", "f0": "2.45g", "load": "50", "ground": "0"}),
     "step": (step, {"edge": "40n", "on_start": "20n", "on_stop": "40n", "off_start": "80n", "off_stop": "100n",
                     "back_start": "140n", "back_stop": "160n", "f0": "2.45g", "load": "50"}),
+    "pulse": (pulse, {"edge": "30n", "before_start": "10n", "before_stop": "30n", "after_start": "60n",
+                      "after_stop": "80n", "f0": "2.45g", "load": "50"}),
     "wake": (wake, {"supply_stop": "5n", "final_start": "100n", "final_stop": "120n", "tolerance": "1",
                     "f0": "2.45g", "load": "50"}),
     "shutdown": (shutdown, {"supply_stop": "20n", "stop": "60n", "drive_start": "1n"}),

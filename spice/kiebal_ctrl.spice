@@ -73,7 +73,7 @@ Xbleed_r vsec bleed_mid vss rppd w=12u l=8u b=0
 * 24 um: 29 ohm (707 ohm um) and 7.4 mA Idsat at slow, above the 6 mA peak (tables/mos_summary.csv)
 Xbleed_n bleed_mid enb vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 
-* vsec damper, on while en is low and vsec is below the trip
+* vsec damper, on while vsec is below the trip and en is low, or en is high and the trip is recent
 * Through the turn-off the section's own switching draws 40 to 60 mA from VSEC through the feed
 * coils. At 1.26 V and -40 C hold rose only after VSEC had passed 0 V, the coils drove it on to
 * -0.09 V, and the header held VDDPA plus the dip (step bench, doc/notes/ctrl-turnoff-cold.md).
@@ -83,12 +83,46 @@ Xbleed_n bleed_mid enb vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 * that damps that tank critically, so the tank is overdamped.
 Xdamp vsec damp_g vss vss sg13_lv_nmos w=800u l=0.13u ng=80
 * The gate takes vsec_low_b and not vsec_high, which drives the hold NOR's PMOS and is kicked by
-* its channel when hold moves. enb sits at the bottom of the stack and is high before
+* its channel when hold moves. damp_en sits at the bottom of the stack and is high before
 * vsec_low_b rises, so the inner node is already at ground.
-Xdn_n1 dnand_s enb vss vss sg13_lv_nmos w=2u l=0.13u
+Xdn_n1 dnand_s damp_en vss vss sg13_lv_nmos w=2u l=0.13u
 Xdn_n2 damp_b vsec_low_b dnand_s vss sg13_lv_nmos w=2u l=0.13u
-Xdn_p1 damp_b enb vddd vddd sg13_lv_pmos w=2u l=0.13u
+Xdn_p1 damp_b damp_en vddd vddd sg13_lv_pmos w=2u l=0.13u
 Xdn_p2 damp_b vsec_low_b vddd vddd sg13_lv_pmos w=2u l=0.13u
+* Holds the inner node at VDDD while damp_en is low, so that it never floats. Left floating with
+* both NMOS off, it was pushed 0.2 V below ground by the lower NMOS's channel as the enable fell,
+* and the upper NMOS held VDDD plus the dip (1.457 V, EN2 low for 3 ns, 1.26 V and -40 C at slow,
+* doc/notes/ctrl-damper-nand.md). 2 um, about 1 kohm (2019 to 2327 ohm um,
+* tables/mos_summary.csv) on a few fF of junctions.
+Xdn_p3 dnand_s damp_en vddd vddd sg13_lv_pmos w=2u l=0.13u
+
+* damper enable, NAND of on and trip_old
+* The damper stays enabled for 2.3 to 4.2 ns after the trip even when EN is back high (ctrl
+* bench, fast to slow). An EN that returns as VSEC reaches the trip finds the coils still drawing
+* current, and with the damper held off by EN they rang VSEC to -0.08 V, so that the header held
+* VDDPA plus the dip (1.342 V at tt and 1.336 V at slow, EN2 low for 12 ns, 1.26 V and -40 C).
+* After a long off trip_old is high, and the damper lets go as soon as EN rises, before the header
+* conducts.
+* 50 squares of rhigh (about 68 kohm) into about 45 fF, against the 85 squares of the release
+* delay, which give 3.9 to 7.7 ns (doc/notes/ctrl-hold-rise.md)
+Xtr_r vsec_low_b trip_rc vss rhigh w=0.5u l=25u b=0
+Xtr_c vss trip_rc vss vss sg13_lv_nmos w=4u l=1u
+Xtr1_n trip_rc_b trip_rc vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xtr1_p trip_rc_b trip_rc vddd vddd sg13_lv_pmos w=1u l=0.13u
+* L = 0.5 um: trip_old drives the bottom of the NAND below, and its slow edge pushes the inner
+* node little past VDDD as the PMOS there turns off
+Xtr2_n trip_old trip_rc_b vss vss sg13_lv_nmos w=0.5u l=0.5u
+Xtr2_p trip_old trip_rc_b vddd vddd sg13_lv_pmos w=1u l=0.5u
+* The PMOS on the inner node holds it at VDDD while trip_old is low. on moves at the top, where
+* it couples only through the upper NMOS's overlap. With on at the bottom and its fast edge on
+* the holding PMOS, the inner node went 0.125 V above VDDD (1.351 V, EN2 low for 12 ns, 1.26 V
+* and -40 C at slow).
+Xde_n1 de_s trip_old vss vss sg13_lv_nmos w=2u l=0.13u
+Xde_n2 damp_en on de_s vss sg13_lv_nmos w=2u l=0.13u
+Xde_p1 damp_en on vddd vddd sg13_lv_pmos w=2u l=0.13u
+Xde_p2 damp_en trip_old vddd vddd sg13_lv_pmos w=2u l=0.13u
+Xde_p3 de_s trip_old vddd vddd sg13_lv_pmos w=2u l=0.13u
+
 * 10/20 um into the damper's 1.4 pF gate (1.65 to 1.75 fF/um, tables/mos_summary.csv)
 Xdi_n damp_g damp_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 Xdi_p damp_g damp_b vddd vddd sg13_lv_pmos w=20u l=0.13u ng=4
@@ -105,6 +139,8 @@ Xw_hold hold_i vss cparasitic c=10f
 Xw_vsec vsec vss cparasitic c=15f
 Xw_damp_b damp_b vss cparasitic c=3f
 Xw_damp_g damp_g vss cparasitic c=10f
+Xw_damp_en damp_en vss cparasitic c=3f
+Xw_trip trip_old vss cparasitic c=2f
 * hold runs to both drivers of the section
 Rw_hold hold_i hold 20
 .ends kiebal_ctrl

@@ -259,6 +259,26 @@ def test_step_figures(run_folder, write_raw, make_time, quiet_vectors):
     assert figures["vddpa_peak_v"] == pytest.approx(1.28, abs=5e-3)
 
 
+def test_pulse_figures(run_folder, write_raw, make_time, quiet_vectors):
+    time = make_time(80e-9)
+    vectors = quiet_vectors(time)
+    amplitude = np.where(time < 45e-9, 1.0, 0.9)
+    vectors["v(rfout)"] = _carrier(time, amplitude)
+    vectors["v(xtop.x2.drain_a)"] = 0.5 + _bump(time, 20e-9, 2.5) + _bump(time, 50e-9, 0.7)
+    vectors["v(vddpa)"] = 1.2 + _bump(time, 20e-9, 0.3) + _bump(time, 35e-9, 0.05)
+    write_raw(run_folder / "pulse.raw", vectors)
+    figures = post.run("pulse", run_folder)
+
+    assert figures["pout_before_dbm"] == pytest.approx(10.0, abs=2e-3)
+    assert figures["pout_after_dbm"] == pytest.approx(10 + 20 * math.log10(0.9), abs=2e-3)
+    assert figures["pout_change_db"] == pytest.approx(20 * math.log10(0.9), abs=2e-3)
+
+    # The bumps before the first EN2 edge at 30 ns are outside the span
+    assert figures["vds_lv_v"] == pytest.approx(1.2, abs=0.01)
+    assert figures["vds_hv_v"] == pytest.approx(0.5, abs=0.01)
+    assert figures["vddpa_peak_v"] == pytest.approx(1.25, abs=5e-3)
+
+
 def test_wake_figures(run_folder, write_raw, make_time, quiet_vectors):
     time = make_time(120e-9)
     vectors = quiet_vectors(time)
