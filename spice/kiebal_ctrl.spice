@@ -101,8 +101,8 @@ Xdn_p3 dnand_s damp_en vddd vddd sg13_lv_pmos w=2u l=0.13u
 * bench, fast to slow). An EN that returns as VSEC reaches the trip finds the coils still drawing
 * current, and with the damper held off by EN they rang VSEC to -0.08 V, so that the header held
 * VDDPA plus the dip (1.342 V at tt and 1.336 V at slow, EN2 low for 12 ns, 1.26 V and -40 C).
-* After a long off trip_old is high, and the damper lets go as soon as EN rises, before the header
-* conducts.
+* After a long off trip_old is high, and the damper lets go 0.4 to 0.6 ns after EN rises, before
+* the header conducts (ctrl bench at 1.26 V and -40 C, fast to slow; 0.35 to 0.46 ns from enb).
 * 50 squares of rhigh (about 68 kohm) into about 45 fF, against the 85 squares of the release
 * delay, which give 3.9 to 7.7 ns (doc/notes/ctrl-hold-rise.md)
 Xtr_r vsec_low_b trip_rc vss rhigh w=0.5u l=25u b=0
@@ -119,9 +119,17 @@ Xtr2_p trip_old trip_rc_b vddd vddd sg13_lv_pmos w=1u l=0.5u
 * and -40 C at slow).
 Xde_n1 de_s trip_old vss vss sg13_lv_nmos w=2u l=0.13u
 Xde_n2 damp_en on de_s vss sg13_lv_nmos w=2u l=0.13u
-Xde_p1 damp_en on vddd vddd sg13_lv_pmos w=2u l=0.13u
 Xde_p2 damp_en trip_old vddd vddd sg13_lv_pmos w=2u l=0.13u
 Xde_p3 de_s trip_old vddd vddd sg13_lv_pmos w=2u l=0.13u
+* When on rises at a rejoin, the channel charge of the PMOS on it and the upper NMOS's overlap
+* lift damp_en before the stack pulls it down. With a 2 um PMOS and no load but the next gate,
+* damp_en went 75 mV above VDDD, and the damper NAND's lower NMOS saw 1.323 V from gate to
+* source (step at 1.26 V and -40 C, slow). 0.5 um, which only has to raise damp_en well before
+* a trip, and a 2/1 um MOS gate of about 20 fF (1.65 to 1.75 fF/um at L = 0.13 um,
+* tables/mos_summary.csv, scaled to 1 um) keep it within 21 mV (ctrl bench at 1.26 V and -40 C,
+* slow).
+Xde_p1 damp_en on vddd vddd sg13_lv_pmos w=0.5u l=0.13u
+Xde_c vss damp_en vss vss sg13_lv_nmos w=2u l=1u
 
 * 10/20 um into the damper's 1.4 pF gate (1.65 to 1.75 fF/um, tables/mos_summary.csv)
 Xdi_n damp_g damp_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2
