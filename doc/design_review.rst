@@ -197,6 +197,11 @@ The plan was reviewed three times before design work, by reading and hand calcul
      - minor
      - Range at the supply, ahead of the package; Ground and Power-up state what was read.
      - Datasheet text.
+   * - 44
+     - EN2 low 3 or 12 ns: damper NAND node floated (1.457 V); EN returning at the trip released the damper (header 1.345 V).
+     - major
+     - Stacked nodes held; damper enabled past the trip (doc/notes/ctrl-damper-nand.md).
+     - pulse rows: lv at most 1.303 V.
 
 Stack current basis
 -------------------

@@ -45,8 +45,11 @@ The core is drawn. kiebal_stage, kiebal_driver and kiebal_header are simulated f
 | Drop with one section off | 4.5 to 7.5 dB | 5.11 | 5.03 | 5.16 | step |
 | Peak hv / lv Vds, one section off | 3.6 / 1.32 V | 2.08 / 1.229 | 1.94 / 1.224 | 2.15 / 1.294 | step |
 | Peak hv / lv Vds, one section off, 1.26 V and -40 C with the corner's devices and passives (project rows) | 3.6 / 1.32 V | 2.21 / 1.302 | 2.20 / 1.317 | 2.24 / 1.302 | step |
+| Peak hv / lv Vds, EN2 low for 3 ns (project rows) | 3.6 / 1.32 V | 1.86 / 1.215 | 1.73 / 1.173 | 1.93 / 1.272 | pulse_3ns |
+| Peak hv / lv Vds, EN2 low for 12 ns (project rows) | 3.6 / 1.32 V | 2.05 / 1.229 | 1.92 / 1.183 | 2.13 / 1.293 | pulse_12ns |
+| Peak hv / lv Vds, EN2 low for 3 or 12 ns, 1.26 V and -40 C with the corner's devices and passives (project rows) | 3.6 / 1.32 V | 2.21 / 1.302 | 2.19 / 1.303 | 2.23 / 1.302 | pulse_3ns, pulse_12ns |
 | Wake-up to within 1 dB | at most 100 ns | 15.2 | 18.1 | 13.3 | wake |
-| Power-down current, both supplies | at most 20 uA | | | 17.1 | powerdown |
+| Power-down current, both supplies | at most 20 uA | | | 17.2 | powerdown |
 | Ripple sideband, 10 mV at 10 MHz on VDDD | at most -30 dBc | -40.6 | -37.9 | | ripple |
 | Largest spur with drive | at most -50 dBc | -80.7 | -88.0 | -80.8 | stability_driven |
 | Largest tone with the drive stopped | at most -50 dBc | -105.4 | -101.8 | -108.6 | stability_stopped |
@@ -88,22 +91,23 @@ Other targets record what CI does not run: `make sweep` (the model over supply, 
 
 The sign-off runs every whole-circuit bench from kiebal_top with the supplies through their bond wires (VDDPA 0.5 nH and 0.1 ohm, VDDD 1 nH and 0.2 ohm), the drive through 50 ohm with 20 ps edges, and the enables through 1 kohm with 100 ps edges. The post scripts in kiebal/post.py read each run's raw file and print the figures. The device peaks cover every kit MOS device of the netlist: the largest |Vds|, |Vgs| and |Vgd| of each oxide, both polarities, from benches/probes.sp, which scripts/probes.py writes from spice/ (`make test` checks that it is current). The project's rows hold each of them to 1.32 V (sg13_lv) or 3.6 V (sg13_hv) on every bench that has a Vds row, the header, control and driver block benches included (doc/notes/gate-stress.md).
 
-The run times below are wall-clock times of single ngspice runs (one thread each) with the drawn cells extracted, taken from the folders of the `.ci/run` of commit 9e7e68a on a fresh clone, with ../shared beside it, an empty HOME and the 8 cores to itself. Its `signoff run signoff/kiebal.toml` took 20.6 minutes for its rows, with its faults after them, and the whole of `.ci/run`, which calls `make test` with the layout, extraction and merge included, took 23.7 minutes, ending in SIGNOFF OPEN for kiebal (the out-of-reach power-up and VDDD power rows only) and SIGNOFF PASS for kiebal_stage, kiebal_driver and kiebal_header. The step bench runs six times, at the three corners and at 1.26 V and -40 C with each corner's devices and passives.
+The run times below are wall-clock times of single ngspice runs (one thread each) with the drawn cells extracted, from each run folder's deck to its last file, the post script included. They come from the folders of the `.ci/run` of commit 7c7a613 on a fresh clone, with ../shared beside it, an empty HOME and the 8 cores to itself. Its `signoff run signoff/kiebal.toml` took 23.5 minutes for its rows, with its faults after them, and the whole of `.ci/run`, which calls `make test` with the layout, extraction and merge included, took 26.5 minutes, ending in SIGNOFF OPEN for kiebal (the out-of-reach power-up and VDDD power rows only) and SIGNOFF PASS for kiebal_stage, kiebal_driver and kiebal_header. The step bench and the two enable pulse benches each run six times, at the three corners and at 1.26 V and -40 C with each corner's devices and passives.
 
 | Bench | Simulated time | Run time |
 |---|---|---|
-| pa | 40 ns | 86 to 99 s |
-| step | 160 ns | 333 to 387 s |
-| wake | 120 ns | 237 to 241 s |
-| shutdown | 60 ns | 110 to 114 s |
-| powerdown | 65 ns | 117 s |
-| restart, restart_one | 90 ns | 175 to 185 s |
-| ripple | 120 ns | 241 to 250 s |
-| stability_driven | 120 ns | 236 to 246 s |
-| stability_stopped | 160 ns | 237 to 241 s |
-| powerup_pa_first, powerup_dd_first, powerup_both, and the same with 50 ns ramps | 600 ns | 4 to 6 s |
-| stage, driver, header, ctrl | 2.5 to 480 ns | 4 to 14 s |
-| model (block runs, model, two 40 ns transistor runs) | | 216 to 234 s |
+| pa | 40 ns | 97 to 109 s |
+| step | 160 ns | 335 to 400 s |
+| pulse_3ns, pulse_12ns | 80 ns | 168 to 196 s |
+| wake | 120 ns | 241 to 250 s |
+| shutdown | 60 ns | 118 to 122 s |
+| powerdown | 65 ns | 121 s |
+| restart, restart_one | 90 ns | 174 to 187 s |
+| ripple | 120 ns | 245 to 252 s |
+| stability_driven | 120 ns | 258 to 274 s |
+| stability_stopped | 160 ns | 255 to 272 s |
+| powerup_pa_first, powerup_dd_first, powerup_both, and the same with 50 ns ramps | 600 ns | 5 to 7 s |
+| stage, driver, header, ctrl | 2.5 to 480 ns | 3 to 21 s |
+| model (block runs, model, two 40 ns transistor runs) | | 228 to 240 s |
 
 Three planted faults are caught. tests/faults/shared_input_leg.patch feeds both drivers of each section from RFIN_P, and function_tt then fails with -14.3 dBm (signoff/kiebal.toml). tests/faults/clamp_gate_vss.patch ties the stage's clamp gate to VSS in the schematic and the layout alike, so LVS still matches, and stage_current then fails at slow, with 100.1 mA against the row (signoff/kiebal.toml). tests/faults/header_replica_via.patch leaves out the Via1 cuts of the header's replica drains in the layout script, and LVS then fails (signoff/kiebal_header.toml). KIEBAL has no synthesised logic, since its sequencing is transistor logic in the control, header drive and driver cells, so it has no logic bench, flow or logic fault.
 

@@ -13,7 +13,7 @@ The sign-off runs every row at the three locked corners, which pair slow devices
 
 The cells are as the sign-off simulates them: kiebal_stage, kiebal_driver and kiebal_header from their merged extractions, kiebal_ctrl and kiebal_header_drive from their schematics. The stage bench holds two drivers for each stage, so it simulates the drawn stage with the drawn driver, and signoff labels its rows without "on the schematic".
 
-A section's turn-off and rejoin are tightest at 1.26 V and -40 C, which these corners leave out as well. The sign-off covers that combination itself, with the step bench at each corner's devices and passives (rows step_cold_*, signoff/kiebal.toml).
+A section's turn-off and rejoin are tightest at 1.26 V and -40 C, which these corners leave out as well. The sign-off covers that combination itself, with the step bench and the two enable pulse benches at each corner's devices and passives (rows step_cold_*, pulse_3ns_cold_* and pulse_12ns_cold_*, signoff/kiebal.toml).
 
 ## Results
 
@@ -37,11 +37,11 @@ The table is the output of `python3 scripts/crossings_table.py` after the runs o
 | header | header_vgd_hv | at most 3.6 | V | 1.519 | 1.49 | 1.537 | 1.616 | 1.645 | 1.535 |
 | header | header_vgs_lv | at most 1.32 | V | 1.174 | 1.166 | 1.222 | 1.289 | 1.287 | 1.261 |
 | header | header_vgd_lv | at most 1.32 | V | 1.174 | 1.165 | 1.223 | 1.288 | 1.287 | 1.26 |
-| ctrl | ctrl_vgs_lv | at most 1.32 | V | 1.288 | 1.284 | 1.31 | 1.285 | 1.288 | 1.294 |
+| ctrl | ctrl_vgs_lv | at most 1.32 | V | 1.288 | 1.283 | 1.31 | 1.285 | 1.288 | 1.294 |
 | ctrl | ctrl_vgd_lv | at most 1.32 | V | 1.292 | 1.288 | 1.31 | 1.29 | 1.292 | 1.294 |
-| ctrl | ctrl_threshold | at most 0.45 | V | 0.3276 | 0.255 | 0.4066 | 0.2697 | 0.3306 | 0.3493 |
-| ctrl | ctrl_release | 3 to 10 | ns | 6.399 | 4.332 | 5.676 | 6.278 | 5.843 | 5.611 |
-| ctrl | ctrl_vds | at most 1.32 | V | 1.288 | 1.284 | 1.31 | 1.289 | 1.288 | 1.3 |
+| ctrl | ctrl_threshold | at most 0.45 | V | 0.3276 | 0.2549 | 0.4065 | 0.2696 | 0.3306 | 0.3493 |
+| ctrl | ctrl_release | 3 to 10 | ns | 6.398 | 4.331 | 5.674 | 6.277 | 5.842 | 5.611 |
+| ctrl | ctrl_vds | at most 1.32 | V | 1.288 | 1.283 | 1.31 | 1.29 | 1.288 | 1.301 |
 
 ## What failed
 

@@ -70,7 +70,7 @@ Both sections on unless stated. Every row below is a limit of the specification 
 | Drop with one section off | EN2 low, then high again | 4.5 to 7.5 dB | 5.11 | 5.03 | 5.16 | extracted core (step) |
 | Pout, one section on | EN2 low from the start | | 14.20 | 13.66 | 14.37 | extracted core (model bench) |
 | Wake-up | enable edge to within 1 dB of final Pout | at most 100 ns | 15.2 | 18.1 | 13.3 | extracted core (wake) |
-| Power-down current | both off, drive running, both supplies | at most 20 uA | | | 17.1 | extracted core (powerdown) |
+| Power-down current | both off, drive running, both supplies | at most 20 uA | | | 17.2 | extracted core (powerdown) |
 | Ripple sideband | 10 mV at 10 MHz on VDDD | at most -30 dBc | -40.6 | -37.9 | | extracted core (ripple) |
 | Largest spur, drive running | 100 ns after settling | at most -50 dBc | -80.7 | -88.0 | -80.8 | extracted core (stability_driven) |
 | Largest tone, drive stopped | 100 ns after the drive stops | at most -50 dBc | -105.4 | -101.8 | -108.6 | extracted core (stability_stopped) |
@@ -125,7 +125,7 @@ The five mismatch samples at tt give -23.4 to -23.7 dBc for the second harmonic,
 
 ## Operation
 
-With an enable high, its section's header conducts, VSEC rises and the section's drivers follow the drive. When EN falls, the header current ramps down over 5.8 to 7.0 ns, the section's own switching and a bleeder discharge VSEC, and once VSEC is below 0.27 to 0.41 V the control cell raises hold, which closes both switches of the section. At the same point the cell closes an 800 um damper from VSEC to VSS, which keeps the feed coils' current from ringing VSEC below ground. When EN rises, the header current ramps up over 5.7 to 8.4 ns and the drivers are released 4.2 to 8.1 ns after the edge. Both enables may change at any time and in any order. With both sections off and the drive running, the drivers' first gates are held, so only leakage flows.
+With an enable high, its section's header conducts, VSEC rises and the section's drivers follow the drive. When EN falls, the header current ramps down over 5.8 to 7.0 ns, the section's own switching and a bleeder discharge VSEC, and once VSEC is below 0.27 to 0.41 V the control cell raises hold, which closes both switches of the section. At the same point the cell closes an 800 um damper from VSEC to VSS, which keeps the feed coils' current from ringing VSEC below ground. The damper stays enabled for 2.3 to 4.2 ns after the trip even if EN has risen again meanwhile (ctrl bench waveforms of the sign-off run, schematic), and after a longer off it lets go within 0.6 ns of EN rising, before the header conducts (ctrl bench at 1.26 V and -40 C, a run outside the sign-off). When EN rises, the header current ramps up over 5.7 to 8.4 ns and the drivers are released 4.2 to 8.1 ns after the edge. Both enables may change at any time and in any order; a low pulse of 3 or 12 ns on one enable keeps every device within its limit and leaves Pout within 0.005 dB of its value before the pulse (pulse benches, table below). With both sections off and the drive running, the drivers' first gates are held, so only leakage flows.
 
 ## Integration rules
 
@@ -142,8 +142,10 @@ With an enable high, its section's header conducts, VSEC rises and the section's
 | restart_one | the same, one section on | 2.55 | 1.292 | 1.294 | 1.276 | 1.286 |
 | wake | both enables rise | 1.92 | 1.284 | 1.295 | 1.260 | not measured |
 | step | one section leaving and joining | 2.15 | 1.294 | 1.291 | 1.264 | not measured |
+| pulse_3ns | EN2 low for 3 ns | 1.93 | 1.272 | 1.273 | 1.247 | not measured |
+| pulse_12ns | EN2 low for 12 ns | 2.13 | 1.293 | 1.294 | 1.264 | not measured |
 
-A section's turn-off is tightest at 1.26 V and -40 C, which no corner covers, so the step bench also runs there with the devices and passives of each corner. Its peaks are 2.24 V hv and 1.317 V lv, the latter in the rejoining section's header drive with ss devices, and VDDPA reaches 1.267 V. The leaving section's header sees at most 1.291 V (extracted core, step_cold rows of the sign-off run).
+A section's turn-off is tightest at 1.26 V and -40 C, which no corner covers, so the step bench also runs there with the devices and passives of each corner. Its peaks are 2.24 V hv and 1.317 V lv, the latter in the rejoining section's header drive with ss devices, and VDDPA reaches 1.267 V. The leaving section's header sees at most 1.291 V (extracted core, step_cold rows of the sign-off run). The pulse benches run there too, and read at most 2.23 V hv and 1.303 V lv, the latter on a driver of the running section, with VDDPA at most 1.267 V (extracted core, pulse rows of the sign-off run).
 
 **Ground.** Every figure on this page assumes an ideal VSS. In the package VSS returns the switch current, pulses of about 0.17 A at 2f0, through down-bonds. With 6 bonds of 0.9 nH (0.15 nH in all) Pout falls by 0.26 dB at tt and 0.20 dB at fast, drain efficiency by 1.3 to 2.0 points, and every drain-source peak stays under its limit (the lv peak after a park and restart at fast reads 1.319 V). With the enables driven from the board ground, the control cell's enable input exceeds 1.32 V between gate and the die ground. With 2 bonds (0.45 nH) Pout falls by 0.6 to 0.7 dB and the lv, VDDPA and VDDD peaks after a park and restart at fast reach 1.327 to 1.331 V, over the 1.32 V limit. The ground return must therefore be at most 0.15 nH, and the VSS pads should sit next to the stages (doc/ground.md, `make ground` on the revision before the driver was resized).
 
@@ -167,13 +169,13 @@ The model reads drain efficiency 0.5 to 2.1 points higher than the transistors. 
 
 ## Area
 
-The macro takes about 5.96 mm2 before pads and top-level routing, most of it decoupling (doc/area.md, `make area`).
+The macro takes about 5.97 mm2 before pads and top-level routing, most of it decoupling (doc/area.md, `make area`).
 
 | Part | Area (mm2) | Share |
 |---|---|---|
 | Drawn core: 4 stages, 4 drivers, 2 headers | 0.096 | 1.6% |
-| Control and header drive, 2 each (estimated, not drawn) | 0.010 | 0.2% |
-| MIM capacitors: supply decoupling and dampers, VSEC, balun, trims | 4.950 | 83.0% |
+| Control and header drive, 2 each (estimated, not drawn) | 0.016 | 0.3% |
+| MIM capacitors: supply decoupling and dampers, VSEC, balun, trims | 4.950 | 82.9% |
 | Coils, 6 spirals (estimated) | 0.908 | 15.2% |
 
 The coils are estimated as TopMetal2 spirals with TopMetal1 strapped under them, sized to hold the 0.25 ohm per nH of DC resistance that the benches' coil model has. A denser decoupling device would shrink the macro most, if its leakage fits the power-down row.
