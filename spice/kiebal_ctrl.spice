@@ -89,20 +89,18 @@ Xdn_n1 dnand_s damp_en vss vss sg13_lv_nmos w=2u l=0.13u
 Xdn_n2 damp_b vsec_low_b dnand_s vss sg13_lv_nmos w=2u l=0.13u
 Xdn_p1 damp_b damp_en vddd vddd sg13_lv_pmos w=2u l=0.13u
 Xdn_p2 damp_b vsec_low_b vddd vddd sg13_lv_pmos w=2u l=0.13u
-* Holds the inner node at VDDD while damp_en is low, so that it never floats. Left floating with
-* both NMOS off, it was pushed 0.2 V below ground by the lower NMOS's channel as the enable fell,
-* and the upper NMOS held VDDD plus the dip (1.457 V, EN2 low for 3 ns, 1.26 V and -40 C at slow,
-* doc/notes/ctrl-damper-nand.md). 2 um, about 1 kohm (2019 to 2327 ohm um,
+* Holds the inner node at VDDD while damp_en is low, so that it never floats: floating, it is
+* pushed below ground by the lower NMOS's channel as damp_en falls, and the upper NMOS then holds
+* VDDD plus the dip (doc/notes/ctrl-damper-nand.md). 2 um, about 1 kohm (2019 to 2327 ohm um,
 * tables/mos_summary.csv) on a few fF of junctions.
 Xdn_p3 dnand_s damp_en vddd vddd sg13_lv_pmos w=2u l=0.13u
 
 * damper enable, NAND of on and trip_old
 * The damper stays enabled for 2.3 to 4.2 ns after the trip even when EN is back high (ctrl
-* bench, fast to slow). An EN that returns as VSEC reaches the trip finds the coils still drawing
-* current, and with the damper held off by EN they rang VSEC to -0.08 V, so that the header held
-* VDDPA plus the dip (1.342 V at tt and 1.336 V at slow, EN2 low for 12 ns, 1.26 V and -40 C).
+* bench, fast to slow), because an EN that returns as VSEC reaches the trip finds the coils still
+* drawing current, and they would ring VSEC below ground (EN2 low for 12 ns, 1.26 V and -40 C).
 * After a long off trip_old is high, and the damper lets go 0.4 to 0.6 ns after EN rises, before
-* the header conducts (ctrl bench at 1.26 V and -40 C, fast to slow; 0.35 to 0.46 ns from enb).
+* the header conducts (ctrl bench at 1.26 V and -40 C, fast to slow).
 * 50 squares of rhigh (about 68 kohm) into about 45 fF, against the 85 squares of the release
 * delay, which give 3.9 to 7.7 ns (doc/notes/ctrl-hold-rise.md)
 Xtr_r vsec_low_b trip_rc vss rhigh w=0.5u l=25u b=0
@@ -113,21 +111,17 @@ Xtr1_p trip_rc_b trip_rc vddd vddd sg13_lv_pmos w=1u l=0.13u
 * node little past VDDD as the PMOS there turns off
 Xtr2_n trip_old trip_rc_b vss vss sg13_lv_nmos w=0.5u l=0.5u
 Xtr2_p trip_old trip_rc_b vddd vddd sg13_lv_pmos w=1u l=0.5u
-* The PMOS on the inner node holds it at VDDD while trip_old is low. on moves at the top, where
-* it couples only through the upper NMOS's overlap. With on at the bottom and its fast edge on
-* the holding PMOS, the inner node went 0.125 V above VDDD (1.351 V, EN2 low for 12 ns, 1.26 V
-* and -40 C at slow).
+* The PMOS on the inner node holds it at VDDD while trip_old is low. on, whose edge is fast,
+* moves at the top, where it couples into the inner node only through the upper NMOS's overlap.
 Xde_n1 de_s trip_old vss vss sg13_lv_nmos w=2u l=0.13u
 Xde_n2 damp_en on de_s vss sg13_lv_nmos w=2u l=0.13u
 Xde_p2 damp_en trip_old vddd vddd sg13_lv_pmos w=2u l=0.13u
 Xde_p3 de_s trip_old vddd vddd sg13_lv_pmos w=2u l=0.13u
 * When on rises at a rejoin, the channel charge of the PMOS on it and the upper NMOS's overlap
-* lift damp_en before the stack pulls it down. With a 2 um PMOS and no load but the next gate,
-* damp_en went 75 mV above VDDD, and the damper NAND's lower NMOS saw 1.323 V from gate to
-* source (step at 1.26 V and -40 C, slow). 0.5 um, which only has to raise damp_en well before
-* a trip, and a 2/1 um MOS gate of about 20 fF (1.65 to 1.75 fF/um at L = 0.13 um,
-* tables/mos_summary.csv, scaled to 1 um) keep it within 21 mV (ctrl bench at 1.26 V and -40 C,
-* slow).
+* lift damp_en, which drives the damper NAND's lower gate, before the stack pulls it down.
+* 0.5 um, which only has to raise damp_en well before a trip, and a 2/1 um MOS gate of about
+* 20 fF (1.65 to 1.75 fF/um at L = 0.13 um, tables/mos_summary.csv, scaled to 1 um) keep it
+* within 21 mV of VDDD (ctrl bench at 1.26 V and -40 C, slow).
 Xde_p1 damp_en on vddd vddd sg13_lv_pmos w=0.5u l=0.13u
 Xde_c vss damp_en vss vss sg13_lv_nmos w=2u l=1u
 
