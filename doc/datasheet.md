@@ -137,7 +137,7 @@ With an enable high, its section's header conducts, VSEC rises and the section's
 
 | Bench | Event | hv Vds (V) | lv Vds (V) | lv Vgs or Vgd (V) | VDDPA peak (V) | VDDD peak (V) |
 |---|---|---|---|---|---|---|
-| shutdown | both enables fall | 2.30 | 1.307 | 1.313 | 1.276 | 1.307 |
+| shutdown | both enables fall | 2.30 | 1.311 | 1.313 | 1.276 | 1.307 |
 | restart | drive parked low for 20 ns, both on | 2.31 | 1.310 | 1.310 | 1.302 | 1.310 |
 | restart_one | the same, one section on | 2.55 | 1.292 | 1.294 | 1.276 | 1.286 |
 | wake | both enables rise | 1.92 | 1.284 | 1.295 | 1.260 | not measured |

@@ -28,4 +28,4 @@ The attempts ran `signoff sim signoff/kiebal.toml pulse_12ns --corner tt` and `-
 ## Fix
 Attempt 4 is built. The damper is enabled by the NAND of on and trip_old, and every stacked node of the damper's gate logic is held by a PMOS while its lower input is low. After a trip the enable stays high for 2.3, 3.1 and 3.9 to 4.2 ns at fast, tt and slow (control bench, schematic), and after a long off the damper lets go 0.4 to 0.6 ns after EN rises, against 0.35 to 0.46 ns when it followed enb (control bench at 1.26 V and -40 C).
 
-In the sign-off run of the `.ci/run` of commit 7c7a613, whose circuit this revision keeps, pulse_3ns reads 1.215, 1.173 and 1.272 V of lv Vds at tt, slow and fast, and 1.283, 1.299 and 1.272 V at 1.26 V and -40 C; pulse_12ns reads 1.229, 1.183 and 1.293 V, and 1.302, 1.303 and 1.302 V. Pout after either pulse is within 0.005 dB of Pout before it. The step rows hold as before: step_cold_vds_lv 1.317 V at slow in the rejoining section's header drive, the one-off drop 5.03 to 5.16 dB, wake 13.3 to 18.1 ns, and the power-down current at fast 17.2 uA, from 17.1 uA.
+In the sign-off run of the `.ci/run` of commit 7c7a613, whose circuit this revision keeps, pulse_3ns reads 1.215, 1.173 and 1.272 V of lv Vds at tt, slow and fast, and 1.283, 1.299 and 1.272 V at 1.26 V and -40 C; pulse_12ns reads 1.229, 1.183 and 1.293 V, and 1.302, 1.303 and 1.302 V. Pout after either pulse is within 0.005 dB of Pout before it. The step rows hold as before: step_cold_vds_lv 1.317 V at slow in the rejoining section's header drive, the one-off drop 5.03 to 5.16 dB, wake 13.3 to 18.1 ns, and the power-down current at fast 17.2 uA, from 17.1 uA. The largest lv Vds of shutdown at fast is now 1.311 V, from 1.307 V, on the new NAND's upper NMOS: after the trip its drain, damp_en, is held at VDDD by the 0.5 um PMOS alone and follows the die's VDDD peak of 1.307 V within 4 mV (shutdown at fast, a738452 and 7c7a613).
